@@ -1,0 +1,106 @@
+#!/usr/bin/env python3
+"""Phase margin and DC gain from loop-gain tables written by ngspice's wrdata.
+
+A table has a header line (set wr_vecnames, set wr_singlescale) and columns
+frequency, re, im for one complex vector. The return ratio T is the Tian
+probe's, so a stable negative-feedback loop starts near 0 degrees at DC.
+"""
+import argparse
+import math
+import os
+import sys
+
+import numpy as np
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_complex(path):
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}")
+    if len(lines) < 3:
+        raise MeasureError(f"{path}: fewer than two data rows")
+    header = lines[0].split()
+    if len(header) != 3 or header[0] != "frequency":
+        raise MeasureError(f"{path}: expected 'frequency re im' columns, got {header}")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != 3:
+            raise MeasureError(f"{path}:{number}: expected 3 columns")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: non-finite value")
+    frequency = data[:, 0]
+    if np.any(np.diff(frequency) <= 0):
+        raise MeasureError(f"{path}: frequency not increasing")
+    return frequency, data[:, 1] + 1j * data[:, 2]
+
+
+def unwrapped_phase_deg(response):
+    return np.degrees(np.unwrap(np.angle(response)))
+
+
+def phase_margin(frequency, loop):
+    """Margin at the first unity crossing of |T|, phase followed from DC."""
+    magnitude = np.abs(loop)
+    phase = unwrapped_phase_deg(loop)
+    if magnitude[0] <= 1.0:
+        raise MeasureError("loop gain is below 1 at the lowest frequency")
+    if abs(phase[0]) > 45.0:
+        raise MeasureError(f"loop phase at DC is {phase[0]:.1f} deg: not negative feedback")
+    below = np.nonzero(magnitude <= 1.0)[0]
+    if len(below) == 0:
+        raise MeasureError("loop gain never falls to 1")
+    k = below[0]
+    # interpolate on log|T| against log f
+    x0, x1 = math.log10(frequency[k - 1]), math.log10(frequency[k])
+    y0, y1 = math.log10(magnitude[k - 1]), math.log10(magnitude[k])
+    share = y0 / (y0 - y1)
+    crossing_phase = phase[k - 1] + share * (phase[k] - phase[k - 1])
+    crossing = 10 ** (x0 + share * (x1 - x0))
+    return 180.0 + crossing_phase, crossing
+
+
+def dc_gain_db(frequency, response):
+    return 20.0 * math.log10(abs(response[0]))
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--pm", action="append", default=[], metavar="NAME=FILE")
+    parser.add_argument("--ugf", action="append", default=[], metavar="NAME=FILE")
+    parser.add_argument("--gain", action="append", default=[], metavar="NAME=FILE")
+    args = parser.parse_args(argv)
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        for kind, items in (("pm", args.pm), ("ugf", args.ugf), ("gain", args.gain)):
+            for item in items:
+                name, _, path = item.partition("=")
+                if not name or not path:
+                    raise MeasureError(f"bad argument {item!r}")
+                frequency, response = read_complex(os.path.join(folder, path))
+                if kind == "pm":
+                    value = phase_margin(frequency, response)[0]
+                elif kind == "ugf":
+                    value = phase_margin(frequency, response)[1] / 1e6
+                else:
+                    value = dc_gain_db(frequency, response)
+                print(f"{name} = {value:.6g}")
+    except MeasureError as error:
+        print(f"loopgain: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
