@@ -1,0 +1,168 @@
+#!/usr/bin/env python3
+"""Residue, decisions and power of the stage and settle benches.
+
+Reads the wrdata table that the deck leaves in $SIGNOFF_DIR (BENCH.dat) and
+the schedule of benches/sequence.py, and prints the bench's figures.
+"""
+import os
+import sys
+
+import numpy as np
+
+try:
+    from benches import sequence
+except ImportError:
+    import sequence
+
+# Cf is four units, each Cs half two
+BOTTOM_WEIGHTS = {"bf": 0.5, "ba": 0.25, "bb": 0.25}
+TRIP_WINDOW = (0.065, 0.185)
+UNDECIDED = (0.3, 0.7)
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_table(path):
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}")
+    if len(lines) < 3:
+        raise MeasureError(f"{path}: fewer than two data rows")
+    names = lines[0].split()
+    if not names or names[0] != "time":
+        raise MeasureError(f"{path}: first column is not time")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(names):
+            raise MeasureError(f"{path}:{number}: {len(fields)} columns, expected {len(names)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: non-finite value")
+    if np.any(np.diff(data[:, 0]) < 0):
+        raise MeasureError(f"{path}: time goes backwards")
+    return {name: data[:, k] for k, name in enumerate(names)}
+
+
+def column(table, name):
+    if name not in table:
+        raise MeasureError(f"column {name} missing")
+    return table[name]
+
+
+def at(table, name, time_ns):
+    time = table["time"]
+    t = time_ns * 1e-9
+    if t < time[0] or t > time[-1]:
+        raise MeasureError(f"{name}: {time_ns} ns outside the run")
+    return float(np.interp(t, time, column(table, name)))
+
+
+def copy_voltage(table, side, time_ns):
+    """Charge-weighted voltage across the copy's capacitors on one side."""
+    bottom = sum(weight * at(table, f"v(xnext.xmdac.{plate}{side})", time_ns)
+                 for plate, weight in BOTTOM_WEIGHTS.items())
+    return bottom - at(table, f"v(xnext.sum{side})", time_ns)
+
+
+def level(value, supply):
+    share = value / supply
+    if UNDECIDED[0] < share < UNDECIDED[1]:
+        return None
+    return share >= UNDECIDED[1]
+
+
+def conversions(table, cycles):
+    supply = float(np.max(column(table, "v(vsup)")))
+    if supply <= 0:
+        raise MeasureError("supply column is not positive")
+    out = []
+    for cycle, times in zip(cycles, sequence.instants(cycles)):
+        if not cycle.role:
+            continue
+        vin = at(table, "v(vinp)", times.sample) - at(table, "v(vinn)", times.sample)
+        vref = at(table, "v(vrefp)", times.judge) - at(table, "v(vrefn)", times.judge)
+        high = level(at(table, "v(dh)", times.judge), supply)
+        low = level(at(table, "v(dl)", times.judge), supply)
+        residue = copy_voltage(table, "p", times.judge) - copy_voltage(table, "n", times.judge)
+        bad = high is None or low is None or (high and not low)
+        bad = bad or (high is not None and high and vin < TRIP_WINDOW[0])
+        bad = bad or (high is not None and not high and vin > TRIP_WINDOW[1])
+        bad = bad or (low is not None and not low and vin > -TRIP_WINDOW[0])
+        bad = bad or (low is not None and low and vin < -TRIP_WINDOW[1])
+        if high is None or low is None:
+            # an undecided code is judged against the worse of its readings
+            codes = [1, 0, -1]
+        else:
+            codes = [1 if high else (-1 if not low else 0)]
+        error = max(abs(residue - (2 * vin - code * vref)) for code in codes)
+        out.append({"role": cycle.role, "vin": vin, "vref": vref, "code": codes[0],
+                    "residue": residue, "error": error, "bad": bad})
+    return out
+
+
+def power_mw(table, start_ns, stop_ns):
+    time = column(table, "time")
+    mask = (time >= start_ns * 1e-9) & (time <= stop_ns * 1e-9)
+    if np.count_nonzero(mask) < 2:
+        raise MeasureError("no time points in the power window")
+    delivered = np.zeros(np.count_nonzero(mask))
+    for source, node in (("vsup", "vsup"), ("vrp", "vrp_src"), ("vrn", "vrn_src"), ("vcms", "vcm_src")):
+        delivered += -column(table, f"i({source})")[mask] * column(table, f"v({node})")[mask]
+    t = time[mask]
+    energy = np.sum(0.5 * (delivered[1:] + delivered[:-1]) * np.diff(t))
+    return 1e3 * energy / (t[-1] - t[0])
+
+
+def stage_figures(table):
+    cycles = sequence.STAGE
+    results = conversions(table, cycles)
+    if len(results) != 16:
+        raise MeasureError(f"{len(results)} judged conversions, expected 16")
+    times = sequence.instants(cycles)
+    judged = [t for c, t in zip(cycles, times) if c.role]
+    return {
+        "res_err_mv": 1e3 * max(r["error"] for r in results),
+        "bad_codes": sum(r["bad"] for r in results),
+        "power_mw": power_mw(table, judged[0].start, judged[-1].end),
+    }
+
+
+def settle_figures(table):
+    results = {r["role"]: r for r in conversions(table, sequence.SETTLE)}
+    for role in ("up", "up_long", "down", "down_long"):
+        if role not in results:
+            raise MeasureError(f"conversion {role} missing")
+    up = abs(results["up"]["residue"] - results["up_long"]["residue"])
+    down = abs(results["down"]["residue"] - results["down_long"]["residue"])
+    return {"err_mv": 1e3 * max(up, down), "up_mv": 1e3 * up, "down_mv": 1e3 * down}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1 or argv[0] not in ("stage", "settle"):
+        print("usage: residue.py stage|settle", file=sys.stderr)
+        return 2
+    bench = argv[0]
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        table = read_table(os.path.join(folder, f"{bench}.dat"))
+        figures = stage_figures(table) if bench == "stage" else settle_figures(table)
+    except MeasureError as error:
+        print(f"residue: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

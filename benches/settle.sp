@@ -1,0 +1,54 @@
+* cromdac settle bench: full-scale steps with the normal p2 and a p2 four times longer
+.include spice/cromdac.spice
+.include benches/nextstage.spice
+.include benches/settle_sources.spice
+
+* supply and references
+vsup vsup 0 {vdd}
+rsup vsup vdd 1
+vrp vrp_src 0 0.85
+rrp vrp_src vrefp 5
+vrn vrn_src 0 0.35
+rrn vrn_src vrefn 5
+vcms vcm_src 0 0.6
+rcm vcm_src vcm 5
+
+* phases and input through 50 ohm
+rp1e p1e_src p1e 50
+rp1 p1_src p1 50
+rp2 p2_src p2 50
+rp2e p2e_src p2e 50
+rinp vinp_src vinp 50
+rinn vinn_src vinn 50
+
+* test mode and force lines held low
+vlow low 0 0
+rtm low tm_en 50
+rfen low fen 50
+rfup low fup 50
+rfdn low fdn 50
+
+xdut vdd 0 vinp vinn vrefp vrefn vcm p1 p1e p2 tm_en fen fup fdn voutp voutn dh dl tp tn cromdac
+xnext vdd 0 voutp voutn vrefp vrefn vcm p2 p2e p1 nextstage
+
+* pins and the controller's inputs
+ctp tp 0 10p
+ctn tn 0 10p
+cdh dh 0 10f
+cdl dl 0 10f
+
+.option method=gear reltol=1e-4
+.save v(vinp) v(vinn) v(vrefp) v(vrefn) v(dh) v(dl) v(voutp) v(voutn)
+.save v(xnext.sump) v(xnext.sumn)
+.save v(xnext.xmdac.bfp) v(xnext.xmdac.bap) v(xnext.xmdac.bbp)
+.save v(xnext.xmdac.bfn) v(xnext.xmdac.ban) v(xnext.xmdac.bbn)
+.save i(vsup) i(vrp) i(vrn) i(vcms) v(vsup) v(vrp_src) v(vrn_src) v(vcm_src)
+.tran 20p {tstop}
+
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata settle.dat v(vinp) v(vinn) v(vrefp) v(vrefn) v(dh) v(dl) v(voutp) v(voutn) v(xnext.sump) v(xnext.sumn) v(xnext.xmdac.bfp) v(xnext.xmdac.bap) v(xnext.xmdac.bbp) v(xnext.xmdac.bfn) v(xnext.xmdac.ban) v(xnext.xmdac.bbn) i(vsup) i(vrp) i(vrn) i(vcms) v(vsup) v(vrp_src) v(vrn_src) v(vcm_src)
+.endc
+.end

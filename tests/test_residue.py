@@ -1,0 +1,176 @@
+import numpy as np
+import pytest
+
+from benches import residue, sequence
+
+COLUMNS = ["v(vinp)", "v(vinn)", "v(vrefp)", "v(vrefn)", "v(dh)", "v(dl)",
+           "v(xnext.sump)", "v(xnext.sumn)",
+           "v(xnext.xmdac.bfp)", "v(xnext.xmdac.bap)", "v(xnext.xmdac.bbp)",
+           "v(xnext.xmdac.bfn)", "v(xnext.xmdac.ban)", "v(xnext.xmdac.bbn)",
+           "i(vsup)", "i(vrp)", "i(vrn)", "i(vcms)",
+           "v(vsup)", "v(vrp_src)", "v(vrn_src)", "v(vcm_src)"]
+
+
+def ideal_table(cycles, errors=None, plate_errors=None, residues=None, flip_high=()):
+    """Signals of a perfect stage, with optional errors (V) on chosen cycles."""
+    errors = errors or {}
+    plate_errors = plate_errors or {}
+    residues = residues or {}
+    times = sequence.instants(cycles)
+    time = np.arange(0.0, times[-1].end, 0.05) * 1e-9
+    table = {name: np.zeros_like(time) for name in COLUMNS}
+    table["time"] = time
+    table["v(vrefp)"][:] = 0.85
+    table["v(vrefn)"][:] = 0.35
+    table["v(vsup)"][:] = 1.2
+    table["v(vrp_src)"][:] = 0.85
+    table["v(vrn_src)"][:] = 0.35
+    table["v(vcm_src)"][:] = 0.6
+    table["i(vsup)"][:] = -1e-3
+    table["i(vrp)"][:] = -10e-6
+    table["i(vrn)"][:] = 10e-6
+    table["v(xnext.sump)"][:] = 0.4
+    table["v(xnext.sumn)"][:] = 0.4
+    for k, (cycle, span) in enumerate(zip(cycles, times)):
+        inside = (time >= span.start * 1e-9) & (time < span.end * 1e-9)
+        high = cycle.vin > 0.125
+        low = cycle.vin > -0.125
+        if k in flip_high:
+            high = not high
+        code = 1 if high else (-1 if not low else 0)
+        value = residues.get(k, 2 * cycle.vin - code * 0.5) + errors.get(k, 0.0)
+        table["v(vinp)"][inside] = 0.6 + cycle.vin / 2
+        table["v(vinn)"][inside] = 0.6 - cycle.vin / 2
+        table["v(dh)"][inside] = 1.2 if high else 0.0
+        table["v(dl)"][inside] = 1.2 if low else 0.0
+        for plate in ("bf", "ba", "bb"):
+            extra = plate_errors.get((k, plate), 0.0)
+            table[f"v(xnext.xmdac.{plate}p)"][inside] = 0.6 + value / 2 + extra
+            table[f"v(xnext.xmdac.{plate}n)"][inside] = 0.6 - value / 2
+    return table
+
+
+def write(path, table):
+    names = ["time"] + COLUMNS
+    data = np.column_stack([table[name] for name in names])
+    np.savetxt(path, data, header=" ".join(names), comments="", fmt="%.9e")
+
+
+def judged_index(cycles, n):
+    return [k for k, c in enumerate(cycles) if c.role][n]
+
+
+def test_perfect_stage():
+    figures = residue.stage_figures(ideal_table(sequence.STAGE))
+    assert figures["res_err_mv"] < 0.01
+    assert figures["bad_codes"] == 0
+    assert figures["power_mw"] == pytest.approx(1.2 + 0.0085 - 0.0035, rel=1e-6)
+
+
+@pytest.mark.parametrize("error", [3e-3, -3e-3])
+def test_known_error_either_sign(error):
+    k = judged_index(sequence.STAGE, 5)
+    figures = residue.stage_figures(ideal_table(sequence.STAGE, errors={k: error}))
+    assert figures["res_err_mv"] == pytest.approx(3.0, abs=0.01)
+
+
+def test_largest_error_whatever_its_place():
+    first, last = judged_index(sequence.STAGE, 0), judged_index(sequence.STAGE, 15)
+    a = residue.stage_figures(ideal_table(sequence.STAGE, errors={first: 2e-3, last: 1e-3}))
+    b = residue.stage_figures(ideal_table(sequence.STAGE, errors={first: 1e-3, last: 2e-3}))
+    assert a["res_err_mv"] == pytest.approx(2.0, abs=0.01)
+    assert b["res_err_mv"] == pytest.approx(2.0, abs=0.01)
+
+
+def test_capacitor_weights():
+    # Cf holds half of a side's charge, so 4 mV on its plate alone is 2 mV
+    k = judged_index(sequence.STAGE, 3)
+    table = ideal_table(sequence.STAGE, plate_errors={(k, "bf"): 4e-3})
+    assert residue.stage_figures(table)["res_err_mv"] == pytest.approx(2.0, abs=0.01)
+    table = ideal_table(sequence.STAGE, plate_errors={(k, "ba"): 4e-3})
+    assert residue.stage_figures(table)["res_err_mv"] == pytest.approx(1.0, abs=0.01)
+
+
+def test_wrong_decision_is_a_bad_code():
+    k = judged_index(sequence.STAGE, 0)   # vin = +0.5, so H must be above
+    figures = residue.stage_figures(ideal_table(sequence.STAGE, flip_high={k}))
+    assert figures["bad_codes"] == 1
+    # residue still follows the wrong code, so the error stays small
+    assert figures["res_err_mv"] < 0.01
+
+
+def test_residue_not_following_code_is_an_error():
+    k = judged_index(sequence.STAGE, 1)   # vin = -0.5, residue should be -0.5
+    table = ideal_table(sequence.STAGE, residues={k: 0.5})
+    assert residue.stage_figures(table)["res_err_mv"] == pytest.approx(1000.0, abs=0.1)
+
+
+def test_undecided_comparator_is_a_bad_code():
+    table = ideal_table(sequence.STAGE)
+    k = judged_index(sequence.STAGE, 4)
+    span = sequence.instants(sequence.STAGE)[k]
+    inside = (table["time"] >= span.start * 1e-9) & (table["time"] < span.end * 1e-9)
+    table["v(dh)"][inside] = 0.6
+    assert residue.stage_figures(table)["bad_codes"] == 1
+
+
+def settle_table(up_mv, down_mv):
+    roles = {c.role: k for k, c in enumerate(sequence.SETTLE) if c.role}
+    return ideal_table(sequence.SETTLE, errors={roles["up"]: up_mv * 1e-3,
+                                                roles["down"]: -down_mv * 1e-3})
+
+
+def test_settle_picks_worst_in_both_orders():
+    a = residue.settle_figures(settle_table(1.5, 0.7))
+    b = residue.settle_figures(settle_table(0.7, 1.5))
+    assert a["err_mv"] == pytest.approx(1.5, abs=0.01)
+    assert b["err_mv"] == pytest.approx(1.5, abs=0.01)
+    assert a["up_mv"] == pytest.approx(1.5, abs=0.01)
+    assert b["down_mv"] == pytest.approx(1.5, abs=0.01)
+
+
+def test_cli(tmp_path, capsys, monkeypatch):
+    write(tmp_path / "stage.dat", ideal_table(sequence.STAGE))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert residue.main(["stage"]) == 0
+    out = capsys.readouterr().out
+    assert "res_err_mv = " in out and "bad_codes = 0" in out
+
+
+def test_cli_missing_file(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert residue.main(["settle"]) == 1
+
+
+def test_cli_missing_column(tmp_path, monkeypatch):
+    table = ideal_table(sequence.STAGE)
+    del table["v(dl)"]
+    names = ["time"] + [n for n in COLUMNS if n != "v(dl)"]
+    np.savetxt(tmp_path / "stage.dat", np.column_stack([table[n] for n in names]),
+               header=" ".join(names), comments="")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert residue.main(["stage"]) == 1
+
+
+def test_cli_garbled(tmp_path, monkeypatch):
+    write(tmp_path / "stage.dat", ideal_table(sequence.STAGE))
+    text = (tmp_path / "stage.dat").read_text().splitlines()
+    text[100] = text[100].replace("e", "x", 1)
+    (tmp_path / "stage.dat").write_text("\n".join(text))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert residue.main(["stage"]) == 1
+
+
+def test_truncated_run_fails(tmp_path, monkeypatch):
+    table = ideal_table(sequence.STAGE)
+    keep = table["time"] < 300e-9
+    write(tmp_path / "stage.dat", {k: v[keep] for k, v in table.items()})
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert residue.main(["stage"]) == 1
+
+
+def test_generated_sources_are_current(tmp_path):
+    sequence.write_all(tmp_path)
+    for name in sequence.SCHEDULES:
+        committed = (sequence.Path(sequence.__file__).parent / f"{name}_sources.spice").read_text()
+        assert (tmp_path / f"{name}_sources.spice").read_text() == committed
