@@ -43,7 +43,7 @@ cdl dl 0 10f
 .save v(xnext.xmdac.bfp) v(xnext.xmdac.bap) v(xnext.xmdac.bbp)
 .save v(xnext.xmdac.bfn) v(xnext.xmdac.ban) v(xnext.xmdac.bbn)
 .save i(vsup) i(vrp) i(vrn) i(vcms) v(vsup) v(vrp_src) v(vrn_src) v(vcm_src)
-.tran 20p {tstop}
+.tran 100p {tstop}
 
 .control
 run

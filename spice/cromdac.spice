@@ -21,8 +21,8 @@ xlogic vdd vss p1 p1e p2 fen fup fdn hp hn lp ln
 
 * test path
 xtmux vdd vss voutp voutn tm_en bufp bufn tmux
-xtbufp vdd vss bufp tp tbn tbp tm_en tbuf
-xtbufn vdd vss bufn tn tbn tbp tm_en tbuf
+xtbufp vdd vss bufp tp tbn tbp tm_en tp tbuf
+xtbufn vdd vss bufn tn tbn tbp tm_en tn tbuf
 
 * wire loads between leaves, estimated from the floorplan
 cw_sump sump vss 8f

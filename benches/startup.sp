@@ -1,0 +1,52 @@
+* cromdac startup bench: bias from an all-zero state, supply ramped from 0 in {tramp}
+.include spice/cromdac.spice
+
+* The whole stage is the bias leaf's load. Every source ramps with the supply, so at t = 0
+* all nodes sit at zero and the core has to leave its zero-current state by itself.
+.csparam tstop = {tramp + 6u}
+.csparam tsample = {tramp + 5u}
+
+* supply and references
+vsup vsup 0 dc {vdd} pwl(0 0 {tramp} {vdd})
+rsup vsup vdd 1
+vrp vrp_src 0 dc 0.85 pwl(0 0 {tramp} 0.85)
+rrp vrp_src vrefp 5
+vrn vrn_src 0 dc 0.35 pwl(0 0 {tramp} 0.35)
+rrn vrn_src vrefn 5
+vcms vcm_src 0 dc 0.6 pwl(0 0 {tramp} 0.6)
+rcm vcm_src vcm 5
+
+* stage held in p1 with a zero input, test path off
+rinp vcm_src vinp 50
+rinn vcm_src vinn 50
+rp1 vsup p1 50
+rp1e vsup p1e 50
+rp2 0 p2 50
+rtm 0 tm_en 50
+rfen 0 fen 50
+rfup 0 fup 50
+rfdn 0 fdn 50
+
+xdut vdd 0 vinp vinn vrefp vrefn vcm p1 p1e p2 tm_en fen fup fdn voutp voutn dh dl tp tn cromdac
+ctp tp 0 10p
+ctn tn 0 10p
+
+.option method=gear reltol=1e-4
+.save v(xdut.xbias.nr)
+
+.control
+* operating point at full supply, from the sources' dc values
+op
+let reference_op = v(xdut.xbias.nr)
+if reference_op < 0.02
+  echo "startup: operating point has the core off (v(nr) = $&reference_op V)"
+  quit 1
+end
+echo "startup: core resistor at $&reference_op V in the operating point"
+
+tran 50n $&tstop uic
+meas tran reference_end find v(xdut.xbias.nr) at=$&tsample
+let ratio = reference_end / op1.reference_op
+echo "iref_ratio = $&ratio"
+.endc
+.end

@@ -1,0 +1,71 @@
+* testgain: stage in test mode at the 1 MHz test clock, forced codes read at the pins and inside
+.include spice/cromdac.spice
+.include benches/nextstage.spice
+
+* supply and references
+vsup vsup 0 {vdd}
+rsup vsup vdd 1
+vrp vrp_src 0 0.85
+rrp vrp_src vrefp 5
+vrn vrn_src 0 0.35
+rrn vrn_src vrefn 5
+vcms vcm_src 0 0.6
+rcm vcm_src vcm 5
+
+* test clock: the 40 MHz phases stretched to a 1 us period
+* The phases start high, so the operating point is solved in p1 with the summing nodes held at
+* vcmi. Solved with every phase low, the slow corner found no operating point.
+vp1e p1e_src 0 pulse({vdd} 0 463.9n 0.1n 0.1n 535.9n 1u)
+vp1 p1_src 0 pulse({vdd} 0 475.9n 0.1n 0.1n 523.9n 1u)
+vp2 p2_src 0 pulse(0 {vdd} 500n 0.1n 0.1n 475.8n 1u)
+vp2e p2e_src 0 pulse(0 {vdd} 500n 0.1n 0.1n 463.8n 1u)
+rp1e p1e_src p1e 50
+rp1 p1_src p1 50
+rp2 p2_src p2 50
+rp2e p2e_src p2e 50
+
+* test mode on, codes forced
+vhigh high 0 {vdd}
+rtm high tm_en 50
+rfen fen_src fen 50
+rfup fup_src fup 50
+rfdn fdn_src fdn 50
+
+* Codes and inputs change 100 ns into p2, where neither the stage nor its force latch samples.
+* Two warm-up cycles decided by the comparators (fen low, -0.5 and +0.5 V), then forced +1 and -1
+* at 0.35 and 0.5 V, alternating in sign, so each residue sign gets a two-point slope.
+* The warm-up matters: the stage leaves its operating point with the output common mode near
+* 1.1 V and comes down by about a third of the remaining error each cycle. Above about 1.05 V
+* the buffers' PMOS output stage runs out of headroom and the pins fall behind.
+vfen fen_src 0 pwl(0 0 1600n 0 1600.1n {vdd})
+vfup fup_src 0 pwl(0 0 600n 0 600.1n {vdd} 2600n {vdd} 2600.1n 0 3600n 0 3600.1n {vdd} 4600n {vdd}
++ 4600.1n 0)
+vfdn fdn_src 0 pwl(0 {vdd} 600n {vdd} 600.1n 0 2600n 0 2600.1n {vdd} 3600n {vdd} 3600.1n 0 4600n 0
++ 4600.1n {vdd})
+vinp_src vinp_src 0 pwl(0 0.35 600n 0.35 600.1n 0.85 1600n 0.85 1600.1n 0.775 2600n 0.775 2600.1n 0.425
++ 3600n 0.425 3600.1n 0.85 4600n 0.85 4600.1n 0.35)
+vinn_src vinn_src 0 pwl(0 0.85 600n 0.85 600.1n 0.35 1600n 0.35 1600.1n 0.425 2600n 0.425 2600.1n 0.775
++ 3600n 0.775 3600.1n 0.35 4600n 0.35 4600.1n 0.85)
+rinp vinp_src vinp 50
+rinn vinn_src vinn 50
+
+xdut vdd 0 vinp vinn vrefp vrefn vcm p1 p1e p2 tm_en fen fup fdn voutp voutn dh dl tp tn cromdac
+xnext vdd 0 voutp voutn vrefp vrefn vcm p2 p2e p1 nextstage
+
+* pins and the controller's inputs
+ctp tp 0 10p
+ctn tn 0 10p
+cdh dh 0 10f
+cdl dl 0 10f
+
+.option method=gear reltol=1e-4
+.save v(p1e) v(p2e) v(fen) v(fup) v(fdn) v(vinp) v(vinn) v(tp) v(tn) v(voutp) v(voutn)
+.tran 10n 6u
+
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata testgain.dat v(p1e) v(p2e) v(fen) v(fup) v(fdn) v(vinp) v(vinn) v(tp) v(tn) v(voutp) v(voutn)
+.endc
+.end

@@ -1,0 +1,108 @@
+Design review
+=============
+
+The plan was reviewed before design started, by reading the specification, the plan, the locked
+limits and the kit's model cards. Each finding below was shown with a concrete failing case, and
+the plan was changed before any circuit was drawn. A second reading of the plan added C1 to C3.
+Nothing here eases a limit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - Key
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - With the reference dropping to 0.48 V, a clipped residue at Vin = +0.5 V reads 20 to 40 mV wrong.
+     - misses function rows
+     - The residue is compared unclipped with 2 Vin - D Vref, with Vref taken at the pins during p2.
+       References come through 5 ohm and the ladder draws at most 50 uA. Wrong decisions are
+       counted apart in ``stage.bad_codes``.
+     - stage bench (conversions at both full-scale ends), goal on ``stage.bad_codes``
+   * - R2
+     - In the p2 state the summing nodes and cmc have no DC path, so the operating point of the
+       static decks is set by leakage.
+     - misses loop, noise and model rows
+     - Bench-only 1 Tohm paths to levels from a short switched transient. Each static deck prints
+       its output common mode and fails beyond 20 mV from VCM. Transients judge only after 8
+       warm-up conversions.
+     - loop, noise decks (``ocm_mv``), stage schedule in ``benches/sequence.py``
+   * - R3
+     - A probe at the mdac port leaves the common-mode loop closed inside the OTA and never sees
+       its crossing.
+     - misses cm_phase_margin
+     - The CMFB is its own leaf driving the OTA's cmc input. The loop deck breaks the differential
+       loop between ota and mdac and the common-mode loop between cmfb and cmc.
+     - loop bench, two Tian probes
+   * - R4
+     - The test buffers hand over between input pairs near 0.6 V, inside the residue range, which
+       gives a 0.4 to 0.6 % sigma gain error.
+     - risk to test_gain
+     - Gain is fitted from readings whose residues keep one sign, on each sign, and averaged.
+     - testgain bench. The mismatch run and the calibration mux position are pending (C2).
+   * - R5
+     - Near metastability both comparator outputs pass mid-rail and two reference switches of one
+       half can close together.
+     - risk
+     - A valid gate passes a comparator only once its outputs have split. A one-hot selection is
+       set during p2 and released when p2 falls. fup and fdn together force 0, and the force lines
+       are retimed by a latch transparent during p1.
+     - select deck (``select.overlap``, ``select.missing``)
+   * - R6
+     - A one-pole budget at the typical corner leaves 8 to 20 mV of settling error at ss_hot.
+     - misses settling
+     - The budget is set at ss_hot with the two-pole envelope and a 0.75 V step: loop bandwidth of
+       180 MHz at ss_hot, about 560 MHz OTA unity gain at tt, phase margin target 65 degrees.
+     - settle bench at every corner
+   * - R7
+     - A single-pole model is off by 0.9 to 1 mV against a Miller loop.
+     - misses model_agreement
+     - The model's linear region is the closed-loop two-pole response, with separate slew rates.
+     - pending: the model is not built yet
+   * - R8
+     - The locked rows imply about 164 runs, about 35 minutes on 8 cores.
+     - risk
+     - Per-run limits (whole-stage transient 2 CPU minutes, trip sample 10 s), one settle transient
+       with both phase lengths, about 60 decisions a trip ramp.
+     - CPU times in ``doc/runtimes.rst``
+   * - R9
+     - At ss, 1.14 V and -40 C a transmission gate at 0.6 V is 10 kohm or worse, which hangs every
+       D = 0 conversion on a slow VCM switch.
+     - misses function and phase_margin
+     - Cs is split into halves, and D = 0 takes one half to VREFP and the other to VREFN, so no
+       reference switch sits at 0.6 V. Input and Cf switches are sized at ss_cold and 0.6 V. The
+       sequences include Vin of 0 and +/-60 mV.
+     - stage bench at ss_cold, loop bench at zero residue
+   * - R10
+     - The next stage samples through its own switch, so a residue settled at voutp can be far off
+       on the next stage's capacitors.
+     - misses settling and function
+     - ``settle.err_mv`` and ``stage.res_err_mv`` are taken on the copy's capacitors when p2e falls.
+     - stage and settle benches
+   * - C1
+     - The wires between ota, cmfb and mdac (summing nodes and outputs) are never extracted. 2 fF
+       of coupling from an output to its own summing node alone moves a full-scale residue by
+       4 mV.
+     - misses function on silicon
+     - To be drawn as one core cell that places and routes ota, cmfb and mdac, with DRC, LVS and
+       its extracted netlist used for the rows.
+     - pending (``layout-core``): no layout exists yet
+   * - C2
+     - Each one-sign fit still spans the buffer's pair hand-over, so pair offsets that differ by
+       2 mV give a 0.4 % gain error against 0.2 % allowed, and the nominal testgain run cannot see
+       it.
+     - risk to test_gain
+     - To be built: the mux position that feeds VREFP, VCM and VREFN to the buffers, gain readings
+       corrected for buffer offset, and a fixed-seed mismatch run of testgain.
+     - pending (``testgain-mismatch``, ``tmux-calibration``)
+   * - C3
+     - dh and dl were valid only until p1e rose, so a controller clocked with p1 could capture the
+       comparators' reset values after clock-tree delay.
+     - misses the test mode
+     - dh and dl are held in latches transparent during p2, so they stay valid through the next
+       p1. The controller is to capture them on the rising edge of p1, with its input constraints
+       taken from that timing.
+     - logic leaf (latches). The controller and its constraints are pending (``controller-rtl``).

@@ -1,0 +1,250 @@
+v {xschem version=3.4.6 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {bias: constant-gm reference, start-up, OTA and CMFB biases, vcmi, test-buffer biases} -200 -400 0 0 0.4 0.4 {}
+C {iopin.sym} -400 -300 0 0 {name=p1 lab=vdd}
+C {iopin.sym} -400 -260 0 0 {name=p2 lab=vss}
+C {ipin.sym} -400 -220 0 0 {name=p3 lab=tm_en}
+C {opin.sym} -400 -180 0 0 {name=p4 lab=vcmi}
+C {opin.sym} -400 -140 0 0 {name=p5 lab=vbn}
+C {opin.sym} -400 -100 0 0 {name=p6 lab=vbnc}
+C {opin.sym} -400 -60 0 0 {name=p7 lab=vbp}
+C {opin.sym} -400 -20 0 0 {name=p8 lab=vbpc}
+C {opin.sym} -400 20 0 0 {name=p9 lab=vcmb}
+C {opin.sym} -400 60 0 0 {name=p10 lab=tbn}
+C {opin.sym} -400 100 0 0 {name=p11 lab=tbp}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 100 0 0 {name=Mc1 l=1u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 70 0 0 {name=l1 sig_type=std_logic lab=nc}
+C {lab_pin.sym} 80 100 0 1 {name=l2 sig_type=std_logic lab=nc}
+C {lab_pin.sym} 120 130 0 0 {name=l3 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 120 100 0 0 {name=l4 sig_type=std_logic lab=vss}
+T {constant-gm core, unit device} 140 140 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 100 0 0 {name=Mc2 l=1u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 70 0 0 {name=l5 sig_type=std_logic lab=pg}
+C {lab_pin.sym} 380 100 0 1 {name=l6 sig_type=std_logic lab=nc}
+C {lab_pin.sym} 420 130 0 0 {name=l7 sig_type=std_logic lab=nr}
+C {lab_pin.sym} 420 100 0 0 {name=l8 sig_type=std_logic lab=vss}
+T {constant-gm core, 4 units, weak inversion: gm of Mc1 about 1.4/R} 440 140 0 0 0.15 0.15 {}
+C {sg13g2_pr/rsil.sym} 700 100 0 0 {name=Rc w=0.5u l=280u model=rsil body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 700 70 0 0 {name=l9 sig_type=std_logic lab=nr}
+C {lab_pin.sym} 700 130 0 0 {name=l10 sig_type=std_logic lab=vss}
+T {core resistor 4 kohm, 21 uA per branch at tt} 740 140 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 100 0 0 {name=Mc3 l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 130 0 0 {name=l11 sig_type=std_logic lab=pg}
+C {lab_pin.sym} 980 100 0 1 {name=l12 sig_type=std_logic lab=pg}
+C {lab_pin.sym} 1020 70 0 0 {name=l13 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1020 100 0 0 {name=l14 sig_type=std_logic lab=vdd}
+T {core PMOS mirror} 1040 140 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 100 0 0 {name=Mc4 l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1320 130 0 0 {name=l15 sig_type=std_logic lab=nc}
+C {lab_pin.sym} 1280 100 0 1 {name=l16 sig_type=std_logic lab=pg}
+C {lab_pin.sym} 1320 70 0 0 {name=l17 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1320 100 0 0 {name=l18 sig_type=std_logic lab=vdd}
+T {core PMOS mirror} 1340 140 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 100 0 0 {name=Ms1 l=10u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 130 0 0 {name=l19 sig_type=std_logic lab=su}
+C {lab_pin.sym} 1580 100 0 1 {name=l20 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1620 70 0 0 {name=l21 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1620 100 0 0 {name=l22 sig_type=std_logic lab=vdd}
+T {start-up pull-up, under 1 uA} 1640 140 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 360 0 0 {name=Ms2 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 330 0 0 {name=l23 sig_type=std_logic lab=su}
+C {lab_pin.sym} 80 360 0 1 {name=l24 sig_type=std_logic lab=nc}
+C {lab_pin.sym} 120 390 0 0 {name=l25 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 120 360 0 0 {name=l26 sig_type=std_logic lab=vss}
+T {start-up sense: pulls su low once the core conducts} 140 400 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 360 0 0 {name=Ms3 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 330 0 0 {name=l27 sig_type=std_logic lab=pg}
+C {lab_pin.sym} 380 360 0 1 {name=l28 sig_type=std_logic lab=su}
+C {lab_pin.sym} 420 390 0 0 {name=l29 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 420 360 0 0 {name=l30 sig_type=std_logic lab=vss}
+T {start-up kick: pulls pg down while the core is off} 440 400 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 360 0 0 {name=Mp1 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 720 390 0 0 {name=l31 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 680 360 0 1 {name=l32 sig_type=std_logic lab=pg}
+C {lab_pin.sym} 720 330 0 0 {name=l33 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 720 360 0 0 {name=l34 sig_type=std_logic lab=vdd}
+T {10 uA unit source} 740 400 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 360 0 0 {name=Mna l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 330 0 0 {name=l35 sig_type=std_logic lab=qa}
+C {lab_pin.sym} 980 360 0 1 {name=l36 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 1020 390 0 0 {name=l37 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1020 360 0 0 {name=l38 sig_type=std_logic lab=vss}
+T {vbn: 10 uA in 1 um, so a 1.75 um sink finger carries 18.4 uA; drain held at the cascode level} 1040 400 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 360 0 0 {name=Mnb l=0.2u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 330 0 0 {name=l39 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 1280 360 0 1 {name=l40 sig_type=std_logic lab=vbnc}
+C {lab_pin.sym} 1320 390 0 0 {name=l41 sig_type=std_logic lab=qa}
+C {lab_pin.sym} 1320 360 0 0 {name=l42 sig_type=std_logic lab=vss}
+T {one finger of the NMOS cascode} 1340 400 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 360 0 0 {name=Mp2 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 390 0 0 {name=l43 sig_type=std_logic lab=vbnc}
+C {lab_pin.sym} 1580 360 0 1 {name=l44 sig_type=std_logic lab=pg}
+C {lab_pin.sym} 1620 330 0 0 {name=l45 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1620 360 0 0 {name=l46 sig_type=std_logic lab=vdd}
+T {10 uA unit source} 1640 400 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 620 0 0 {name=Mnc l=3u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 590 0 0 {name=l47 sig_type=std_logic lab=vbnc}
+C {lab_pin.sym} 80 620 0 1 {name=l48 sig_type=std_logic lab=vbnc}
+C {lab_pin.sym} 120 650 0 0 {name=l49 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 120 620 0 0 {name=l50 sig_type=std_logic lab=vss}
+T {vbnc about 0.83 V: folding node near 0.3 V} 140 660 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 620 0 0 {name=Mn1 l=1u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 590 0 0 {name=l51 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 380 620 0 1 {name=l52 sig_type=std_logic lab=nc}
+C {lab_pin.sym} 420 650 0 0 {name=l53 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 420 620 0 0 {name=l54 sig_type=std_logic lab=vss}
+T {10 uA unit sink} 440 660 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 620 0 0 {name=Mpd l=0.3u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 720 650 0 0 {name=l55 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 680 620 0 1 {name=l56 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 720 590 0 0 {name=l57 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 720 620 0 0 {name=l58 sig_type=std_logic lab=vdd}
+T {vbp: one finger of the OTA tail} 740 660 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 620 0 0 {name=Mn2 l=1u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 590 0 0 {name=l59 sig_type=std_logic lab=vbpc}
+C {lab_pin.sym} 980 620 0 1 {name=l60 sig_type=std_logic lab=nc}
+C {lab_pin.sym} 1020 650 0 0 {name=l61 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1020 620 0 0 {name=l62 sig_type=std_logic lab=vss}
+T {10 uA unit sink} 1040 660 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 620 0 0 {name=Mpe l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1320 650 0 0 {name=l63 sig_type=std_logic lab=vbpc}
+C {lab_pin.sym} 1280 620 0 1 {name=l64 sig_type=std_logic lab=vbpc}
+C {lab_pin.sym} 1320 590 0 0 {name=l65 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1320 620 0 0 {name=l66 sig_type=std_logic lab=vdd}
+T {vbpc about 0.35 V: top sources keep 0.25 V} 1340 660 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 620 0 0 {name=Mrt l=0.3u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 650 0 0 {name=l67 sig_type=std_logic lab=rs}
+C {lab_pin.sym} 1580 620 0 1 {name=l68 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 1620 590 0 0 {name=l69 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1620 620 0 0 {name=l70 sig_type=std_logic lab=vdd}
+T {replica of one tenth of an OTA half: tail finger} 1640 660 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 880 0 0 {name=Mri l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 910 0 0 {name=l71 sig_type=std_logic lab=rf}
+C {lab_pin.sym} 80 880 0 1 {name=l72 sig_type=std_logic lab=vcmi}
+C {lab_pin.sym} 120 850 0 0 {name=l73 sig_type=std_logic lab=rs}
+C {lab_pin.sym} 120 880 0 0 {name=l74 sig_type=std_logic lab=rs}
+T {replica input finger at vcmi} 140 920 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 880 0 0 {name=Mrn l=0.5u w=1.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 850 0 0 {name=l75 sig_type=std_logic lab=rf}
+C {lab_pin.sym} 380 880 0 1 {name=l76 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 420 910 0 0 {name=l77 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 420 880 0 0 {name=l78 sig_type=std_logic lab=vss}
+T {replica sink finger} 440 920 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 880 0 0 {name=Mrnc l=0.2u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 720 850 0 0 {name=l79 sig_type=std_logic lab=rx}
+C {lab_pin.sym} 680 880 0 1 {name=l80 sig_type=std_logic lab=vbnc}
+C {lab_pin.sym} 720 910 0 0 {name=l81 sig_type=std_logic lab=rf}
+C {lab_pin.sym} 720 880 0 0 {name=l82 sig_type=std_logic lab=vss}
+T {replica NMOS cascode finger} 740 920 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 880 0 0 {name=Mrpc l=0.2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 910 0 0 {name=l83 sig_type=std_logic lab=rx}
+C {lab_pin.sym} 980 880 0 1 {name=l84 sig_type=std_logic lab=vbpc}
+C {lab_pin.sym} 1020 850 0 0 {name=l85 sig_type=std_logic lab=rt}
+C {lab_pin.sym} 1020 880 0 0 {name=l86 sig_type=std_logic lab=vdd}
+T {replica PMOS cascode finger} 1040 920 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 880 0 0 {name=Mrp l=0.2u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1320 910 0 0 {name=l87 sig_type=std_logic lab=rt}
+C {lab_pin.sym} 1280 880 0 1 {name=l88 sig_type=std_logic lab=rx}
+C {lab_pin.sym} 1320 850 0 0 {name=l89 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1320 880 0 0 {name=l90 sig_type=std_logic lab=vdd}
+T {replica top-source finger: rx equals the OTA's first-stage common mode} 1340 920 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 880 0 0 {name=Mr2 l=0.2u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 910 0 0 {name=l91 sig_type=std_logic lab=vcmb}
+C {lab_pin.sym} 1580 880 0 1 {name=l92 sig_type=std_logic lab=rx}
+C {lab_pin.sym} 1620 850 0 0 {name=l93 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1620 880 0 0 {name=l94 sig_type=std_logic lab=vdd}
+T {one finger of the OTA second stage} 1640 920 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 1140 0 0 {name=Mrl l=0.5u w=0.32u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 1110 0 0 {name=l95 sig_type=std_logic lab=vcmb}
+C {lab_pin.sym} 80 1140 0 1 {name=l96 sig_type=std_logic lab=vcmb}
+C {lab_pin.sym} 120 1170 0 0 {name=l97 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 120 1140 0 0 {name=l98 sig_type=std_logic lab=vss}
+T {one finger of the OTA load: vcmb is the cmc level for a 0.6 V output} 140 1180 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1140 0 0 {name=Mn3 l=1u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 1110 0 0 {name=l99 sig_type=std_logic lab=vcmi}
+C {lab_pin.sym} 380 1140 0 1 {name=l100 sig_type=std_logic lab=nc}
+C {lab_pin.sym} 420 1170 0 0 {name=l101 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 420 1140 0 0 {name=l102 sig_type=std_logic lab=vss}
+T {42 uA sink for vcmi: 6 kohm at the node} 440 1180 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 1140 0 0 {name=Mpv l=1u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 720 1170 0 0 {name=l103 sig_type=std_logic lab=vcmi}
+C {lab_pin.sym} 680 1140 0 1 {name=l104 sig_type=std_logic lab=vcmi}
+C {lab_pin.sym} 720 1110 0 0 {name=l105 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 720 1140 0 0 {name=l106 sig_type=std_logic lab=vdd}
+T {vcmi = vdd - Vsg: 0.34 V at tt, 0.28 V at ss_hot, 0.40 V at ff_cold; it falls with PMOS Vt, so the OTA tail keeps headroom at ss_cold} 740 1180 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1000 1140 0 0 {name=Cv model=cap_cmim w=44u l=44u m=1 spiceprefix=X}
+C {lab_pin.sym} 1000 1110 0 0 {name=l107 sig_type=std_logic lab=vcmi}
+C {lab_pin.sym} 1000 1170 0 0 {name=l108 sig_type=std_logic lab=vss}
+T {vcmi decoupling 2.9 pF: the top-plate reset kicks vcmi by 4 mV (common mode) and it recovers with 18 ns} 1040 1180 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 1140 0 0 {name=Mi1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 1110 0 0 {name=l109 sig_type=std_logic lab=tm_n}
+C {lab_pin.sym} 1280 1140 0 1 {name=l110 sig_type=std_logic lab=tm_en}
+C {lab_pin.sym} 1320 1170 0 0 {name=l111 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1320 1140 0 0 {name=l112 sig_type=std_logic lab=vss}
+T {tm_en inverter} 1340 1180 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1140 0 0 {name=Mi2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 1170 0 0 {name=l113 sig_type=std_logic lab=tm_n}
+C {lab_pin.sym} 1580 1140 0 1 {name=l114 sig_type=std_logic lab=tm_en}
+C {lab_pin.sym} 1620 1110 0 0 {name=l115 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1620 1140 0 0 {name=l116 sig_type=std_logic lab=vdd}
+T {tm_en inverter} 1640 1180 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 1400 0 0 {name=Mp3 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 1430 0 0 {name=l117 sig_type=std_logic lab=g3}
+C {lab_pin.sym} 80 1400 0 1 {name=l118 sig_type=std_logic lab=pg}
+C {lab_pin.sym} 120 1370 0 0 {name=l119 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 120 1400 0 0 {name=l120 sig_type=std_logic lab=vdd}
+T {10 uA unit source for tbn} 140 1440 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 1400 0 0 {name=Mg3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 1430 0 0 {name=l121 sig_type=std_logic lab=tbn}
+C {lab_pin.sym} 380 1400 0 1 {name=l122 sig_type=std_logic lab=tm_n}
+C {lab_pin.sym} 420 1370 0 0 {name=l123 sig_type=std_logic lab=g3}
+C {lab_pin.sym} 420 1400 0 0 {name=l124 sig_type=std_logic lab=vdd}
+T {tbn branch on with tm_en} 440 1440 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 1400 0 0 {name=Mtn l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 720 1370 0 0 {name=l125 sig_type=std_logic lab=tbn}
+C {lab_pin.sym} 680 1400 0 1 {name=l126 sig_type=std_logic lab=tbn}
+C {lab_pin.sym} 720 1430 0 0 {name=l127 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 720 1400 0 0 {name=l128 sig_type=std_logic lab=vss}
+T {tbn: 10 uA per sg13_lv_nmos w=1u l=1u finger; the tbuf tail mirrors it (5 to 20 fingers for 50 to 200 uA)} 740 1440 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1400 0 0 {name=Mtnoff l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 1370 0 0 {name=l129 sig_type=std_logic lab=tbn}
+C {lab_pin.sym} 980 1400 0 1 {name=l130 sig_type=std_logic lab=tm_n}
+C {lab_pin.sym} 1020 1430 0 0 {name=l131 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1020 1400 0 0 {name=l132 sig_type=std_logic lab=vss}
+T {tbn to vss with tm_en low} 1040 1440 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 1400 0 0 {name=Mn4 l=1u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 1370 0 0 {name=l133 sig_type=std_logic lab=g4}
+C {lab_pin.sym} 1280 1400 0 1 {name=l134 sig_type=std_logic lab=nc}
+C {lab_pin.sym} 1320 1430 0 0 {name=l135 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1320 1400 0 0 {name=l136 sig_type=std_logic lab=vss}
+T {10 uA unit sink for tbp} 1340 1440 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1400 0 0 {name=Mg4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 1370 0 0 {name=l137 sig_type=std_logic lab=tbp}
+C {lab_pin.sym} 1580 1400 0 1 {name=l138 sig_type=std_logic lab=tm_en}
+C {lab_pin.sym} 1620 1430 0 0 {name=l139 sig_type=std_logic lab=g4}
+C {lab_pin.sym} 1620 1400 0 0 {name=l140 sig_type=std_logic lab=vss}
+T {tbp branch on with tm_en} 1640 1440 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 1660 0 0 {name=Mtp l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 1690 0 0 {name=l141 sig_type=std_logic lab=tbp}
+C {lab_pin.sym} 80 1660 0 1 {name=l142 sig_type=std_logic lab=tbp}
+C {lab_pin.sym} 120 1630 0 0 {name=l143 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 120 1660 0 0 {name=l144 sig_type=std_logic lab=vdd}
+T {tbp: 10 uA per sg13_lv_pmos w=4u l=1u finger; the tbuf tail mirrors it (5 to 20 fingers for 50 to 200 uA)} 140 1700 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 1660 0 0 {name=Mtpoff l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 1690 0 0 {name=l145 sig_type=std_logic lab=tbp}
+C {lab_pin.sym} 380 1660 0 1 {name=l146 sig_type=std_logic lab=tm_en}
+C {lab_pin.sym} 420 1630 0 0 {name=l147 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 420 1660 0 0 {name=l148 sig_type=std_logic lab=vdd}
+T {tbp to vdd with tm_en low} 440 1700 0 0 0.15 0.15 {}
+C {capa.sym} 700 1660 0 0 {name=Cwnc m=1 value=5f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
+C {lab_pin.sym} 700 1630 0 0 {name=l149 sig_type=std_logic lab=nc}
+C {lab_pin.sym} 700 1690 0 0 {name=l150 sig_type=std_logic lab=vss}
+T {wire load} 740 1700 0 0 0.15 0.15 {}
+C {capa.sym} 1000 1660 0 0 {name=Cwpg m=1 value=5f footprint=1206 device="ceramic capacitor" lvs_ignore=open}
+C {lab_pin.sym} 1000 1630 0 0 {name=l151 sig_type=std_logic lab=pg}
+C {lab_pin.sym} 1000 1690 0 0 {name=l152 sig_type=std_logic lab=vss}
+T {wire load} 1040 1700 0 0 0.15 0.15 {}
