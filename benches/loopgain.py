@@ -77,9 +77,9 @@ def dc_gain_db(frequency, response):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--pm", action="append", default=[], metavar="NAME=FILE")
-    parser.add_argument("--ugf", action="append", default=[], metavar="NAME=FILE")
-    parser.add_argument("--gain", action="append", default=[], metavar="NAME=FILE")
+    parser.add_argument("--pm", action="append", default=[], metavar="NAME=FILE[,FILE...]")
+    parser.add_argument("--ugf", action="append", default=[], metavar="NAME=FILE[,FILE...]")
+    parser.add_argument("--gain", action="append", default=[], metavar="NAME=FILE[,FILE...]")
     args = parser.parse_args(argv)
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
@@ -88,13 +88,17 @@ def main(argv=None):
                 name, _, path = item.partition("=")
                 if not name or not path:
                     raise MeasureError(f"bad argument {item!r}")
-                frequency, response = read_complex(os.path.join(folder, path))
-                if kind == "pm":
-                    value = phase_margin(frequency, response)[0]
-                elif kind == "ugf":
-                    value = phase_margin(frequency, response)[1] / 1e6
-                else:
-                    value = dc_gain_db(frequency, response)
+                values = []
+                # several tables under one name: the worst of them
+                for part in path.split(","):
+                    frequency, response = read_complex(os.path.join(folder, part))
+                    if kind == "pm":
+                        values.append(phase_margin(frequency, response)[0])
+                    elif kind == "ugf":
+                        values.append(phase_margin(frequency, response)[1] / 1e6)
+                    else:
+                        values.append(dc_gain_db(frequency, response))
+                value = min(values)
                 print(f"{name} = {value:.6g}")
     except MeasureError as error:
         print(f"loopgain: {error}", file=sys.stderr)

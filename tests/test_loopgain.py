@@ -78,3 +78,19 @@ def test_cli_garbled_file_fails(tmp_path, monkeypatch):
     (tmp_path / "t.dat").write_text(" frequency t t\n 1e3 1.0 x\n 1e4 0.5 0.1\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert loopgain.main(["--pm", "pm_deg=t.dat"]) == 1
+
+
+@pytest.mark.parametrize("order", [("low.dat", "high.dat"), ("high.dat", "low.dat")])
+def test_cli_worst_of_several_tables(tmp_path, capsys, monkeypatch, order):
+    write(tmp_path / "low.dat", *two_pole(3000, 1e5, 3e8))
+    write(tmp_path / "high.dat", *two_pole(3000, 1e5, 3e9))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert loopgain.main(["--pm", "pm_deg=" + ",".join(order)]) == 0
+    value = float(capsys.readouterr().out.split("=")[1])
+    assert value == pytest.approx(analytic_margin(3000, 1e5, 3e8)[0], abs=0.3)
+
+
+def test_cli_one_missing_table_of_several_fails(tmp_path, monkeypatch):
+    write(tmp_path / "low.dat", *two_pole(3000, 1e5, 3e8))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert loopgain.main(["--pm", "pm_deg=low.dat,absent.dat"]) == 1
