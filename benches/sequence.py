@@ -83,6 +83,10 @@ def pwl_points(cycles):
                              (t0 + fall - EDGE_NS, 1), (t0 + fall, 0)]
         previous = vin[-1][1] if vin else cycle.vin
         vin += [(t0 + INPUT_DELAY_NS, previous), (t0 + INPUT_DELAY_NS + EDGE_NS, cycle.vin)]
+    # Start inside p1, since with every switch open the operating point has floating nodes
+    # that the slow corners cannot solve.
+    for name in ("p1e", "p1"):
+        phases[name][0] = (0.0, 1)
     return phases, vin
 
 

@@ -37,7 +37,9 @@ ctn tn 0 10p
 cdh dh 0 10f
 cdl dl 0 10f
 
-.option method=gear reltol=1e-4
+* Bench-only 1 Tohm from every node to ground: the copy's plates float before its first
+* decision, and without a path the slow corners find no operating point.
+.option method=gear reltol=1e-4 rshunt=1e12
 .save v(vinp) v(vinn) v(vrefp) v(vrefn) v(dh) v(dl) v(voutp) v(voutn)
 .save v(xnext.sump) v(xnext.sumn)
 .save v(xnext.xmdac.bfp) v(xnext.xmdac.bap) v(xnext.xmdac.bbp)
