@@ -11,6 +11,8 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 .PHONY: all netlist sim pytest test clean
 
+PYDEPS := build/.python-deps
+
 all: netlist
 
 netlist: $(NETLISTS)
@@ -23,13 +25,19 @@ build/xschem/%.spice: xschem/%.sch
 	  -o $(abspath $(dir $@)) -N $(notdir $@) $<
 	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
 
-sim: netlist
+# post scripts and tests need numpy and pytest
+$(PYDEPS):
+	@mkdir -p $(dir $@)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest
+	@touch $@
+
+sim: netlist $(PYDEPS)
 	signoff sim signoff/cromdac.toml stage --corner tt
 
-pytest:
+pytest: $(PYDEPS)
 	$(PYTHON) -m pytest -q tests
 
-test: netlist pytest
+test: netlist pytest $(PYDEPS)
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit 1; \

@@ -21,15 +21,17 @@ Nothing here eases a limit.
      - The residue is compared unclipped with 2 Vin - D Vref, with Vref taken at the pins during p2.
        References come through 5 ohm and the ladder draws at most 50 uA. Wrong decisions are
        counted apart in ``stage.bad_codes``.
-     - stage bench (conversions at both full-scale ends), goal on ``stage.bad_codes``
+     - stage bench (conversions at both full-scale ends), row bad_codes and its goal
    * - R2
      - In the p2 state the summing nodes and cmc have no DC path, so the operating point of the
        static decks is set by leakage.
      - misses loop, noise and model rows
-     - Bench-only 1 Tohm paths to levels from a short switched transient. Each static deck prints
-       its output common mode and fails beyond 20 mV from VCM. Transients judge only after 8
-       warm-up conversions.
-     - loop, noise decks (``ocm_mv``), stage schedule in ``benches/sequence.py``
+     - Bench-only paths to levels from a short switched transient. They are 100 Mohm at the
+       summing nodes and 10 Mohm at cmc, since gate tunnelling moves a 1 Tohm node by volts
+       (``doc/failures/static_dc_paths.rst``). Each static deck prints its output common mode and
+       fails beyond 20 mV from VCM. Transients judge only after 8 warm-up conversions.
+     - rows loop_operating_point and noise_operating_point (``ocm_mv``), warm-up in
+       ``benches/sequence.py``
    * - R3
      - A probe at the mdac port leaves the common-mode loop closed inside the OTA and never sees
        its crossing.
@@ -50,7 +52,7 @@ Nothing here eases a limit.
      - A valid gate passes a comparator only once its outputs have split. A one-hot selection is
        set during p2 and released when p2 falls. fup and fdn together force 0, and the force lines
        are retimed by a latch transparent during p1.
-     - select deck (``select.overlap``, ``select.missing``)
+     - rows select_overlap, select_missing and select_wrong of the select deck
    * - R6
      - A one-pole budget at the typical corner leaves 8 to 20 mV of settling error at ss_hot.
      - misses settling
@@ -105,4 +107,6 @@ Nothing here eases a limit.
      - dh and dl are held in latches transparent during p2, so they stay valid through the next
        p1. The controller is to capture them on the rising edge of p1, with its input constraints
        taken from that timing.
-     - logic leaf (latches). The controller and its constraints are pending (``controller-rtl``).
+     - logic leaf (latches). In the stage run at tt, dh and dl read 2 ns and 11 ns into the
+       following p1 equal the decision in all 23 conversions (read from its table). The
+       controller and its constraints are pending (``controller-rtl``).
