@@ -12,34 +12,16 @@ import sys
 
 import numpy as np
 
-
-class MeasureError(Exception):
-    pass
+try:
+    from benches.table import MeasureError, read_rows
+except ImportError:
+    from table import MeasureError, read_rows
 
 
 def read_complex(path):
-    try:
-        with open(path) as handle:
-            lines = handle.read().splitlines()
-    except OSError as error:
-        raise MeasureError(f"cannot read {path}: {error}")
-    if len(lines) < 3:
-        raise MeasureError(f"{path}: fewer than two data rows")
-    header = lines[0].split()
-    if len(header) != 3 or header[0] != "frequency":
-        raise MeasureError(f"{path}: expected 'frequency re im' columns, got {header}")
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != 3:
-            raise MeasureError(f"{path}:{number}: expected 3 columns")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            raise MeasureError(f"{path}:{number}: not a number")
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise MeasureError(f"{path}: non-finite value")
+    names, data = read_rows(path)
+    if len(names) != 3 or names[0] != "frequency":
+        raise MeasureError(f"{path}: expected 'frequency re im' columns, got {names}")
     frequency = data[:, 0]
     if np.any(np.diff(frequency) <= 0):
         raise MeasureError(f"{path}: frequency not increasing")

@@ -7,37 +7,19 @@ import sys
 
 import numpy as np
 
+try:
+    from benches.table import MeasureError, read_rows
+except ImportError:
+    from table import MeasureError, read_rows
+
 # noise_p2.dat is output noise of the stage in p2; noise_p1.dat is already at the input
 STAGE_GAIN = 2.0
 
 
-class MeasureError(Exception):
-    pass
-
-
 def read_density(path):
-    try:
-        with open(path) as handle:
-            lines = handle.read().splitlines()
-    except OSError as error:
-        raise MeasureError(f"cannot read {path}: {error}")
-    if len(lines) < 3:
-        raise MeasureError(f"{path}: fewer than two data rows")
-    header = lines[0].split()
-    if len(header) != 2 or header[0] != "frequency":
-        raise MeasureError(f"{path}: expected 'frequency density' columns, got {header}")
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != 2:
-            raise MeasureError(f"{path}:{number}: expected 2 columns")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            raise MeasureError(f"{path}:{number}: not a number")
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise MeasureError(f"{path}: non-finite value")
+    names, data = read_rows(path)
+    if len(names) != 2 or names[0] != "frequency":
+        raise MeasureError(f"{path}: expected 'frequency density' columns, got {names}")
     frequency, density = data[:, 0], data[:, 1]
     if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
         raise MeasureError(f"{path}: frequency not positive and increasing")

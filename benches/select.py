@@ -5,6 +5,11 @@ import sys
 
 import numpy as np
 
+try:
+    from benches.table import MeasureError, read_columns
+except ImportError:
+    from table import MeasureError, read_columns
+
 COLUMNS = ["time", "ph1", "ph2", "fen", "fup", "fdn", "hp", "hn", "lp", "ln",
            "ap", "ap_n", "an", "an_n", "bp", "bp_n", "bn", "bn_n"]
 
@@ -29,35 +34,8 @@ LATE = 0.3e-9
 BEFORE_P1_FALLS = 0.05e-9
 
 
-class MeasureError(Exception):
-    pass
-
-
 def read_table(path):
-    try:
-        with open(path) as handle:
-            lines = handle.read().splitlines()
-    except OSError as error:
-        raise MeasureError(f"cannot read {path}: {error}")
-    if not lines or lines[0].split() != COLUMNS:
-        raise MeasureError(f"{path}: expected columns {' '.join(COLUMNS)}")
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != len(COLUMNS):
-            raise MeasureError(f"{path}:{number}: expected {len(COLUMNS)} columns")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            raise MeasureError(f"{path}:{number}: not a number")
-    if len(rows) < 10:
-        raise MeasureError(f"{path}: too few rows")
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise MeasureError(f"{path}: non-finite value")
-    if np.any(np.diff(data[:, 0]) <= 0):
-        raise MeasureError(f"{path}: time not increasing")
-    return {name: data[:, index] for index, name in enumerate(COLUMNS)}
+    return read_columns(path, columns=COLUMNS, min_rows=10, increasing=True)
 
 
 def supply(table):

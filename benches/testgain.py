@@ -5,47 +5,18 @@ import sys
 
 import numpy as np
 
+try:
+    from benches.table import MeasureError, column, read_columns
+except ImportError:
+    from table import MeasureError, column, read_columns
+
 # The reading is taken this long before p2e falls, so the copy's sampling edge never reaches it.
 READ_AHEAD = 2e-9
 MIN_SPAN = 0.01
 
 
-class MeasureError(Exception):
-    pass
-
-
 def read_table(path):
-    try:
-        with open(path) as handle:
-            lines = handle.read().splitlines()
-    except OSError as error:
-        raise MeasureError(f"cannot read {path}: {error}")
-    if len(lines) < 3:
-        raise MeasureError(f"{path}: fewer than two data rows")
-    names = lines[0].split()
-    if not names or names[0] != "time":
-        raise MeasureError(f"{path}: first column is not time")
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != len(names):
-            raise MeasureError(f"{path}:{number}: {len(fields)} columns, expected {len(names)}")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            raise MeasureError(f"{path}:{number}: not a number")
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise MeasureError(f"{path}: non-finite value")
-    if np.any(np.diff(data[:, 0]) <= 0):
-        raise MeasureError(f"{path}: time not increasing")
-    return {name: data[:, k] for k, name in enumerate(names)}
-
-
-def column(table, name):
-    if name not in table:
-        raise MeasureError(f"column {name} missing")
-    return table[name]
+    return read_columns(path, first="time", increasing=True)
 
 
 def falling_edges(time, signal, level):

@@ -5,6 +5,11 @@ import sys
 
 import numpy as np
 
+try:
+    from benches.table import MeasureError, read_columns
+except ImportError:
+    from table import MeasureError, read_columns
+
 COLUMNS = ["time", "vh", "hp", "hn", "vl", "lp", "ln"]
 
 # a resolved pair has its outputs this far apart (volts); vdd is at least 1.14 V
@@ -14,33 +19,8 @@ SPLIT = 0.5
 MAX_CHANGES = 3
 
 
-class MeasureError(Exception):
-    pass
-
-
 def read_table(path):
-    try:
-        with open(path) as handle:
-            lines = handle.read().splitlines()
-    except OSError as error:
-        raise MeasureError(f"cannot read {path}: {error}")
-    if not lines or lines[0].split() != COLUMNS:
-        raise MeasureError(f"{path}: expected columns {' '.join(COLUMNS)}")
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != len(COLUMNS):
-            raise MeasureError(f"{path}:{number}: expected {len(COLUMNS)} columns")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            raise MeasureError(f"{path}:{number}: not a number")
-    if len(rows) < 4:
-        raise MeasureError(f"{path}: fewer than four decisions")
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise MeasureError(f"{path}: non-finite value")
-    return {name: data[:, index] for index, name in enumerate(COLUMNS)}
+    return read_columns(path, columns=COLUMNS, min_rows=4)
 
 
 def decisions(positive, negative):

@@ -1,0 +1,59 @@
+"""Tables that the decks write with wrdata (set wr_singlescale, set wr_vecnames)."""
+import numpy as np
+
+
+class MeasureError(Exception):
+    pass
+
+
+def read_rows(path, min_rows=2):
+    """Header names and rows of numbers; any gap, text or non-finite value fails."""
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}")
+    if not lines or not lines[0].split():
+        raise MeasureError(f"{path}: no header")
+    names = lines[0].split()
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != len(names):
+            raise MeasureError(f"{path}:{number}: {len(fields)} columns, expected {len(names)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number")
+    if len(rows) < min_rows:
+        raise MeasureError(f"{path}: {len(rows)} data rows, expected at least {min_rows}")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: non-finite value")
+    return names, data
+
+
+def read_columns(path, columns=None, first=None, min_rows=2, increasing=False, ordered=False):
+    """Named columns of a table whose header is exactly `columns`, or starts with `first`.
+
+    increasing asks for a strictly increasing first column, ordered for one that never goes back.
+    """
+    names, data = read_rows(path, min_rows)
+    if columns is not None and names != list(columns):
+        raise MeasureError(f"{path}: expected columns {' '.join(columns)}, got {' '.join(names)}")
+    if first is not None and names[0] != first:
+        raise MeasureError(f"{path}: first column is {names[0]}, expected {first}")
+    if len(set(names)) != len(names):
+        raise MeasureError(f"{path}: repeated column names")
+    steps = np.diff(data[:, 0])
+    if increasing and np.any(steps <= 0):
+        raise MeasureError(f"{path}: {names[0]} not increasing")
+    if ordered and np.any(steps < 0):
+        raise MeasureError(f"{path}: {names[0]} goes backwards")
+    return {name: data[:, k] for k, name in enumerate(names)}
+
+
+def column(table, name):
+    if name not in table:
+        raise MeasureError(f"column {name} missing")
+    return table[name]
