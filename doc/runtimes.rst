@@ -4,7 +4,7 @@ Bench run times
 Each bench was timed once at the typical corner on the schematic netlists, with ``time`` around
 ``signoff sim signoff/cromdac.toml BENCH --corner tt`` on the 8-core build machine while other
 runs shared it, so the figures can be 30% off either way. The whole ``make test`` of CI on a
-clean clone took 21.5 minutes of wall time and 138 CPU minutes on 8 cores.
+clean clone took 20 to 22 minutes of wall time and 134 to 138 CPU minutes on 8 cores (two runs).
 
 .. list-table::
    :header-rows: 1

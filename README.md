@@ -53,7 +53,7 @@ static operating points within 20 mV of VCM (loop.ocm_mv, at most 6.7 mV, and no
 most 3.5 mV). The verdict is SIGNOFF OPEN, and what is still missing is listed in
 signoff/pending.
 
-## Layout of the project
+## Files
 
 | folder | contents |
 |---|---|
@@ -77,4 +77,5 @@ is on the pending list, signoff/pending, which CI prints.
 | `make test` | the test command: netlists the leaves, runs the measurement tests and `signoff run` on every configuration in signoff/ |
 | `signoff sim signoff/cromdac.toml BENCH --corner tt` | one bench at one corner while designing |
 
-CI (`.ci/run`) installs what the checks use and runs `make test`. Python needs numpy and pytest.
+CI (`.ci/run`) installs what the checks use, runs `make test` and prints signoff/pending. The
+post scripts and tests need numpy and pytest, which the make targets install.
