@@ -111,7 +111,10 @@ def settle_figures(table):
             raise MeasureError(f"conversion {role} missing")
     up = abs(results["up"]["residue"] - results["up_long"]["residue"])
     down = abs(results["down"]["residue"] - results["down_long"]["residue"])
-    return {"err_mv": 1e3 * max(up, down), "up_mv": 1e3 * up, "down_mv": 1e3 * down}
+    # the long phases against 2 Vin - D Vref, so that a stage that never moves cannot look settled
+    final = max(results["up_long"]["error"], results["down_long"]["error"])
+    return {"err_mv": 1e3 * max(up, down), "up_mv": 1e3 * up, "down_mv": 1e3 * down,
+            "final_err_mv": 1e3 * final}
 
 
 def main(argv=None):

@@ -58,7 +58,8 @@ Nothing here eases a limit.
      - misses settling
      - The budget is set at ss_hot with the two-pole envelope and a 0.75 V step: loop bandwidth of
        180 MHz at ss_hot, about 560 MHz OTA unity gain at tt, phase margin target 65 degrees.
-     - settle bench at every corner
+     - settle bench at every corner, with row settled_residue holding its long-phase residue
+       to 2 Vin - D Vref
    * - R7
      - A single-pole model is off by 0.9 to 1 mV against a Miller loop.
      - misses model_agreement
@@ -107,6 +108,6 @@ Nothing here eases a limit.
      - dh and dl are held in latches transparent during p2, so they stay valid through the next
        p1. The controller is to capture them on the rising edge of p1, with its input constraints
        taken from that timing.
-     - logic leaf (latches). In the stage run at tt, dh and dl read 2 ns and 11 ns into the
+     - logic leaf (latches). In the stage run at tt of CI (schematic), dh and dl read 2 ns and 11 ns into the
        following p1 equal the decision in all 23 conversions (read from its table). The
        controller and its constraints are pending (``controller-rtl``).

@@ -174,3 +174,18 @@ def test_generated_sources_are_current(tmp_path):
     for name in sequence.SCHEDULES:
         committed = (sequence.Path(sequence.__file__).parent / f"{name}_sources.spice").read_text()
         assert (tmp_path / f"{name}_sources.spice").read_text() == committed
+
+
+def test_settle_final_error_catches_a_stage_that_never_moves():
+    roles = {c.role: k for k, c in enumerate(sequence.SETTLE) if c.role}
+    stuck = {k: 0.0 for k in roles.values()}
+    figures = residue.settle_figures(ideal_table(sequence.SETTLE, residues=stuck))
+    assert figures["err_mv"] < 0.01
+    assert figures["final_err_mv"] == pytest.approx(500.0, abs=1.0)
+
+
+@pytest.mark.parametrize("up, down", [(2e-3, 1e-3), (1e-3, 2e-3)])
+def test_settle_final_error_worst_of_both_steps(up, down):
+    roles = {c.role: k for k, c in enumerate(sequence.SETTLE) if c.role}
+    table = ideal_table(sequence.SETTLE, errors={roles["up_long"]: up, roles["down_long"]: -down})
+    assert residue.settle_figures(table)["final_err_mv"] == pytest.approx(2.0, abs=0.01)

@@ -47,7 +47,8 @@ yet. "Worst" is the worst corner of tt, ss_hot, ss_cold and ff_cold.
 | sfdr (stretch, adc.sfdr_db), model | at least 60 dB | not built | | |
 
 The project adds its own rows: no decision outside the trip windows in the whole-stage run
-(stage.bad_codes, 0 at every corner), a reference selection that stays one-hot, never misses a
+(stage.bad_codes, 0 at every corner), a settle run whose long-phase residue lies within
+3.9 mV of 2 Vin - D Vref (settle.final_err_mv, at most 1.98 mV from the same tables), a reference selection that stays one-hot, never misses a
 decision and never picks a wrong code (select.overlap, select.missing, select.wrong, all 0), and
 static operating points within 20 mV of VCM (loop.ocm_mv, at most 6.7 mV, and noise.ocm_mv, at
 most 3.5 mV). The verdict is SIGNOFF OPEN, and what is still missing is listed in
