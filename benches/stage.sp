@@ -24,11 +24,13 @@ rinn vinn_src vinn 50
 * test mode and force lines held low
 vlow low 0 0
 rtm low tm_en 50
+rts1 low tsel1 50
+rts0 low tsel0 50
 rfen low fen 50
 rfup low fup 50
 rfdn low fdn 50
 
-xdut vdd 0 vinp vinn vrefp vrefn vcm p1 p1e p2 tm_en fen fup fdn voutp voutn dh dl tp tn cromdac
+xdut vdd 0 vinp vinn vrefp vrefn vcm p1 p1e p2 tm_en tsel1 tsel0 fen fup fdn voutp voutn dh dl tp tn cromdac
 xnext vdd 0 voutp voutn vrefp vrefn vcm p2 p2e p1 nextstage
 
 * pins and the controller's inputs

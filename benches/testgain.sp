@@ -27,6 +27,8 @@ rp2e p2e_src p2e 50
 * test mode on, codes forced
 vhigh high 0 {vdd}
 rtm high tm_en 50
+rts1 0 tsel1 50
+rts0 0 tsel0 50
 rfen fen_src fen 50
 rfup fup_src fup 50
 rfdn fdn_src fdn 50
@@ -49,7 +51,7 @@ vinn_src vinn_src 0 pwl(0 0.85 600n 0.85 600.1n 0.35 1600n 0.35 1600.1n 0.425 26
 rinp vinp_src vinp 50
 rinn vinn_src vinn 50
 
-xdut vdd 0 vinp vinn vrefp vrefn vcm p1 p1e p2 tm_en fen fup fdn voutp voutn dh dl tp tn cromdac
+xdut vdd 0 vinp vinn vrefp vrefn vcm p1 p1e p2 tm_en tsel1 tsel0 fen fup fdn voutp voutn dh dl tp tn cromdac
 xnext vdd 0 voutp voutn vrefp vrefn vcm p2 p2e p1 nextstage
 
 * pins and the controller's inputs

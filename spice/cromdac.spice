@@ -1,6 +1,6 @@
 * cromdac: 1.5-bit MDAC front stage, leaves from build/xschem
 
-.subckt cromdac vdd vss vinp vinn vrefp vrefn vcm p1 p1e p2 tm_en fen fup fdn
+.subckt cromdac vdd vss vinp vinn vrefp vrefn vcm p1 p1e p2 tm_en tsel1 tsel0 fen fup fdn
 + voutp voutn dh dl tp tn
 
 * bias and amplifier
