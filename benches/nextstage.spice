@@ -1,21 +1,51 @@
 * next-stage copy: the load that the residue drives
 
-* Runs in the opposite phase of the stage under test. Its own OTA is left out, so the copy's
-* outputs sit on vcm during its amplifying phase; its summing nodes sump and sumn and the
-* bottom plates xmdac.bfp ... xmdac.bbn are what the benches judge.
+* Runs in the opposite phase of the stage under test, from its own supply. Its own OTA is left
+* out, so the copy's outputs sit on vcm during its amplifying phase; its summing nodes sump and
+* sumn and the bottom plates xmdac.bfp ... xmdac.bbn are what the benches judge.
+* The copy's decisions would act only after it has stopped sampling, so it carries no decode
+* logic: its reference switches stay open, and only the phase drivers that its switches and
+* comparators need are kept, the same cells as in the logic leaf.
+* vladder and vcmsense carry the copy's reference and VCM currents, which the power figure
+* takes out, since they are the load's and not the stage's.
 .subckt nextstage vdd vss vinp vinn vrefp vrefn vcm p1 p1e p2
 xbias vdd vss vss vcmi vbn vbnc vbp vbpc vcmb tbn tbp bias
-xmdac vdd vss vinp vinn vrefp vrefn vcmi sump sumn vcm vcm
-+ ph1 ph1n ph1e ph1en ph2 ph2n ap ap_n an an_n bp bp_n bn bn_n mdac
-xladder vrefp vrefn th tl vss ladder
+xmdac vdd vss vinp vinn vrefp vrefn vcmi sump sumn vcmc vcmc
++ ph1 ph1n ph1e ph1en ph2 ph2n vss vdd vss vdd vss vdd vss vdd mdac
+vcmsense vcm vcmc 0
+vladder vrefp ladp 0
+xladder ladp vrefn th tl vss ladder
 xcomph vdd vss vinp vinn th tl clkc hp hn comp
 xcompl vdd vss vinp vinn tl th clkc lp ln comp
-xlogic vdd vss p1 p1e p2 vss vss vss hp hn lp ln
-+ ph1 ph1n ph1e ph1en ph2 ph2n clkc ap ap_n an an_n bp bp_n bn bn_n dh dl logic
 
-* wires from the stage output to the copy
+* phase drivers
+xp1a p1_b p1 vdd vss sg13g2_inv_4
+xph1 ph1 p1_b vdd vss sg13g2_inv_16
+xph1n ph1n p1 vdd vss sg13g2_inv_16
+xp1ea p1e_b p1e vdd vss sg13g2_inv_2
+xph1e ph1e p1e_b vdd vss sg13g2_inv_4
+xph1en ph1en p1e vdd vss sg13g2_inv_2
+xclkc clkc p1e vdd vss sg13g2_inv_8
+xp2a p2_b p2 vdd vss sg13g2_inv_4
+xph2 ph2 p2_b vdd vss sg13g2_inv_16
+xph2n ph2n p2 vdd vss sg13g2_inv_16
+
+* comparator outputs: the valid-gate inputs they would drive
+chp hp vss 6f
+chn hn vss 6f
+clp lp vss 6f
+cln ln vss 6f
+
+* wires from the stage output to the copy, and the copy's own phase lines
 cw_vinp vinp vss 20f
 cw_vinn vinn vss 20f
 cw_sump sump vss 8f
 cw_sumn sumn vss 8f
+cw_ph1 ph1 vss 30f
+cw_ph1n ph1n vss 30f
+cw_ph1e ph1e vss 20f
+cw_ph1en ph1en vss 20f
+cw_ph2 ph2 vss 30f
+cw_ph2n ph2n vss 30f
+cw_clkc clkc vss 15f
 .ends nextstage

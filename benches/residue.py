@@ -85,9 +85,24 @@ def power_mw(table, start_ns, stop_ns):
     delivered = np.zeros(np.count_nonzero(mask))
     for source, node in (("vsup", "vsup"), ("vrp", "vrp_src"), ("vrn", "vrn_src"), ("vcms", "vcm_src")):
         delivered += -column(table, f"i({source})")[mask] * column(table, f"v({node})")[mask]
+
+    # the copy's ladder and VCM draw are the load's, not the stage's
+    ladder = column(table, "i(v.xnext.vladder)")[mask]
+    delivered -= ladder * (column(table, "v(vrp_src)")[mask] - column(table, "v(vrn_src)")[mask])
+    delivered -= column(table, "i(v.xnext.vcmsense)")[mask] * column(table, "v(vcm_src)")[mask]
     t = time[mask]
     energy = np.sum(0.5 * (delivered[1:] + delivered[:-1]) * np.diff(t))
     return 1e3 * energy / (t[-1] - t[0])
+
+
+def output_common_mode(table, time_ns):
+    return (at(table, "v(voutp)", time_ns) + at(table, "v(voutn)", time_ns)) / 2
+
+
+def reset_residue(table, times):
+    """Largest differential output left at the end of p1, when the reset should have cleared it."""
+    ends = [t.start + sequence.P1_FALL_NS - sequence.EDGE_NS for t in times]
+    return max(abs(at(table, "v(voutp)", end) - at(table, "v(voutn)", end)) for end in ends)
 
 
 def stage_figures(table):
@@ -97,10 +112,14 @@ def stage_figures(table):
         raise MeasureError(f"{len(results)} judged conversions, expected 16")
     times = sequence.instants(cycles)
     judged = [t for c, t in zip(cycles, times) if c.role]
+    drift = output_common_mode(table, judged[-1].judge) - output_common_mode(table, judged[0].judge)
     return {
         "res_err_mv": 1e3 * max(r["error"] for r in results),
         "bad_codes": sum(r["bad"] for r in results),
         "power_mw": power_mw(table, judged[0].start, judged[-1].end),
+        "ocm_drift_mv": 1e3 * drift,
+        "ocm_mv": 1e3 * (output_common_mode(table, judged[-1].judge) - at(table, "v(vcm_src)", judged[-1].judge)),
+        "reset_mv": 1e3 * reset_residue(table, judged),
     }
 
 

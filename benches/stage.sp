@@ -6,6 +6,8 @@
 * supply and references
 vsup vsup 0 {vdd}
 rsup vsup vdd 1
+vnext vnext 0 {vdd}
+rnext vnext vddn 1
 vrp vrp_src 0 0.85
 rrp vrp_src vrefp 5
 vrn vrn_src 0 0.35
@@ -31,7 +33,7 @@ rfup low fup 50
 rfdn low fdn 50
 
 xdut vdd 0 vinp vinn vrefp vrefn vcm p1 p1e p2 tm_en tsel1 tsel0 fen fup fdn voutp voutn dh dl tp tn cromdac
-xnext vdd 0 voutp voutn vrefp vrefn vcm p2 p2e p1 nextstage
+xnext vddn 0 voutp voutn vrefp vrefn vcm p2 p2e p1 nextstage
 
 * pins and the controller's inputs
 ctp tp 0 10p
@@ -39,20 +41,33 @@ ctn tn 0 10p
 cdh dh 0 10f
 cdl dl 0 10f
 
-* Bench-only 1 Tohm from every node to ground: the copy's plates float before its first
-* decision, and without a path the slow corners find no operating point.
+* Bench-only 1 Tohm from every node to ground: the copy's plates float while its reference
+* switches are open, and without a path the slow corners find no operating point.
 .option method=gear reltol=1e-4 rshunt=1e12
+
+* The CMFB's sense capacitors start where the replica puts cmc, so the output common mode starts
+* within the replica's error of VCM instead of at the supply. The level is taken from a first
+* operating point, since it moves with the corner.
+.param cmc_start=0.5
+.ic v(xdut.cmc)={cmc_start}
+
 .save v(vinp) v(vinn) v(vrefp) v(vrefn) v(dh) v(dl) v(voutp) v(voutn)
 .save v(xnext.sump) v(xnext.sumn)
 .save v(xnext.xmdac.bfp) v(xnext.xmdac.bap) v(xnext.xmdac.bbp)
 .save v(xnext.xmdac.bfn) v(xnext.xmdac.ban) v(xnext.xmdac.bbn)
 .save i(vsup) i(vrp) i(vrn) i(vcms) v(vsup) v(vrp_src) v(vrn_src) v(vcm_src)
+.save i(v.xnext.vladder) i(v.xnext.vcmsense) v(xdut.vcmb) v(xdut.cmc)
 .tran 100p {tstop}
 
 .control
+op
+let cmc_start = v(xdut.vcmb)
+set cmc_start = "$&cmc_start"
+alterparam cmc_start = $cmc_start
+reset
 run
 set wr_singlescale
 set wr_vecnames
-wrdata stage.dat v(vinp) v(vinn) v(vrefp) v(vrefn) v(dh) v(dl) v(voutp) v(voutn) v(xnext.sump) v(xnext.sumn) v(xnext.xmdac.bfp) v(xnext.xmdac.bap) v(xnext.xmdac.bbp) v(xnext.xmdac.bfn) v(xnext.xmdac.ban) v(xnext.xmdac.bbn) i(vsup) i(vrp) i(vrn) i(vcms) v(vsup) v(vrp_src) v(vrn_src) v(vcm_src)
+wrdata stage.dat v(vinp) v(vinn) v(vrefp) v(vrefn) v(dh) v(dl) v(voutp) v(voutn) v(xnext.sump) v(xnext.sumn) v(xnext.xmdac.bfp) v(xnext.xmdac.bap) v(xnext.xmdac.bbp) v(xnext.xmdac.bfn) v(xnext.xmdac.ban) v(xnext.xmdac.bbn) i(vsup) i(vrp) i(vrn) i(vcms) v(vsup) v(vrp_src) v(vrn_src) v(vcm_src) i(v.xnext.vladder) i(v.xnext.vcmsense)
 .endc
 .end

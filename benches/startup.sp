@@ -1,8 +1,10 @@
-* cromdac startup bench: bias from an all-zero state, supply ramped from 0 in {tramp}
+* cromdac startup bench: bias from its zero-current state, supply ramped from 0 in {tramp}
 .include spice/cromdac.spice
 
-* The whole stage is the bias leaf's load. Every source ramps with the supply, so at t = 0
-* all nodes sit at zero and the core has to leave its zero-current state by itself.
+* The whole stage is the bias leaf's load, and every source ramps with the supply. From all
+* nodes at zero the core starts on the charge that the ramp pushes into its PMOS gates, so the
+* core starts instead from its zero-current state (PMOS gates at the supply, NMOS gates and the
+* resistor at ground), which holds by itself without the start-up device.
 .csparam tstop = {tramp + 6u}
 .csparam tsample = {tramp + 5u}
 
@@ -33,6 +35,7 @@ xdut vdd 0 vinp vinn vrefp vrefn vcm p1 p1e p2 tm_en tsel1 tsel0 fen fup fdn vou
 ctp tp 0 10p
 ctn tn 0 10p
 
+.ic v(xdut.xbias.pg)={vdd} v(xdut.xbias.nc)=0 v(xdut.xbias.nr)=0
 .option method=gear reltol=1e-4
 .save v(xdut.xbias.nr)
 

@@ -8,7 +8,8 @@ COLUMNS = ["v(vinp)", "v(vinn)", "v(vrefp)", "v(vrefn)", "v(dh)", "v(dl)",
            "v(xnext.xmdac.bfp)", "v(xnext.xmdac.bap)", "v(xnext.xmdac.bbp)",
            "v(xnext.xmdac.bfn)", "v(xnext.xmdac.ban)", "v(xnext.xmdac.bbn)",
            "i(vsup)", "i(vrp)", "i(vrn)", "i(vcms)",
-           "v(vsup)", "v(vrp_src)", "v(vrn_src)", "v(vcm_src)"]
+           "v(vsup)", "v(vrp_src)", "v(vrn_src)", "v(vcm_src)",
+           "v(voutp)", "v(voutn)", "i(v.xnext.vladder)", "i(v.xnext.vcmsense)"]
 
 
 def ideal_table(cycles, errors=None, plate_errors=None, residues=None, flip_high=()):
@@ -43,6 +44,8 @@ def ideal_table(cycles, errors=None, plate_errors=None, residues=None, flip_high
         table["v(vinn)"][inside] = 0.6 - cycle.vin / 2
         table["v(dh)"][inside] = 1.2 if high else 0.0
         table["v(dl)"][inside] = 1.2 if low else 0.0
+        table["v(voutp)"][inside] = 0.6 + value / 2
+        table["v(voutn)"][inside] = 0.6 - value / 2
         for plate in ("bf", "ba", "bb"):
             extra = plate_errors.get((k, plate), 0.0)
             table[f"v(xnext.xmdac.{plate}p)"][inside] = 0.6 + value / 2 + extra
@@ -189,3 +192,52 @@ def test_settle_final_error_worst_of_both_steps(up, down):
     roles = {c.role: k for k, c in enumerate(sequence.SETTLE) if c.role}
     table = ideal_table(sequence.SETTLE, errors={roles["up_long"]: up, roles["down_long"]: -down})
     assert residue.settle_figures(table)["final_err_mv"] == pytest.approx(2.0, abs=0.01)
+
+
+def test_copy_draw_is_not_the_stage_power():
+    table = ideal_table(sequence.STAGE)
+    table["i(v.xnext.vladder)"][:] = 40e-6
+    table["i(v.xnext.vcmsense)"][:] = 5e-6
+    # 40 uA across 0.5 V and 5 uA from 0.6 V come off the reference and VCM sources' 5 uW
+    expected = 1.2 + 0.0085 - 0.0035 - 0.020 - 0.003
+    assert residue.stage_figures(table)["power_mw"] == pytest.approx(expected, rel=1e-6)
+
+
+def judged_span_mask(table, n):
+    span = sequence.instants(sequence.STAGE)[judged_index(sequence.STAGE, n)]
+    return (table["time"] >= span.start * 1e-9) & (table["time"] < span.end * 1e-9)
+
+
+@pytest.mark.parametrize("shift", [4e-3, -4e-3])
+def test_common_mode_drift_keeps_its_sign(shift):
+    table = ideal_table(sequence.STAGE)
+    last = judged_span_mask(table, 15)
+    table["v(voutp)"][last] += shift
+    table["v(voutn)"][last] += shift
+    figures = residue.stage_figures(table)
+    assert figures["ocm_drift_mv"] == pytest.approx(1e3 * shift, abs=0.01)
+    assert figures["ocm_mv"] == pytest.approx(1e3 * shift, abs=0.01)
+
+
+def test_drift_is_last_minus_first():
+    table = ideal_table(sequence.STAGE)
+    first = judged_span_mask(table, 0)
+    table["v(voutp)"][first] += 3e-3
+    table["v(voutn)"][first] += 3e-3
+    assert residue.stage_figures(table)["ocm_drift_mv"] == pytest.approx(-3.0, abs=0.01)
+
+
+def test_reset_residue_seen_at_the_end_of_p1():
+    table = ideal_table(sequence.STAGE)
+    assert residue.stage_figures(table)["reset_mv"] > 100
+    for n in range(16):
+        span = sequence.instants(sequence.STAGE)[judged_index(sequence.STAGE, n)]
+        reset = (table["time"] >= span.start * 1e-9) & (table["time"] < (span.start + 12.0) * 1e-9)
+        table["v(voutp)"][reset] = 0.6
+        table["v(voutn)"][reset] = 0.6
+    assert residue.stage_figures(table)["reset_mv"] < 0.01
+    span = sequence.instants(sequence.STAGE)[judged_index(sequence.STAGE, 7)]
+    reset = (table["time"] >= span.start * 1e-9) & (table["time"] < (span.start + 12.0) * 1e-9)
+    table["v(voutp)"][reset] = 0.6 - 0.0125
+    table["v(voutn)"][reset] = 0.6 + 0.0125
+    assert residue.stage_figures(table)["reset_mv"] == pytest.approx(25.0, abs=0.01)

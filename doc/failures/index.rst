@@ -51,3 +51,5 @@ a scratch deck of one leaf where the note says so.
      - Trip runs stopping on a small timestep
    * - ``vcmb_replica.rst``
      - vcmb replica did not match the OTA
+   * - ``startup_zero_state.rst``
+     - Start-up bench never needed the start-up device
