@@ -45,29 +45,32 @@ cdl dl 0 10f
 * switches are open, and without a path the slow corners find no operating point.
 .option method=gear reltol=1e-4 rshunt=1e12
 
-* The CMFB's sense capacitors start where the replica puts cmc, so the output common mode starts
-* within the replica's error of VCM instead of at the supply. The level is taken from a first
-* operating point, since it moves with the corner.
-.param cmc_start=0.5
-.ic v(xdut.cmc)={cmc_start}
+* The CMFB's capacitors start with the charge that they hold after every p2 (VCM minus vcmb),
+* so the judged conversions do not wait for the common-mode loop: the starting operating point
+* holds the outputs at VCM and cmc at the replica level, and both are let go at t = 0.
+.param cmc_start=0.5 ocm_start=0.6
+.ic v(xdut.cmc)={cmc_start} v(voutp)={ocm_start} v(voutn)={ocm_start}
 
 .save v(vinp) v(vinn) v(vrefp) v(vrefn) v(dh) v(dl) v(voutp) v(voutn)
 .save v(xnext.sump) v(xnext.sumn)
 .save v(xnext.xmdac.bfp) v(xnext.xmdac.bap) v(xnext.xmdac.bbp)
 .save v(xnext.xmdac.bfn) v(xnext.xmdac.ban) v(xnext.xmdac.bbn)
 .save i(vsup) i(vrp) i(vrn) i(vcms) v(vsup) v(vrp_src) v(vrn_src) v(vcm_src)
-.save i(v.xnext.vladder) i(v.xnext.vcmsense) v(xdut.vcmb) v(xdut.cmc)
+.save i(v.xnext.vladder) i(v.xnext.vcmsense) v(xdut.vcmb) v(xdut.cmc) v(vcm)
 .tran 100p {tstop}
 
 .control
 op
 let cmc_start = v(xdut.vcmb)
+let ocm_start = v(vcm)
 set cmc_start = "$&cmc_start"
+set ocm_start = "$&ocm_start"
 alterparam cmc_start = $cmc_start
+alterparam ocm_start = $ocm_start
 reset
 run
 set wr_singlescale
 set wr_vecnames
-wrdata stage.dat v(vinp) v(vinn) v(vrefp) v(vrefn) v(dh) v(dl) v(voutp) v(voutn) v(xnext.sump) v(xnext.sumn) v(xnext.xmdac.bfp) v(xnext.xmdac.bap) v(xnext.xmdac.bbp) v(xnext.xmdac.bfn) v(xnext.xmdac.ban) v(xnext.xmdac.bbn) i(vsup) i(vrp) i(vrn) i(vcms) v(vsup) v(vrp_src) v(vrn_src) v(vcm_src) i(v.xnext.vladder) i(v.xnext.vcmsense)
+wrdata stage.dat v(vinp) v(vinn) v(vrefp) v(vrefn) v(dh) v(dl) v(voutp) v(voutn) v(xnext.sump) v(xnext.sumn) v(xnext.xmdac.bfp) v(xnext.xmdac.bap) v(xnext.xmdac.bbp) v(xnext.xmdac.bfn) v(xnext.xmdac.ban) v(xnext.xmdac.bbn) i(vsup) i(vrp) i(vrn) i(vcms) v(vsup) v(vrp_src) v(vrn_src) v(vcm_src) i(v.xnext.vladder) i(v.xnext.vcmsense) v(xdut.cmc)
 .endc
 .end

@@ -3,7 +3,9 @@ Design review
 
 The plan was reviewed before design started, by reading the specification, the plan, the locked
 limits and the kit's model cards. Each finding below was shown with a concrete failing case, and
-the plan was changed before any circuit was drawn. A second reading of the plan added C1 to C3.
+the plan was changed before any circuit was drawn. A second reading of the plan added C1 to C3,
+and a reading of the changed plan (drawn core, calibration positions, lighter next-stage copy)
+added R11 to R15.
 Nothing here eases a limit.
 
 .. list-table::
@@ -111,3 +113,45 @@ Nothing here eases a limit.
      - logic leaf (latches). In the stage run at tt of CI (schematic), dh and dl read 2 ns and 11 ns into the
        following p1 equal the decision in all 23 conversions (read from its table). The
        controller and its constraints are pending (``controller-rtl``).
+   * - R11
+     - With the pair hand-over near VCM, a slope taken from the three calibration readings is
+       0.2 % steep on both signs, and the ladders' current through the 5 ohm reference sources
+       shortens the span at the pins by about 0.2 %.
+     - misses test_gain over mismatch
+     - No slope is taken from the calibration. The VREFP and VREFN readings give each pair's
+       offset, the VCM reading locates the hand-over, readings inside it are dropped, and the gain
+       comes from one-sign forced-code fits averaged over the signs.
+     - tester tests (``tests/test_tester_gain.py``), testgain bench, row test_gain_mismatch
+       (8 samples) and ``make testgain-mismatch`` (30 samples, ``doc/testgain_mismatch.rst``)
+   * - R12
+     - Once the core is simulated from its layout, a fault planted in a leaf schematic alone
+       reaches no row, and one in the layout alone only fails LVS.
+     - misses the faults check
+     - A circuit fault patches the leaf schematic and ``layout/core.tcl`` together, and its build
+       step remakes the GDS. The layout fault alone is caught by LVS.
+     - faults ``nulling_resistor_shorted`` (phase_margin) and ``array_miswired`` (LVS)
+   * - R13
+     - An SC-CMFB settles at VCM plus its refresh bias error, 12 to 18 mV at a slow corner, so an
+       absolute 10 mV band for the end of warm-up is never reached, and from a rail the common
+       mode needs about 18 cycles.
+     - risk to function rows and CI time
+     - The stage and settle benches start cmc at the replica level vcmb by ``.ic``, so the sense
+       capacitors start within the replica's error of their settled charge. The warm-up is a
+       fixed 8 conversions, and the stage bench prints the common-mode drift between the first
+       and the last judged conversion.
+     - row ocm_drift (``stage.ocm_drift_mv`` within 5 mV)
+   * - R14
+     - With 70 fF of extracted summing-node capacitance beta is 0.44, not 0.5, and an OTA sized
+       for 560 MHz leaves the loop at 157 MHz at ss_hot, about 2.3 mV of settling error.
+     - risk to settling at ss_hot
+     - The OTA unity gain is sized with beta from the extracted summing-node capacitance.
+     - settle bench at every corner on the extracted core
+   * - R15
+     - A next-stage copy on a fixed 1.2 V supply gives its switches 60 mV more gate drive than the
+       stage's at 1.14 V, so the load that R10 judges on is lighter than the chip's, and its
+       current lands in the stage's power figure.
+     - risk to settling and function at 1.14 V
+     - The copy runs from its own source at the corner's ``{vdd}``. References stay shared, and
+       the copy ladder's reference current and its VCM current are taken out of
+       ``stage.power_mw``.
+     - stage and settle benches at ss_cold and ss_hot; power row
