@@ -3,13 +3,15 @@
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON ?= python3
+PYTHON_EXE ?= $(PYTHON)
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 LEAVES := bias ota cmfb mdac comp ladder logic tmux tbuf
-NETLISTS := $(patsubst %,build/xschem/%.spice,$(LEAVES))
+NETLISTS := $(patsubst %,build/xschem/%.spice,$(LEAVES)) build/xschem/core.spice
 CONFIGS := $(sort $(wildcard signoff/*.toml))
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlist sim pytest test clean
+.PHONY: all netlist layout layout-png sim pytest test clean
 
 PYDEPS := build/.python-deps
 
@@ -25,6 +27,27 @@ build/xschem/%.spice: xschem/%.sch
 	  -o $(abspath $(dir $@)) -N $(notdir $@) $<
 	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
 
+# The core is compared with its layout, so its netlist leaves out the wire-load
+# estimates (lvs_ignore) that the leaves carry for schematic simulation. xschem
+# looks for the leaves of core.sch's embedded symbols in its working directory.
+build/xschem/core.spice: xschem/core.sch xschem/ota.sch xschem/cmfb.sch xschem/mdac.sch
+	@mkdir -p $(dir $@) $(HOME)/.xschem
+	cd xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set undo_type memory; set top_is_subckt 1; set lvs_ignore 1' \
+	  -o $(abspath $(dir $@)) -N $(notdir $@) core.sch
+	@grep -q '^XM' $@ || { echo "no devices under the core in $@"; rm -f $@; exit 1; }
+	@grep -q '^\.subckt core ' $@ || { echo "no .subckt core in $@"; rm -f $@; exit 1; }
+
+layout: build/layout/core.gds
+
+build/layout/core.gds: layout/core.tcl
+	@mkdir -p $(dir $@)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl </dev/null
+	@test -s $@ || { echo "magic wrote no $@"; exit 1; }
+
+layout-png: build/layout/core.gds
+	$(PYTHON_EXE) layout/plot.py $< doc/layout.png
+
 # post scripts and tests need numpy and pytest
 $(PYDEPS):
 	@mkdir -p $(dir $@)
@@ -37,7 +60,7 @@ sim: netlist $(PYDEPS)
 pytest: $(PYDEPS)
 	$(PYTHON) -m pytest -q tests
 
-test: netlist pytest $(PYDEPS)
+test: netlist layout pytest $(PYDEPS)
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit 1; \
@@ -45,3 +68,12 @@ test: netlist pytest $(PYDEPS)
 
 clean:
 	rm -rf build
+
+# 30 fixed-seed mismatch samples of testgain at tt, two ngspice runs at a time; the record is
+# written even when samples fail, and the target then fails
+TESTGAIN_MISMATCH := signoff sim signoff/cromdac.toml testgain --corner tt --samples 30 -j 2 --out build/signoff/testgain-mismatch
+
+.PHONY: testgain-mismatch
+testgain-mismatch: netlist $(PYDEPS)
+	-$(TESTGAIN_MISMATCH)
+	$(PYTHON) benches/testgain.py report build/signoff/testgain-mismatch doc/testgain_mismatch.rst "make testgain-mismatch ($(TESTGAIN_MISMATCH))"

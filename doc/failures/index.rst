@@ -45,6 +45,8 @@ a scratch deck of one leaf where the note says so.
      - Testgain transient over its CPU budget
    * - ``testgain_operating_point.rst``
      - No operating point for the stage at the slow corner
+   * - ``testgain_transient_op.rst``
+     - Testgain operating point through the transient fallback
    * - ``trip_bench_cpu.rst``
      - Trip bench over its CPU budget
    * - ``trip_timestep.rst``
@@ -53,3 +55,15 @@ a scratch deck of one leaf where the note says so.
      - vcmb replica did not match the OTA
    * - ``startup_zero_state.rst``
      - Start-up bench never needed the start-up device
+   * - ``core_netlist_empty_leaves.rst``
+     - Core netlist with empty leaf subcircuits
+   * - ``core_rule_slips.rst``
+     - Design-rule errors in the first core layout
+   * - ``core_layout_slips.rst``
+     - Wiring slips in the core layout script
+   * - ``core_loop_probe.rst``
+     - Loop gain of the extracted core read on one side
+   * - ``core_channel_coupling.rst``
+     - Phase margin lost to coupling in the OTA channels
+   * - ``cmfb_start.rst``
+     - Common mode still settling during the judged conversions
