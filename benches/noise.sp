@@ -56,7 +56,7 @@ xota vdd 0 sumn sump voutp voutn cmc vbn vbnc vbp vbpc ph1 ph1n ota
 xcmfb vdd 0 voutp voutn vcm vcmb cmc ph1 ph1n ph2 ph2n cmfb
 xmdac vdd 0 vinp vinn vrefp vrefn vcmi sump sumn voutp voutn
 + ph1 ph1n ph1e ph1en ph2 ph2n ap ap_n an an_n bp bp_n bn bn_n mdac
-xtmux vdd 0 voutp voutn tm_en bufp bufn tmux
+xtmux vdd 0 voutp voutn vrefp vrefn vcm tm_en low low bufp bufn tmux
 xnext vdd 0 voutp voutn vrefp vrefn vcm ph2 p2e ph1 nextstage
 cw_sump sump 0 8f
 cw_sumn sumn 0 8f

@@ -20,7 +20,7 @@ xlogic vdd vss p1 p1e p2 fen fup fdn hp hn lp ln
 + ph1 ph1n ph1e ph1en ph2 ph2n clkc ap ap_n an an_n bp bp_n bn bn_n dh dl logic
 
 * test path
-xtmux vdd vss voutp voutn tm_en bufp bufn tmux
+xtmux vdd vss voutp voutn vrefp vrefn vcm tm_en tsel1 tsel0 bufp bufn tmux
 xtbufp vdd vss bufp tp tbn tbp tm_en tp tbuf
 xtbufn vdd vss bufn tn tbn tbp tm_en tn tbuf
 

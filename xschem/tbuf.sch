@@ -99,23 +99,23 @@ C {lab_pin.sym} -20 150 0 0 {name=lMTN_-20_0 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 20 180 0 1 {name=lMTN_20_30 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 150 0 1 {name=lMTN_20_0 sig_type=std_logic lab=vss}
 T {2 units, 20 uA} -60 195 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=2u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=2u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=lM1_20_-30 sig_type=std_logic lab=a1}
 C {lab_pin.sym} -20 0 0 0 {name=lM1_-20_0 sig_type=std_logic lab=fb}
 C {lab_pin.sym} 20 30 0 1 {name=lM1_20_30 sig_type=std_logic lab=tn}
 C {lab_pin.sym} 20 0 0 1 {name=lM1_20_0 sig_type=std_logic lab=vss}
-T {32 um2 keeps the hand-over step small} -60 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 250 0 0 0 {name=M2 l=2u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {64 um2: NMOS Vt mismatch sets most of the offset change across the residue range} -60 45 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 250 0 0 0 {name=M2 l=2u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 270 -30 0 1 {name=lM2_20_-30 sig_type=std_logic lab=a2}
 C {lab_pin.sym} 230 0 0 0 {name=lM2_-20_0 sig_type=std_logic lab=in}
 C {lab_pin.sym} 270 30 0 1 {name=lM2_20_30 sig_type=std_logic lab=tn}
 C {lab_pin.sym} 270 0 0 1 {name=lM2_20_0 sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 500 -150 0 0 {name=MTP l=2u w=32u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -150 0 0 {name=MTP l=2u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 -180 0 1 {name=lMTP_20_-30 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 480 -150 0 0 {name=lMTP_-20_0 sig_type=std_logic lab=pb}
 C {lab_pin.sym} 520 -120 0 1 {name=lMTP_20_30 sig_type=std_logic lab=tp}
 C {lab_pin.sym} 520 -150 0 1 {name=lMTP_20_0 sig_type=std_logic lab=vdd}
-T {2 units, 20 uA} 440 -105 0 0 0.2 0.2 {}
+T {1 unit, 10 uA: the NMOS pair dominates, so the PMOS pair turning off above 0.7 V moves the offset less} 440 -105 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 0 0 0 {name=M3 l=2u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 -30 0 1 {name=lM3_20_-30 sig_type=std_logic lab=tp}
 C {lab_pin.sym} 480 0 0 0 {name=lM3_-20_0 sig_type=std_logic lab=fb}

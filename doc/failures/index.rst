@@ -39,6 +39,8 @@ a scratch deck of one leaf where the note says so.
      - Current switch for the input-pair hand-over
    * - ``tbuf_loop_gain.rst``
      - Test buffer loop gain short of 70 dB
+   * - ``tbuf_offset_slope.rst``
+     - Test-buffer offset moving across the residue range
    * - ``tbuf_probe_port.rst``
      - No place for a loop probe in the test buffer
    * - ``testgain_cpu.rst``
@@ -67,3 +69,11 @@ a scratch deck of one leaf where the note says so.
      - Phase margin lost to coupling in the OTA channels
    * - ``cmfb_start.rst``
      - Common mode still settling during the judged conversions
+   * - ``ota_hot_low_supply_gain.rst``
+     - OTA gain lost at hot, low-supply crossings
+   * - ``ota_p1_reset.rst``
+     - p1 reset left the residue on the Miller capacitors
+   * - ``vcmb_replica_fingers.rst``
+     - vcmb replica off after the OTA was resized
+   * - ``core_clock_coupling.rst``
+     - Differential residue from clocks beside one summing node

@@ -1,0 +1,1 @@
+"""Production test procedures for the cromdac stage."""
