@@ -16,7 +16,7 @@ The picture comes from ``make layout-png`` (``layout/plot.py`` on ``build/layout
 Floorplan
 ---------
 
-The core is 187 um wide and 247 um tall (46,188 um2). From the bottom up it contains:
+The core is 169.5 um wide and 230.4 um tall (39,060 um2). From the bottom up it contains:
 
 .. list-table::
    :header-rows: 1
@@ -35,13 +35,16 @@ The core is 187 um wide and 247 um tall (46,188 um2). From the bottom up it cont
        array
    * - summing-node joins
      - TopMetal1 and TopMetal2 just above the array
-   * - OTA rows
-     - The pmos row (tail, input pair with dummies in a well on ``s``, cascodes, top sources,
-       second stage, reset) and above it the nmos row (top-plate switches, folding sinks,
-       cascodes, loads, reset), each above its own channel
+   * - OTA pmos row
+     - Tail, input pair with dummies in a well on ``s``, cascodes, first-stage reset, top sources,
+       second stage, output reset
+   * - OTA nmos row
+     - Top-plate switches, folding sinks, cascodes, first-stage reset, loads, output reset
    * - OTA passives
-     - To the right of the OTA rows, the two nulling resistors (four 50 um ``rsil`` segments in
-       series each) and the two 15.5 um Miller capacitors
+     - Above the nmos row, the two nulling resistors (four 33 um ``rsil`` bars in series each)
+       over the nmos cascodes, then the two 18.6 um Miller capacitors side by side over the loads
+   * - port pairs
+     - On the right edge, level with the gap between the cmfb capacitors and the OTA
 
 Each row has a tap strip along its far side (substrate taps for nmos, well taps for pmos),
 and every well carries its own tap.
@@ -98,28 +101,80 @@ finger drops in Metal2 from its contact strip to the line of its net, and each g
 contact row through a via on the left of the device. Interdigitated and common-centroid devices
 therefore need no wiring of their own. A line runs only between its outermost connections.
 
+Fingers on the bulk net of their device go up instead, in Metal1, to the tap strip above the
+row.
+These are the supply sources of the tail, the top sources, the second stage, the sinks and the
+loads, and the source of the input pair. A tap strip that carries such current has a Metal2
+strap over it and is tied to its channel line at both ends. Without this the supply drops ran
+between the output drops all the way to the channel. A copy of the script with those drops
+restored extracts 89 fF on ``outp`` instead of 67 fF (``signoff extract``).
+
 Metal4 runs vertically. It joins the two channels of a block where a net is used in both rows,
-joins the switch channels to the OTA channels (``vdd``, ``vss``, ``ph1``, ``ph1n``), and brings
-the plates of every capacitor down to a channel. Each array unit has a small Metal5 tab below
-it, with a via to a Metal4 line under its column, three lines a column. The top plates of a
-column are joined by a TopMetal1 strip, and TopVia2 lifts each column into TopMetal2.
+joins the switch channels to the OTA channels (``vdd``, ``vss``, ``ph1``, ``ph1n`` at the left
+edge), and brings the plates of every capacitor down to a channel. A riser that joins two
+channels is placed where the two lines of its net overlap, or in the gap between them, so that
+neither line grows. Each array unit has a small Metal5 tab below it, with a via to a Metal4 line
+under its column, three lines a column. The top plates of a column are joined by a TopMetal1
+strip, and TopVia2 lifts each column into TopMetal2.
 
 The summing nodes leave the array upward. The two sumn columns meet in TopMetal1 just above the
 dummy ring and the two sump columns 6 um further up. Both nodes continue in TopMetal2, 3 um either
 side of the array's centre, and drop through a via stack onto their lines in the OTA's pmos
-channel. In both OTA channels the summing-node lines are the farthest from the rows, with quiet
-lines (``vbp``, ``vcmi``) between them, while the outputs and the first-stage nodes ``x1`` and
-``x2`` take the lines nearest the rows. The outputs never run next to a summing node.
+channel. The nulling resistors and the Miller capacitors reach the nmos channel through Metal4
+risers that cross the nmos row, so ``x1``, ``x2`` and the outputs stay within the stretch of
+the channel that their transistors already use.
+
+The order of the lines in the two OTA channels follows these rules:
+
+- The first-stage nodes and the outputs take the lines nearest the rows, to keep their drops
+  short, and the summing nodes the farthest ones.
+- Quiet lines (biases, supplies, the tail node) sit between the two halves of each pair.
+- A line nearer the row is crossed by more drops, so the pmos channel puts ``x2`` nearest and the
+  nmos channel ``x1``.
+- No clock line runs beside a summing line. The summing nodes float in p2 and keep whatever a
+  clock edge couples onto them, so a clock beside one of them only becomes a residue error
+  (``doc/failures/core_clock_coupling.rst``). The clocks sit between the two outputs instead,
+  which the OTA drives.
+
+For the same reason each top-plate switch has its summing node on the middle of its three
+strips, with ``vcmi`` on the outer ones.
 
 The OTA's sizes are kept in variables at the top of its section of ``layout/core.tcl`` (finger
 width, length and finger count of each device, the Miller capacitor's side and the nulling
-resistor's length), so a resized OTA needs only those lines changed. LVS will refuse a size that
-the script cannot split as drawn, for instance an odd finger count in a matched pair.
+resistor's total length), so a resized OTA needs only those lines changed. LVS will refuse a size
+that the script cannot split as drawn, for instance an odd finger count in a matched pair.
 
 Ports
 -----
 
-Every port is labelled on Metal3 at the left end of its line.
+The stage joins ``outp`` with ``voutp``, ``outn`` with ``voutn`` and ``cmi`` with ``cmc``, so
+each pair ends on the right edge as two Metal4 stubs in one column. The residue net rises from
+the switch channel and ends 1 um below the OTA net, which comes down from its own channel. The
+strap that the stage draws between them is therefore 1 um long, and all of the wire between the
+OTA and the array is inside the core and extracted. The common-mode pair sits between the two
+output pairs. Positions are in the core's own coordinates (um).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pair
+     - x
+     - Residue side (y)
+     - OTA side (y)
+   * - ``voutn``, ``outn``
+     - 145.3
+     - 144.5
+     - 145.5
+   * - ``cmc``, ``cmi``
+     - 147.3
+     - 144.5
+     - 145.5
+   * - ``voutp``, ``outp``
+     - 149.3
+     - 144.5
+     - 145.5
+
+Every other port is labelled on Metal3 at the left end of its channel line:
 
 .. list-table::
    :header-rows: 1
@@ -129,25 +184,21 @@ Every port is labelled on Metal3 at the left end of its line.
    * - pmos switches
      - ``vdd``, ``vrefp``, ``ap_n``, ``an_n``, ``bp_n``, ``bn_n``, ``ph1n``, ``ph2n``
    * - nmos switches
-     - ``vinp``, ``vinn``, ``voutp``, ``voutn``, ``vcm``, ``vcmb``, ``cmc``, ``vrefn``, ``ap``,
-       ``an``, ``bp``, ``bn``, ``ph1``, ``ph2``, ``vss``
+     - ``vinp``, ``vinn``, ``vcm``, ``vcmb``, ``vrefn``, ``ap``, ``an``, ``bp``, ``bn``,
+       ``ph1``, ``ph2``, ``vss``
    * - OTA pmos
-     - ``sump``, ``sumn``, ``vbp``, ``vbpc``, ``outp``, ``outn``
+     - ``sump``, ``sumn``, ``vbp``, ``vbpc``
    * - OTA nmos
-     - ``vbn``, ``vbnc``, ``cmi``, ``ph1e``, ``vcmi``
+     - ``vbn``, ``vbnc``, ``ph1e``, ``vcmi``
 
 ``ph1en`` is a lone Metal3 stub at the lower left, because no device in the mdac uses it.
-The OTA outputs (``outp``, ``outn``) and the residue nets (``voutp``, ``voutn``) are separate
-ports, as are ``cmc`` and ``cmi``. The stage joins each pair, and the loop deck puts its probes
-between them. Note that ``outp`` is labelled in the OTA channels and ``voutp`` in the switch
-channels, more than 100 um apart, so a layout of the stage must join them with a wire of that
-length.
 
 Results
 -------
 
-All figures below come from ``signoff run signoff/core.toml`` on the extracted layout
-(C only), with the OTA drawn from the current ``xschem/ota.sch``.
+All figures below come from ``signoff run signoff/core.toml`` on the extracted layout (C only),
+with the OTA drawn from ``xschem/ota.sch`` as resized for the hot, low-supply crossings (two
+first-stage reset switches, four 33 um nulling bars a side, 18.6 um Miller capacitors).
 
 .. list-table::
    :header-rows: 1
@@ -157,15 +208,20 @@ All figures below come from ``signoff run signoff/core.toml`` on the extracted l
    * - DRC (kit KLayout deck)
      - no violation
    * - LVS (Magic and netgen)
-     - 85 devices and 35 ports match
+     - 93 devices and 35 ports match
    * - area
-     - 46,188 um2
+     - 39,060 um2
    * - extracted wiring capacitance
-     - 1,347 fF in all
+     - 1,337 fF in all
+   * - loop phase margin (``benches/core_loop.sp``)
+     - 74.7 deg at tt, 77.5 at ss_hot, 92.7 at ss_cold, 72.0 at ff_cold (limit 60)
+   * - loop common-mode phase margin
+     - 136.4 deg at tt, 134.9 at ss_hot, 133.3 at ss_cold, 139.5 at ff_cold
    * - planted fault ``array_miswired``
      - caught by LVS
-   * - loop phase margin (``benches/core_loop.sp``)
-     - 64.8 deg at tt, 69.4 at ss_hot, 84.3 at ss_cold, 60.1 at ff_cold (limit 60)
+   * - planted fault ``nulling_resistor_shorted``
+     - caught by the phase margin: 47.3 deg at tt, 49.0 at ss_hot, 55.6 at ss_cold, 45.5 at
+       ff_cold
 
 The extracted wiring on the main nets of the core, from ``signoff extract signoff/core.toml
 core`` (total capacitance of each net to all others):
@@ -176,26 +232,52 @@ core`` (total capacitance of each net to all others):
    * - Net
      - Wiring (fF)
    * - ``sump``, ``sumn``
-     - 51.8, 46.9
-   * - ``outp``, ``outn``
-     - 80.1, 71.1
-   * - ``voutp``, ``voutn``
-     - 75.6, 84.4
+     - 47.0, 43.1
    * - ``x1``, ``x2``
-     - 52.9, 41.8
+     - 69.5, 61.8
+   * - ``outp``, ``outn``
+     - 66.8, 62.4
+   * - ``voutp``, ``voutn``
+     - 83.6, 90.6
+   * - ``cmi``, ``cmc``
+     - 39.5, 45.7
 
-The summing nodes differ by 4.9 fF. The p-side columns sit next to the dummy ring and have the
-longer join. About 47 fF of ``voutp`` (51 fF of ``voutn``) is coupling to the Cf bottom plate,
-mostly between the interleaved strips of the 12-finger feedback switches, which are closed in
-p2.
+The residue nets and ``cmc`` include their way to the port column (150 to 170 um each), which
+the stage used to draw outside the core. About 44 fF of ``voutp`` (47 fF of ``voutn``) is
+coupling to the Cf bottom plate, mostly between the interleaved strips of the 12-finger feedback
+switches, which are closed in p2. The summing nodes differ by 3.9 fF because the p-side columns
+sit next to the dummy ring and have the longer join.
+
+In the same runs the loop deck settles with ``voutp`` and ``voutn`` within 0.6 mV of each other
+at the end of p2 at every corner, and with the output common mode 4 to 9 mV below VCM.
 
 ``benches/core_loop.sp`` is the stage's loop bench with the core in place of ota, cmfb and mdac,
 and with the other leaves taken from their own netlists. It reads the differential loop as half
 the difference of the two sides (``doc/failures/core_loop_probe.rst``).
 
-What the extraction leaves out: the well-to-substrate capacitance of the wells on ``voutp`` and
-``voutn`` (the mdac schematic estimated 25 fF each), wire resistance, antenna and density rules,
-and mismatch.
+What the extraction leaves out: wire resistance (so the IR drop along the tap strips is not
+simulated), the well-to-substrate capacitance of the wells on ``voutp`` and ``voutn`` (the mdac
+schematic estimated 25 fF each), antenna and density rules, and mismatch.
+
+Planted faults
+--------------
+
+Both faults are patches for ``patch -p1`` in ``tests/faults/``, and ``signoff run`` applies each
+to a copy of the project, rebuilds it and expects the named check to fail.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - What it changes
+     - Caught by
+   * - ``array_miswired``
+     - One Cs unit of the p side drawn on the Cf bottom-plate net, in ``layout/core.tcl`` only
+     - ``lvs``
+   * - ``nulling_resistor_shorted``
+     - Both nulling resistors replaced by a wire, in ``xschem/ota.sch`` and in
+       ``layout/core.tcl`` together (Metal2 in place of the ``rsil`` bars), so LVS still matches
+     - ``spec:phase_margin``
 
 Building and checking
 ---------------------
@@ -214,4 +296,4 @@ Building and checking
    * - ``signoff extract signoff/core.toml core``
      - LVS and ``build/extracted/core.spice`` in a few seconds
    * - ``signoff run signoff/core.toml``
-     - DRC, LVS, extraction, the loop row at four corners and the fault, in about 80 s
+     - DRC, LVS, extraction, the loop row at four corners and both faults, in about 3 minutes

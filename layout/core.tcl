@@ -157,6 +157,14 @@ proc riser {name net x y} {
     touch $name $net $x
 }
 
+# A riser from a device terminal on Metal2, for example a resistor end
+proc terminal_riser {channel net x y} {
+    via 2 $x $y
+    centred metal3 $x $y 0.4 0.4
+    via 3 $x $y
+    riser $channel $net $x $y
+}
+
 proc draw_lines {} {
     global lines reach line_width
     dict for {name nets} $lines {
@@ -180,7 +188,7 @@ proc finger_pitch {l} {
     return [expr {$l + 0.38}]
 }
 
-proc mos {kind channel x ygate w l nf drain gate source} {
+proc mos {kind channel x ygate w l nf drain gate source {tap_net ""} {tap_y 0}} {
     set pitch [finger_pitch $l]
     set origin_x [expr {$x + $nf / 2.0 * $pitch}]
     set origin_y [expr {$ygate + $w / 2.0 + 0.125}]
@@ -190,7 +198,11 @@ proc mos {kind channel x ygate w l nf drain gate source} {
     for {set finger 0} {$finger <= $nf} {incr finger} {
         set xs [expr {$x + $finger * $pitch}]
         set net [expr {$finger % 2 == 0 ? $drain : $source}]
-        drop $channel $net $xs $strip_end
+        if {$net eq $tap_net} {
+            rect metal1 [expr {$xs - 0.15}] [expr {$ygate + 0.125 + $w / 2.0}] [expr {$xs + 0.15}] $tap_y
+        } else {
+            drop $channel $net $xs $strip_end
+        }
 
         # the generator's contact strips on narrow fingers fall short of the Metal1 area rule
         if {$w < 0.5} {
@@ -207,7 +219,10 @@ proc mos {kind channel x ygate w l nf drain gate source} {
 }
 
 # A row is a list of devices {drain gate source bulk w l nf}, left to right.
-# Devices that share a bulk share one well and one tap strip.
+# Devices that share a bulk share one well and one tap strip. Fingers on the
+# bulk net (supply sources, the input pair's source) go up to the tap strip in
+# Metal1 rather than down to the channel, which keeps their drops from running
+# beside the outputs and crossing the first-stage lines.
 proc mos_row {kind channel x ygate devices} {
     global gap
     set groups {}
@@ -226,24 +241,32 @@ proc mos_row {kind channel x ygate devices} {
     set right $x
     foreach group $groups {
         lassign $group bulk members
+        set tallest 0
+        set raised 0
+        foreach device $members {
+            lassign $device drain - source - w
+            set tallest [expr {max($tallest, $w)}]
+            if {$drain eq $bulk || $source eq $bulk} {set raised 1}
+        }
+        set tap_y [expr {$ygate + 0.125 + $tallest + 0.9}]
+
         set left [expr {$right + ($right == $x ? 0 : 4.5)}]
         set xs [expr {$left + 1.35}]
-        set tallest 0
         foreach device $members {
             lassign $device drain gate source - w l nf
-            set end [mos $kind $channel $xs $ygate $w $l $nf $drain $gate $source]
-            set tallest [expr {max($tallest, $w)}]
+            set end [mos $kind $channel $xs $ygate $w $l $nf $drain $gate $source $bulk $tap_y]
             set xs [expr {$end + $gap}]
         }
         set right [expr {$xs - $gap + 0.4}]
-        well_taps $kind $channel $bulk $left $right $ygate $tallest
+        well_taps $kind $channel $bulk $left $right $ygate $tap_y $raised
     }
     return $right
 }
 
-# Tap strip above the tallest device, tied to its bulk line at the left end
-proc well_taps {kind channel bulk left right ygate tallest} {
-    set y [expr {$ygate + 0.125 + $tallest + 0.9}]
+# Tap strip above the tallest device, tied to its bulk line at the left end.
+# A strip that carries source current gets a Metal2 strap and a second tie at
+# its right end.
+proc well_taps {kind channel bulk left right ygate y raised} {
     set tap [expr {$kind eq "nmos" ? "ptap" : "ntap"}]
     rect $tap $left [expr {$y - 0.25}] $right [expr {$y + 0.25}]
     rect metal1 $left [expr {$y - 0.17}] $right [expr {$y + 0.17}]
@@ -254,6 +277,19 @@ proc well_taps {kind channel bulk left right ygate tallest} {
     set xt [expr {$left + 0.15}]
     via 1 $xt $y
     drop $channel $bulk $xt $y
+
+    if {$raised} {
+        rect metal2 $left [expr {$y - 0.3}] $right [expr {$y + 0.3}]
+        for {set xv [expr {$left + 2.0}]} {$xv < $right - 1.0} {set xv [expr {$xv + 4.0}]} {
+            via 1 $xv $y
+        }
+        set xr [expr {$right - 0.3}]
+        via 1 $xr $y
+        via 2 $xr $y
+        centred metal3 $xr $y 0.4 0.4
+        via 3 $xr $y
+        riser $channel $bulk $xr $y
+    }
 }
 
 # A capacitor whose plates drop to a channel in Metal4: the bottom plate from a
@@ -272,15 +308,18 @@ proc capacitor {side x y top bottom channel shift x_top} {
 }
 
 # A net that two channels share, joined by a Metal4 riser. Without a given x it
-# is placed near the middle of the net's connections, to keep both lines short.
+# goes where the two lines overlap, or in the gap between them, so that
+# neither line grows more than it must.
 proc link {net lower upper {x ""}} {
     global reach
     set low [line_y $lower $net]
     set high [line_y $upper $net]
     if {$x eq ""} {
-        set xs [concat $reach($lower,$net) $reach($upper,$net)]
-        set middle [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}]
-        set x [free_x $middle $low $high]
+        set a $reach($lower,$net)
+        set b $reach($upper,$net)
+        set inner [expr {max([tcl::mathfunc::min {*}$a], [tcl::mathfunc::min {*}$b])}]
+        set outer [expr {min([tcl::mathfunc::max {*}$a], [tcl::mathfunc::max {*}$b])}]
+        set x [free_x [expr {($inner + $outer) / 2.0}] $low $high]
     }
     vertical $x $low $high
     via 3 $x $low
@@ -484,19 +523,21 @@ foreach net $shared_nets {
 
 # OTA: sizes from ota.sch, as finger width, length and fingers
 
-set tail {2 0.3 20}
+set tail {2.4 0.3 20}
 set input_pair {4 0.13 10}
-set pcascode {2 0.2 10}
-set top_source {1.6 0.2 5}
-set second_stage {1.6 0.2 24}
-set reset_p {4 0.13 1}
-set fold_sink {1.75 0.5 10}
-set ncascode {0.8 0.2 10}
-set load {0.32 0.5 24}
-set reset_n {2 0.13 1}
+set pcascode {3.6 0.3 20}
+set top_source {2.4 0.2 6}
+set second_stage {2.4 0.2 28}
+set reset_p {4 0.13 2}
+set first_reset_p {4 0.13 2}
+set fold_sink {3.08 0.5 10}
+set ncascode {2.4 0.3 10}
+set load {1 0.8 28}
+set reset_n {4 0.13 1}
+set first_reset_n {4 0.13 1}
 set top_switch {4 0.13 2}
-set miller 15.5
-set nulling_length 200.0
+set miller 18.6
+set nulling_length 132.0
 set nulling_segments 4
 
 # devices {drain gate source bulk w l nf} for a size and a finger count
@@ -517,24 +558,28 @@ proc pair {a b bulk size} {
 # The OTA channels are spaced wider. The first-stage nodes and the outputs take
 # the lines nearest the rows, to keep their drops short, the summing nodes the
 # farthest ones, and quiet lines (supplies, biases, the tail node, clocks that
-# hold still in p2) sit between the two halves of each pair.
-set ota_pitch 1.0
+# hold still in p2) sit between the two halves of each pair. A line nearer the
+# row is crossed by more drops, so the two channels put opposite halves nearest.
+# No clock runs beside a summing line: the summing nodes float in p2 and keep
+# whatever a clock edge couples onto one of them and not the other.
+set ota_pitch 0.8
 set otap_bottom [expr {$sump_join + 6.5}]
 set otap_top [channel otap $otap_bottom {
-    sumn vbp sump ph1n f1 s f2 t1 outp vdd outn t2 x1 vbpc x2
+    sump vbp sumn vdd f1 s f2 t1 outn ph1n outp t2 x1 vbpc x2
 } $ota_pitch]
 set otan_bottom [expr {$otap_top + 10.0}]
 set otan_top [channel otan $otan_bottom {
-    sumn vcmi sump ph1e z1 ph1 z2 f1 cmi f2 outp vss outn vbn x1 vbnc x2
+    sumn vcmi sump ph1e z1 vss z2 f1 cmi f2 outp ph1 outn vbn x2 vbnc x1
 } $ota_pitch]
 
 # pmos row: tail, input pair in its own well with dummies, cascodes,
-# cross-coupled top sources interleaved in pieces (A B C D, then the odd
-# finger of each, then D C B A), second stage, reset
+# first-stage reset, cross-coupled top sources interleaved in pieces (A B C D,
+# then the odd finger of each, then D C B A), second stage, output reset
 set dummy [sized s s s s $input_pair 1]
 set pmos_ota [list [sized s vbp vdd vdd $tail] $dummy]
 lappend pmos_ota {*}[pair {f1 sumn s} {f2 sump s} s $input_pair] $dummy
 lappend pmos_ota {*}[pair {x1 vbpc t1} {x2 vbpc t2} vdd $pcascode]
+lappend pmos_ota [sized x1 ph1n x2 vdd $first_reset_p]
 set sources [list {t1 x1 vdd} {t1 x2 vdd} {t2 x1 vdd} {t2 x2 vdd}]
 set outer [expr {[lindex $top_source 2] / 2}]
 set odd [expr {[lindex $top_source 2] - 2 * $outer}]
@@ -544,14 +589,22 @@ foreach {order count} [list {0 1 2 3} $outer {0 1 2 3} $odd {3 2 1 0} $outer] {
         lappend pmos_ota [sized {*}[lindex $sources $index] vdd $top_source $count]
     }
 }
-lappend pmos_ota {*}[pair {outp x1 vdd} {outn x2 vdd} vdd $second_stage]
+
+# The cascodes put x1 at the ends of their group, so the second stage puts x2
+# there, and the two first-stage lines span the same stretch.
+lappend pmos_ota {*}[pair {outn x2 vdd} {outp x1 vdd} vdd $second_stage]
 lappend pmos_ota [sized outp ph1n outn vdd $reset_p]
 set ota_pmos_right [mos_row pmos otap 0 [expr {$otap_top + 1.2}] $pmos_ota]
 
-# nmos row: top-plate switches, folding sinks, cascodes, loads, reset
-set nmos_ota [list [sized sump ph1e vcmi vss $top_switch] [sized sumn ph1e vcmi vss $top_switch]]
+# nmos row: top-plate switches, folding sinks, cascodes, first-stage reset,
+# loads, output reset
+# Each top-plate switch has its summing node on the middle strip, so the gate
+# via of the second switch sits beside vcmi, not beside the first one's
+# summing node. That clock coupling alone was 1.2 fF, one side only.
+set nmos_ota [list [sized vcmi ph1e sump vss $top_switch] [sized vcmi ph1e sumn vss $top_switch]]
 lappend nmos_ota {*}[pair {f1 vbn vss} {f2 vbn vss} vss $fold_sink]
 lappend nmos_ota {*}[pair {x1 vbnc f1} {x2 vbnc f2} vss $ncascode]
+lappend nmos_ota [sized x1 ph1 x2 vss $first_reset_n]
 lappend nmos_ota {*}[pair {outp cmi vss} {outn cmi vss} vss $load]
 lappend nmos_ota [sized outp ph1 outn vss $reset_n]
 set ota_nmos_right [mos_row nmos otan 0 [expr {$otan_top + 1.2}] $nmos_ota]
@@ -564,17 +617,26 @@ foreach {net x join} [list sumn $sumn_x $sumn_join sump $sump_x $sump_join] {
     touch otap $net $x
 }
 
-# nulling resistors: straight rsil segments in series, joined by Metal1 at
-# alternate ends. The count must be even so that both terminals end at the
-# bottom, next to the channel.
+# Nulling resistors and Miller capacitors sit above the nmos row, the resistors
+# over the cascodes whose drains they join and the capacitors over the loads, so
+# that x1, x2 and the outputs keep to the stretch of the channel they already
+# use. Their risers cross the row in Metal4.
+set tallest 0
+foreach device $nmos_ota {
+    set tallest [expr {max($tallest, [lindex $device 4])}]
+}
+set strip_bottom [expr {$otan_top + 1.2 + $tallest + 2.5}]
+
+# straight rsil segments in series, joined by Metal1 at alternate ends; the
+# count must be even so that both terminals end at the bottom
 set segment [expr {$nulling_length / $nulling_segments}]
 set rsil [rsil_cell $segment]
-set x [expr {max($ota_pmos_right, $ota_nmos_right) + 4.0}]
-set bottom [expr {$otan_top + 2.0}]
+set bottom [expr {$strip_bottom + 0.3}]
 set middle [expr {$bottom + 0.2 + $segment / 2.0}]
 set top [expr {$bottom + 0.4 + $segment}]
+set x [tcl::mathfunc::min {*}$reach(otan,x1)]
 foreach {start finish} {x1 z1 x2 z2} {
-    drop otan $start $x $bottom
+    terminal_riser otan $start $x $bottom
     for {set index 0} {$index < $nulling_segments} {incr index} {
         place $rsil $x $middle
         foreach end [list $bottom $top] {
@@ -586,15 +648,17 @@ foreach {start finish} {x1 z1 x2 z2} {
             set x [expr {$x + 2.0}]
         }
     }
-    drop otan $finish $x $bottom
+    terminal_riser otan $finish $x $bottom
     set x [expr {$x + 4.0}]
 }
 
-# Miller capacitors: top plate on z, bottom plate on the output
-set side [expr {$miller / 2.0 + 0.6}]
-set x_top [expr {$x + 2 * $side + 1.0}]
-capacitor $miller [expr {$x + $side}] [expr {$otan_top + 4.0 + $side}] z1 outp otan -2.0 $x_top
-capacitor $miller [expr {$x + $side}] [expr {$otan_top + 8.0 + 3 * $side}] z2 outn otan 2.0 [expr {$x_top + 1.0}]
+# Miller capacitors side by side: top plate on z, bottom plate on the output
+set half [expr {$miller / 2.0 + 0.6}]
+set y [expr {$strip_bottom + 1.5 + $half}]
+set centre [expr {$x + $half}]
+capacitor $miller $centre $y z1 outp otan -2.0 [expr {$centre + $half + 1.0}]
+set centre [expr {$centre + 2 * $half + 3.0}]
+capacitor $miller $centre $y z2 outn otan 2.0 [expr {$centre + $half + 1.0}]
 
 foreach net {sumn sump f1 f2 x1 x2 outp outn} {
     link $net otap otan
@@ -607,13 +671,34 @@ foreach {net lower upper} {vdd pswitch otap ph1n pswitch otap vss switch otan ph
     set x [expr {$x - 0.7}]
 }
 
-# Ports, each on its channel line at the line's left end. ph1en reaches no
-# device in the mdac either, so it is a lone stub.
+# Port pairs that the stage joins, on the right edge. The residue net rises
+# from the switch channel and the OTA net comes down from its own channel to
+# end 1 um above it, so the strap between them is that short. The common-mode
+# pair sits between the two outputs.
+set edge [expr {max($ota_pmos_right, $ota_nmos_right) + 2.0}]
+set port_y [expr {$otap_bottom - 10.0}]
+set column 0
+foreach {residue ota channel} {voutn outn otap cmc cmi otan voutp outp otap} {
+    set x [expr {$edge + 2.0 * $column}]
+    touch switch $residue $x
+    vertical $x [line_y switch $residue] $port_y
+    via 3 $x [line_y switch $residue]
+    pin $residue metal4 $x $port_y
+
+    touch $channel $ota $x
+    vertical $x [line_y $channel $ota] [expr {$port_y + 1.0}]
+    via 3 $x [line_y $channel $ota]
+    pin $ota metal4 $x [expr {$port_y + 1.0}]
+    incr column
+}
+
+# Other ports, each on its channel line at the line's left end. ph1en reaches
+# no device in the mdac either, so it is a lone stub.
 set ports {
     pswitch {vdd vrefp ap_n an_n bp_n bn_n ph1n ph2n}
-    switch {vinp vinn voutp voutn vcm vcmb cmc vrefn ap an bp bn ph1 ph2 vss}
-    otap {sump sumn vbp vbpc outp outn}
-    otan {vbn vbnc cmi ph1e vcmi}
+    switch {vinp vinn vcm vcmb vrefn ap an bp bn ph1 ph2 vss}
+    otap {sump sumn vbp vbpc}
+    otan {vbn vbnc ph1e vcmi}
 }
 dict for {channel nets} $ports {
     foreach net $nets {
