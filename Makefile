@@ -77,3 +77,23 @@ TESTGAIN_MISMATCH := signoff sim signoff/cromdac.toml testgain --corner tt --sam
 testgain-mismatch: netlist $(PYDEPS)
 	-$(TESTGAIN_MISMATCH)
 	$(PYTHON) benches/testgain.py report build/signoff/testgain-mismatch doc/testgain_mismatch.rst "make testgain-mismatch ($(TESTGAIN_MISMATCH))"
+
+# Each block's shortest bench at the crossings of the supply, temperature and process ranges,
+# two ngspice runs at a time. The whole-stage run takes the 1.14 V crossings only, since each
+# of its runs takes about 9 minutes. Every bench runs even when one fails, and the target
+# then fails.
+CROSSINGS_LOW := ss_cold,ff_hot_low,ss_bcs_hot_low,ss_bcs_cold_low,ff_wcs_hot_low,ff_wcs_cold_low
+CROSSINGS_ALL := $(CROSSINGS_LOW),ss_bcs_hot_high,ss_bcs_cold_high,ff_wcs_hot_high,ff_wcs_cold_high
+CROSSINGS_SIM := signoff sim crossings/cromdac.toml
+
+.PHONY: crossings
+crossings: netlist $(PYDEPS)
+	signoff validate crossings/cromdac.toml
+	@failed=0; \
+	$(CROSSINGS_SIM) startup --corner $(CROSSINGS_ALL) --at tramp=10n,100u -j 2 --out build/crossings/startup || failed=1; \
+	$(CROSSINGS_SIM) loop --corner $(CROSSINGS_ALL) -j 2 --out build/crossings/loop || failed=1; \
+	$(CROSSINGS_SIM) trip --corner $(CROSSINGS_ALL) --samples 0 -j 2 --out build/crossings/trip || failed=1; \
+	$(CROSSINGS_SIM) tbuf --corner $(CROSSINGS_ALL) -j 2 --out build/crossings/tbuf || failed=1; \
+	$(CROSSINGS_SIM) select --corner $(CROSSINGS_ALL) -j 2 --out build/crossings/select || failed=1; \
+	$(CROSSINGS_SIM) stage --corner $(CROSSINGS_LOW) -j 2 --out build/crossings/stage || failed=1; \
+	exit $$failed

@@ -1,5 +1,10 @@
 * cromdac loop bench: differential and common-mode loop gain of the OTA in the p2 state
 .include benches/nextstage.spice
+* Leaves outside the core come from their own netlists where a configuration does not list them
+.include build/xschem/bias.spice
+.include build/xschem/ladder.spice
+.include build/xschem/comp.spice
+.include build/xschem/tmux.spice
 
 * The phase sources start in the p2 state, so the operating point and the AC runs see p2.
 * A short transient from the same sources switches through p1 and p2 first, and the levels
@@ -49,16 +54,12 @@ rtm low tm_en 50
 
 * stage under test
 xbias vdd 0 tm_en vcmi vbn vbnc vbp vbpc vcmb tbn tbp bias
-xota vdd 0 sumn sump oap oan cmc vbn vbnc vbp vbpc ph1 ph1n ota
-xcmfb vdd 0 voutp voutn vcm vcmb cmcf ph1 ph1n ph2 ph2n cmfb
-xmdac vdd 0 vinp vinn vrefp vrefn vcmi sump sumn voutp voutn
-+ ph1 ph1n ph1e ph1en ph2 ph2n ap ap_n an an_n bp bp_n bn bn_n mdac
+xcore vdd 0 vinp vinn vrefp vrefn vcmi vcm vcmb vbn vbnc vbp vbpc sump sumn oap oan voutp voutn
++ cmc cmcf ph1 ph1n ph1e ph1en ph2 ph2n ap ap_n an an_n bp bp_n bn bn_n core
 xtmux vdd 0 voutp voutn vrefp vrefn vcm tm_en low low bufp bufn tmux
 xnext vdd 0 voutp voutn vrefp vrefn vcm ph2 p2e ph1 nextstage
 
-* wire loads as in the stage
-cw_sump sump 0 8f
-cw_sumn sumn 0 8f
+* wire loads outside the core, as in the stage
 cw_voutp voutp 0 20f
 cw_voutn voutn 0 20f
 cw_cmc cmc 0 5f
@@ -86,7 +87,7 @@ vlevel_cmc level_cmc 0 0.6
 
 .option method=gear reltol=1e-3
 .save v(sump) v(sumn) v(cmcf) v(voutp) v(voutn) v(oap) v(oan) v(cmc) v(vcm) v(vcmi) v(vcmb)
-.save i(vpp) i(vpc)
+.save i(vpp) i(vpn) i(vpc)
 
 .control
 * Starting levels from operating points: the summing nodes at vcmi, and cmc where the CMFB
@@ -154,7 +155,10 @@ set wr_vecnames
 
 * differential loop, voltage then current injection
 ac dec 20 10k 10g
-let v_injected = v(voutp)
+* The differential loop takes half the difference of the two sides, because the drawn core is
+* not exactly symmetric and a differential injection also moves the output common mode, which
+* is the common-mode loop's and would swamp a one-sided reading at low frequency.
+let v_injected = (v(voutp) - v(voutn)) / 2
 set voltage_plot = $curplot
 let ota = (v(oap) - v(oan)) / (v(sumn) - v(sump))
 wrdata loop_ota.dat ota
@@ -163,7 +167,7 @@ alter @vpn[acmag] = 0
 alter @ipp[acmag] = 1
 alter @ipn[acmag] = 1
 ac dec 20 10k 10g
-let i_injected = -i(vpp)
+let i_injected = -(i(vpp) - i(vpn)) / 2
 let sum = i_injected + {$voltage_plot}.v_injected
 let tdm = -sum / (1 + sum)
 wrdata loop_dm.dat tdm

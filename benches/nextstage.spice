@@ -1,4 +1,6 @@
 * next-stage copy: the load that the residue drives
+* mdac is no listed cell once the core is drawn, so its own netlist comes in here
+.include build/xschem/mdac.spice
 
 * Runs in the opposite phase of the stage under test, from its own supply. Its own OTA is left
 * out, so the copy's outputs sit on vcm during its amplifying phase; its summing nodes sump and

@@ -4,6 +4,11 @@
 * in power to .noise of the p1 sampling network integrated over a wide band (its kT/C).
 * The default solver is kept because KLU breaks .noise.
 .include benches/nextstage.spice
+* Leaves outside the core come from their own netlists where a configuration does not list them
+.include build/xschem/bias.spice
+.include build/xschem/ladder.spice
+.include build/xschem/comp.spice
+.include build/xschem/tmux.spice
 
 * The phase sources start in the p2 state, so the operating point and the p2 .noise see p2.
 * A short transient from the same sources gives the levels of the bench-only DC paths.
@@ -52,17 +57,12 @@ rtm low tm_en 50 noisy=0
 
 * stage in p2 with its loads
 xbias vdd 0 tm_en vcmi vbn vbnc vbp vbpc vcmb tbn tbp bias
-xota vdd 0 sumn sump voutp voutn cmc vbn vbnc vbp vbpc ph1 ph1n ota
-xcmfb vdd 0 voutp voutn vcm vcmb cmc ph1 ph1n ph2 ph2n cmfb
-xmdac vdd 0 vinp vinn vrefp vrefn vcmi sump sumn voutp voutn
-+ ph1 ph1n ph1e ph1en ph2 ph2n ap ap_n an an_n bp bp_n bn bn_n mdac
+xcore vdd 0 vinp vinn vrefp vrefn vcmi vcm vcmb vbn vbnc vbp vbpc sump sumn voutp voutn voutp voutn
++ cmc cmc ph1 ph1n ph1e ph1en ph2 ph2n ap ap_n an an_n bp bp_n bn bn_n core
 xtmux vdd 0 voutp voutn vrefp vrefn vcm tm_en low low bufp bufn tmux
 xnext vdd 0 voutp voutn vrefp vrefn vcm ph2 p2e ph1 nextstage
-cw_sump sump 0 8f
-cw_sumn sumn 0 8f
 cw_voutp voutp 0 20f
 cw_voutn voutn 0 20f
-cw_cmc cmc 0 5f
 cw_vcmi vcmi 0 10f
 cw_bufp bufp 0 10f
 cw_bufn bufn 0 10f

@@ -1,4 +1,6 @@
 * cromdac select: one-hot reference selection from forced and marginal decisions
+* mdac is no listed cell once the core is drawn, so its own netlist comes in here
+.include build/xschem/mdac.spice
 
 * supply and references
 vsup vsup 0 {vdd}

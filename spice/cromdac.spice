@@ -3,14 +3,12 @@
 .subckt cromdac vdd vss vinp vinn vrefp vrefn vcm p1 p1e p2 tm_en tsel1 tsel0 fen fup fdn
 + voutp voutn dh dl tp tn
 
-* bias and amplifier
+* bias
 xbias vdd vss tm_en vcmi vbn vbnc vbp vbpc vcmb tbn tbp bias
-xota vdd vss sumn sump voutp voutn cmc vbn vbnc vbp vbpc ph1 ph1n ota
-xcmfb vdd vss voutp voutn vcm vcmb cmc ph1 ph1n ph2 ph2n cmfb
 
-* capacitor array and switches
-xmdac vdd vss vinp vinn vrefp vrefn vcmi sump sumn voutp voutn
-+ ph1 ph1n ph1e ph1en ph2 ph2n ap ap_n an an_n bp bp_n bn bn_n mdac
+* drawn core: amplifier, common-mode feedback, capacitor array and switches
+xcore vdd vss vinp vinn vrefp vrefn vcmi vcm vcmb vbn vbnc vbp vbpc sump sumn voutp voutn
++ voutp voutn cmc cmc ph1 ph1n ph1e ph1en ph2 ph2n ap ap_n an an_n bp bp_n bn bn_n core
 
 * sub-ADC
 xladder vrefp vrefn th tl vss ladder
@@ -25,11 +23,8 @@ xtbufp vdd vss bufp tp tbn tbp tm_en tp tbuf
 xtbufn vdd vss bufn tn tbn tbp tm_en tn tbuf
 
 * wire loads between leaves, estimated from the floorplan
-cw_sump sump vss 8f
-cw_sumn sumn vss 8f
 cw_voutp voutp vss 20f
 cw_voutn voutn vss 20f
-cw_cmc cmc vss 5f
 cw_vcmi vcmi vss 10f
 cw_th th vss 10f
 cw_tl tl vss 10f

@@ -68,12 +68,12 @@ C {lab_pin.sym} 680 360 0 1 {name=l32 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 720 330 0 0 {name=l33 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 720 360 0 0 {name=l34 sig_type=std_logic lab=vdd}
 T {10 uA unit source} 740 400 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 360 0 0 {name=Mna l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 360 0 0 {name=Mna l=0.5u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 330 0 0 {name=l35 sig_type=std_logic lab=qa}
 C {lab_pin.sym} 980 360 0 1 {name=l36 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1020 390 0 0 {name=l37 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1020 360 0 0 {name=l38 sig_type=std_logic lab=vss}
-T {vbn: 10 uA in 1 um, so a 1.75 um sink finger carries 18.4 uA; drain held at the cascode level} 1040 400 0 0 0.15 0.15 {}
+T {vbn: 1.5 um against the sinks' 30.8 um, about 265 uA in each at tt; drain held at the cascode level} 1040 400 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 360 0 0 {name=Mnb l=0.2u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 330 0 0 {name=l39 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 1280 360 0 1 {name=l40 sig_type=std_logic lab=vbnc}
@@ -86,12 +86,12 @@ C {lab_pin.sym} 1580 360 0 1 {name=l44 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 1620 330 0 0 {name=l45 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1620 360 0 0 {name=l46 sig_type=std_logic lab=vdd}
 T {10 uA unit source} 1640 400 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 620 0 0 {name=Mnc l=3u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 620 0 0 {name=Mnc l=0.3u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 590 0 0 {name=l47 sig_type=std_logic lab=vbnc}
 C {lab_pin.sym} 80 620 0 1 {name=l48 sig_type=std_logic lab=vbnc}
 C {lab_pin.sym} 120 650 0 0 {name=l49 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 120 620 0 0 {name=l50 sig_type=std_logic lab=vss}
-T {vbnc about 0.83 V: folding node near 0.3 V} 140 660 0 0 0.15 0.15 {}
+T {vbnc diode at the cascode's L and a high current density, so the folding node tracks the cascode's Vgs and stays 0.22 to 0.33 V over corners} 140 660 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 620 0 0 {name=Mn1 l=1u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 590 0 0 {name=l51 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 380 620 0 1 {name=l52 sig_type=std_logic lab=nc}
@@ -110,13 +110,13 @@ C {lab_pin.sym} 980 620 0 1 {name=l60 sig_type=std_logic lab=nc}
 C {lab_pin.sym} 1020 650 0 0 {name=l61 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1020 620 0 0 {name=l62 sig_type=std_logic lab=vss}
 T {10 uA unit sink} 1040 660 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 620 0 0 {name=Mpe l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 620 0 0 {name=Mpe l=0.3u w=0.7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 650 0 0 {name=l63 sig_type=std_logic lab=vbpc}
 C {lab_pin.sym} 1280 620 0 1 {name=l64 sig_type=std_logic lab=vbpc}
 C {lab_pin.sym} 1320 590 0 0 {name=l65 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1320 620 0 0 {name=l66 sig_type=std_logic lab=vdd}
-T {vbpc about 0.35 V: top sources keep 0.25 V} 1340 660 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 620 0 0 {name=Mrt l=0.3u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {vbpc diode at the PMOS cascode's L, so the top sources keep 0.2 to 0.3 V and the cascode stays saturated at ff, 1.14 V, 105 C} 1340 660 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 620 0 0 {name=Mrt l=0.3u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 650 0 0 {name=l67 sig_type=std_logic lab=rs}
 C {lab_pin.sym} 1580 620 0 1 {name=l68 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1620 590 0 0 {name=l69 sig_type=std_logic lab=vdd}
@@ -128,42 +128,42 @@ C {lab_pin.sym} 80 880 0 1 {name=l72 sig_type=std_logic lab=vcmi}
 C {lab_pin.sym} 120 850 0 0 {name=l73 sig_type=std_logic lab=rs}
 C {lab_pin.sym} 120 880 0 0 {name=l74 sig_type=std_logic lab=rs}
 T {replica input finger at vcmi} 140 920 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 880 0 0 {name=Mrn l=0.5u w=1.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 880 0 0 {name=Mrn l=0.5u w=3.08u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 850 0 0 {name=l75 sig_type=std_logic lab=rf}
 C {lab_pin.sym} 380 880 0 1 {name=l76 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 420 910 0 0 {name=l77 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 880 0 0 {name=l78 sig_type=std_logic lab=vss}
 T {replica sink finger} 440 920 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 880 0 0 {name=Mrnc l=0.2u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 880 0 0 {name=Mrnc l=0.3u w=2.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 850 0 0 {name=l79 sig_type=std_logic lab=rx}
 C {lab_pin.sym} 680 880 0 1 {name=l80 sig_type=std_logic lab=vbnc}
 C {lab_pin.sym} 720 910 0 0 {name=l81 sig_type=std_logic lab=rf}
 C {lab_pin.sym} 720 880 0 0 {name=l82 sig_type=std_logic lab=vss}
 T {replica NMOS cascode finger} 740 920 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 880 0 0 {name=Mrpc l=0.2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 880 0 0 {name=Mrpc l=0.3u w=7.2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 910 0 0 {name=l83 sig_type=std_logic lab=rx}
 C {lab_pin.sym} 980 880 0 1 {name=l84 sig_type=std_logic lab=vbpc}
 C {lab_pin.sym} 1020 850 0 0 {name=l85 sig_type=std_logic lab=rt}
 C {lab_pin.sym} 1020 880 0 0 {name=l86 sig_type=std_logic lab=vdd}
-T {replica PMOS cascode finger} 1040 920 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 880 0 0 {name=Mrp l=0.2u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {replica PMOS cascode, two fingers} 1040 920 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 880 0 0 {name=Mrp l=0.2u w=2.88u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 910 0 0 {name=l87 sig_type=std_logic lab=rt}
 C {lab_pin.sym} 1280 880 0 1 {name=l88 sig_type=std_logic lab=rx}
 C {lab_pin.sym} 1320 850 0 0 {name=l89 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1320 880 0 0 {name=l90 sig_type=std_logic lab=vdd}
 T {replica top-source finger: rx equals the OTA's first-stage common mode} 1340 920 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 880 0 0 {name=Mr2 l=0.2u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 880 0 0 {name=Mr2 l=0.2u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 910 0 0 {name=l91 sig_type=std_logic lab=vcmb}
 C {lab_pin.sym} 1580 880 0 1 {name=l92 sig_type=std_logic lab=rx}
 C {lab_pin.sym} 1620 850 0 0 {name=l93 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1620 880 0 0 {name=l94 sig_type=std_logic lab=vdd}
 T {one finger of the OTA second stage} 1640 920 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 1140 0 0 {name=Mrl l=0.5u w=0.32u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 1140 0 0 {name=Mrl l=0.8u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 1110 0 0 {name=l95 sig_type=std_logic lab=vcmb}
 C {lab_pin.sym} 80 1140 0 1 {name=l96 sig_type=std_logic lab=vcmb}
 C {lab_pin.sym} 120 1170 0 0 {name=l97 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 120 1140 0 0 {name=l98 sig_type=std_logic lab=vss}
-T {one finger of the OTA load: vcmb is the cmc level for a 0.6 V output} 140 1180 0 0 0.15 0.15 {}
+T {one finger of the OTA load: vcmb is the cmc level for a 0.6 V output; L 0.8 um as in the load} 140 1180 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 1140 0 0 {name=Mn3 l=1u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 1110 0 0 {name=l99 sig_type=std_logic lab=vcmi}
 C {lab_pin.sym} 380 1140 0 1 {name=l100 sig_type=std_logic lab=nc}

@@ -1,0 +1,237 @@
+Crossings
+=========
+
+The locked configuration runs four corners: tt, ss_hot, ss_cold and ff_cold. The specification's
+ranges also allow combinations that none of them covers, such as fast transistors at 1.14 V and
+105 C, or slow transistors with fast passives. We run each block's shortest bench at those
+crossings from ``crossings/cromdac.toml``, which has the same library and benches as
+``signoff/cromdac.toml``, its own corners and no rows. ``make crossings`` runs all of them, and
+``crossings/README.md`` lists the corners.
+
+Every figure below comes from the leaves' schematics with their estimated wire loads, with the
+OTA and bias as they stand after the changes described at the end. None is from an extracted
+layout or from the model. Each table names the command that made it, and the corner names are
+those of ``crossings/cromdac.toml`` (for example ``ff_wcs_hot_low`` is ff transistors, wcs
+passives, 1.14 V and 105 C).
+
+OTA, CMFB and MDAC: loop
+------------------------
+
+``signoff sim crossings/cromdac.toml loop --corner ss_cold,ff_hot_low,ss_bcs_hot_low,ss_bcs_cold_low,ff_wcs_hot_low,ff_wcs_cold_low,ss_bcs_hot_high,ss_bcs_cold_high,ff_wcs_hot_high,ff_wcs_cold_high -j 1 --out build/crossings/loop``
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - loop.pm_deg
+     - loop.cm_pm_deg
+     - loop.dc_gain_db
+     - loop.ocm_mv
+   * - ss_cold
+     - 98.0
+     - 125.3
+     - 66.4
+     - -2.3
+   * - ff_hot_low
+     - 71.3
+     - 134.5
+     - 63.6
+     - -8.5
+   * - ss_bcs_hot_low
+     - 80.1
+     - 132.7
+     - 63.1
+     - -2.3
+   * - ss_bcs_cold_low
+     - 90.6
+     - 130.2
+     - 65.1
+     - -0.2
+   * - ff_wcs_hot_low
+     - 71.4
+     - 127.8
+     - 64.3
+     - -10.5
+   * - ff_wcs_cold_low
+     - 86.3
+     - 126.0
+     - 65.3
+     - -7.7
+   * - ss_bcs_hot_high
+     - 72.9
+     - 130.9
+     - 65.8
+     - -1.7
+   * - ss_bcs_cold_high
+     - 82.2
+     - 127.9
+     - 67.5
+     - 0.1
+   * - ff_wcs_hot_high
+     - 65.4
+     - 126.6
+     - 66.4
+     - -8.9
+   * - ff_wcs_cold_high
+     - 78.5
+     - 124.7
+     - 67.9
+     - -6.5
+
+Before the OTA was changed, the same bench gave 57.5 dB at ff_hot_low and 58.3 dB at
+ss_bcs_hot_low. The lowest phase margin is now 65.4 degrees, at ff_wcs_hot_high, where the
+nulling resistor is at its highest.
+
+Whole stage
+-----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - stage.res_err_mv
+     - stage.bad_codes
+     - stage.reset_mv
+     - stage.ocm_mv
+     - Run
+   * - ff_hot_low
+     - 2.39
+     - 0
+     - 0.73
+     - -20.0
+     - A
+   * - ss_bcs_hot_low
+     - 1.96
+     - 0
+     - 1.02
+     - -7.6
+     - A
+   * - ss_bcs_cold_low
+     - 1.22
+     - 0
+     - 5.52
+     - -6.4
+     - B
+   * - ff_wcs_hot_low
+     - 2.37
+     - 0
+     - 0.59
+     - -23.0
+     - D
+   * - ff_wcs_cold_low
+     - 1.14
+     - 0
+     - 1.72
+     - -17.2
+     - C
+
+The runs are:
+
+- A: ``signoff sim crossings/cromdac.toml stage --corner ff_hot_low,ss_bcs_hot_low -j 1 --out build/crossings/stage-hot3``
+- B: ``signoff sim crossings/cromdac.toml stage --corner ss_bcs_cold_low -j 1 --out build/crossings/stage-cold3``.
+  It repeats an earlier run (``--out build/crossings/stage-rest``) made with the p1 reset
+  switches one size smaller than now (equaliser 4 um, output switch 4 um and 8 um), which gave
+  62 mV of stage.reset_mv there and made us enlarge them.
+- C: ``signoff sim crossings/cromdac.toml stage --corner ff_wcs_cold_low -j 1 --out build/crossings/stage-ffwcscold``
+- D: ``signoff sim crossings/cromdac.toml stage --corner ff_wcs_hot_low -j 1 --out build/crossings/stage-ffwcs``
+
+Before the change the function figure was 4.24 mV at ff_hot_low and 3.92 mV at ss_bcs_hot_low,
+against the limit of 3.9 mV. Every crossing now stays under the 2.5 mV design target. Note that
+the output common mode of the stage run sits 17 to 23 mV under VCM at the fast corners with a
+low supply, while the static decks put it within 11 mV. The stage at ss_cold, a corner of the locked configuration, is in
+ota_gain.rst.
+
+Comparators and ladder: trip
+----------------------------
+
+``signoff sim crossings/cromdac.toml trip --corner ss_cold,ff_hot_low,ss_bcs_hot_low,ss_bcs_cold_low,ff_wcs_hot_low,ff_wcs_cold_low,ss_bcs_hot_high,ss_bcs_cold_high,ff_wcs_hot_high,ff_wcs_cold_high --samples 0 -j 1 --out build/crossings/trip``
+
+The trip points without mismatch are +/-122 mV at ss_cold, ff_hot_low, ss_bcs_hot_low,
+ff_wcs_cold_low, ss_bcs_hot_high and ff_wcs_cold_high, +/-119 mV at both ss_bcs cold corners and
++/-125 mV at both ff_wcs hot corners, well inside the 65 to 185 mV window.
+
+Test buffer: tbuf
+-----------------
+
+``signoff sim crossings/cromdac.toml tbuf --corner ss_cold,ff_hot_low,ss_bcs_hot_low,ss_bcs_cold_low,ff_wcs_hot_low,ff_wcs_cold_low,ss_bcs_hot_high,ss_bcs_cold_high,ff_wcs_hot_high,ff_wcs_cold_high -j 1 --out build/crossings/tbuf``
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - tbuf.pm_deg
+     - tbuf.dc_gain_db
+     - tbuf.offset_mv
+   * - ss_cold
+     - 87.1
+     - 81.1
+     - 0.09
+   * - ff_hot_low
+     - 82.3
+     - 61.1
+     - 0.60
+   * - ss_bcs_hot_low
+     - 81.3
+     - 70.8
+     - 0.40
+   * - ss_bcs_cold_low
+     - 77.3
+     - 79.6
+     - 0.11
+   * - ff_wcs_hot_low
+     - 93.9
+     - 66.4
+     - 0.37
+   * - ff_wcs_cold_low
+     - 87.9
+     - 82.1
+     - 0.06
+   * - ss_bcs_hot_high
+     - 82.8
+     - 78.1
+     - 0.23
+   * - ss_bcs_cold_high
+     - 77.3
+     - 85.4
+     - 0.09
+   * - ff_wcs_hot_high
+     - 94.8
+     - 69.7
+     - 0.47
+   * - ff_wcs_cold_high
+     - 89.0
+     - 87.9
+     - 0.06
+
+The phase margin holds everywhere. The buffer's loop gain falls under its 70 dB budget at the
+fast, hot crossings (61.1 dB at ff_hot_low). The test-gain row is judged at 1.2 V and 27 C, so no
+row sees this, but a test run at a hot, low supply would read the gain about 0.1% low.
+
+Logic: select
+-------------
+
+``signoff sim crossings/cromdac.toml select --corner ss_cold,ff_hot_low,ss_bcs_hot_low,ss_bcs_cold_low,ff_wcs_hot_low,ff_wcs_cold_low,ss_bcs_hot_high,ss_bcs_cold_high,ff_wcs_hot_high,ff_wcs_cold_high -j 1 --out build/crossings/select``
+
+select.overlap, select.missing and select.wrong are 0 at every crossing.
+
+Bias: startup
+-------------
+
+``signoff sim crossings/cromdac.toml startup --corner ss_cold,ff_hot_low,ss_bcs_hot_low,ss_bcs_cold_low,ff_wcs_hot_low,ff_wcs_cold_low,ss_bcs_hot_high,ss_bcs_cold_high,ff_wcs_hot_high,ff_wcs_cold_high --at tramp=10n,100u -j 1 --out build/crossings/startup``
+
+startup.iref_ratio lies between 0.9996 and 1.0000 for both ramps at every crossing but two. At
+ss_bcs_cold_low the 10 ns ramp stopped on a timestep too small at 9 ns (the 100 us ramp gives
+0.9996). At ss_bcs_cold_high both ramps stopped before the transient, because the deck's
+operating point found the constant-gm core in its zero-current state. The bias cell of the
+committed first cut does the same at that corner, so this is not caused by the OTA's bias
+changes. It is open: the start-up device does not pull the core out of the zero-current state
+in the operating point at slow transistors, fast passives, -40 C and 1.26 V.
+
+What was mended
+---------------
+
+The OTA was the block that failed at the hot, low-supply crossings. Its cascodes and loads were
+at the edge of saturation, and its bias lines did not follow the cascodes over temperature.
+ota_gain.rst describes the change and failures/ota_hot_low_supply_gain.rst the cause. The p1
+reset, which left part of each residue on the Miller capacitors, was mended in the same change
+(failures/ota_p1_reset.rst).
