@@ -71,7 +71,8 @@ clean:
 
 # 30 fixed-seed mismatch samples of testgain at tt, two ngspice runs at a time; the record is
 # written even when samples fail, and the target then fails
-TESTGAIN_MISMATCH := signoff sim signoff/cromdac.toml testgain --corner tt --samples 30 -j 2 --out build/signoff/testgain-mismatch
+TESTGAIN_JOBS ?= 2
+TESTGAIN_MISMATCH := signoff sim signoff/cromdac.toml testgain --corner tt --samples 30 -j $(TESTGAIN_JOBS) --out build/signoff/testgain-mismatch
 
 .PHONY: testgain-mismatch
 testgain-mismatch: netlist $(PYDEPS)

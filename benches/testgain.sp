@@ -42,17 +42,19 @@ vtsel0 tsel0_src 0 pwl(0 {vdd} 1200n {vdd} 1200.1n 0)
 
 * Codes and inputs change 100 ns into p2, where neither the stage nor its force latch samples.
 * Two cycles decided by the comparators (fen low, -0.5 and +0.5 V) cover the calibration
-* positions, then forced +1 and -1 at 0.4 and 0.5 V alternate in sign, so each residue sign gets a
-* two-point slope with every pin at least 150 mV from vcm, clear of the buffers' hand-over window.
+* positions, then forced +1 and -1 at 0.45 and 0.5 V alternate in sign, so each residue sign gets a
+* two-point slope with every pin at least 200 mV from the output common mode. Mismatch moves that
+* common mode by up to 80 mV from vcm (sample 7 at tt), and with 150 mV a pin of the 0.4 V reading
+* fell inside the buffers' hand-over window.
 vfen fen_src 0 pwl(0 0 1600n 0 1600.1n {vdd})
 vfup fup_src 0 pwl(0 0 600n 0 600.1n {vdd} 2600n {vdd} 2600.1n 0 3600n 0 3600.1n {vdd} 4600n {vdd}
 + 4600.1n 0)
 vfdn fdn_src 0 pwl(0 {vdd} 600n {vdd} 600.1n 0 2600n 0 2600.1n {vdd} 3600n {vdd} 3600.1n 0 4600n 0
 + 4600.1n {vdd})
-vinp_src vinp_src 0 pwl(0 0.35 600n 0.35 600.1n 0.85 1600n 0.85 1600.1n 0.8 2600n 0.8 2600.1n 0.4
-+ 3600n 0.4 3600.1n 0.85 4600n 0.85 4600.1n 0.35)
-vinn_src vinn_src 0 pwl(0 0.85 600n 0.85 600.1n 0.35 1600n 0.35 1600.1n 0.4 2600n 0.4 2600.1n 0.8
-+ 3600n 0.8 3600.1n 0.35 4600n 0.35 4600.1n 0.85)
+vinp_src vinp_src 0 pwl(0 0.35 600n 0.35 600.1n 0.85 1600n 0.85 1600.1n 0.825 2600n 0.825 2600.1n 0.375
++ 3600n 0.375 3600.1n 0.85 4600n 0.85 4600.1n 0.35)
+vinn_src vinn_src 0 pwl(0 0.85 600n 0.85 600.1n 0.35 1600n 0.35 1600.1n 0.375 2600n 0.375 2600.1n 0.825
++ 3600n 0.825 3600.1n 0.35 4600n 0.35 4600.1n 0.85)
 rinp vinp_src vinp 50
 rinn vinn_src vinn 50
 

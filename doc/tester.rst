@@ -154,7 +154,7 @@ Results
 -------
 
 The testgain bench runs the three positions for 600 ns each during two comparator-decided
-cycles, then four forced conversions (+1 and -1 at Vin of 0.4 and 0.5 V), and compares the
+cycles, then four forced conversions (+1 and -1 at Vin of 0.45 and 0.5 V), and compares the
 procedure's gain with the gain fitted the same way on the residue nodes. The figures come from
 ``signoff sim signoff/cromdac.toml testgain --corner tt,ss_hot,ff_cold --samples 0`` on the
 schematics of every leaf (nothing of the test path is drawn), at 1.2 V and 27 C.
