@@ -46,7 +46,7 @@ Nothing here eases a limit.
        gives a 0.4 to 0.6 % sigma gain error.
      - risk to test_gain
      - Gain is fitted from readings whose residues keep one sign, on each sign, and averaged.
-     - testgain bench. The mismatch run and the calibration mux position are pending (C2).
+     - testgain bench, row test_gain_mismatch and ``make testgain-mismatch`` (see C2 and R11)
    * - R5
      - Near metastability both comparator outputs pass mid-rail and two reference switches of one
        half can close together.
@@ -92,17 +92,20 @@ Nothing here eases a limit.
        of coupling from an output to its own summing node alone moves a full-scale residue by
        4 mV.
      - misses function on silicon
-     - To be drawn as one core cell that places and routes ota, cmfb and mdac, with DRC, LVS and
-       its extracted netlist used for the rows.
-     - pending (``layout-core``): no layout exists yet
+     - ota, cmfb and mdac are drawn as one core cell (``layout/core.tcl``), and every row that
+       instantiates them runs on its C-only extraction.
+     - ``signoff/core.toml`` (DRC, LVS, phase margin on the core alone); every row of
+       ``signoff/cromdac.toml`` that instantiates the core
    * - C2
      - Each one-sign fit still spans the buffer's pair hand-over, so pair offsets that differ by
        2 mV give a 0.4 % gain error against 0.2 % allowed, and the nominal testgain run cannot see
        it.
      - risk to test_gain
-     - To be built: the mux position that feeds VREFP, VCM and VREFN to the buffers, gain readings
-       corrected for buffer offset, and a fixed-seed mismatch run of testgain.
-     - pending (``testgain-mismatch``, ``tmux-calibration``)
+     - The mux has positions that feed VREFP, VCM and VREFN to the buffers, each reading is
+       corrected by the offset of the pair that carries it, and the buffer's NMOS pair carries
+       most of the gain across the residue range (``doc/failures/tbuf_offset_slope.rst``).
+     - row test_gain_mismatch (8 samples), ``make testgain-mismatch`` (30 samples,
+       ``doc/testgain_mismatch.rst``)
    * - C3
      - dh and dl were valid only until p1e rose, so a controller clocked with p1 could capture the
        comparators' reset values after clock-tree delay.
@@ -129,7 +132,8 @@ Nothing here eases a limit.
      - misses the faults check
      - A circuit fault patches the leaf schematic and ``layout/core.tcl`` together, and its build
        step remakes the GDS. The layout fault alone is caught by LVS.
-     - faults ``nulling_resistor_shorted`` (phase_margin) and ``array_miswired`` (LVS)
+     - faults ``nulling_resistor_shorted`` (phase_margin, in ``signoff/core.toml`` and
+       ``signoff/cromdac.toml``) and ``array_miswired`` (LVS, ``signoff/core.toml``)
    * - R13
      - An SC-CMFB settles at VCM plus its refresh bias error, 12 to 18 mV at a slow corner, so an
        absolute 10 mV band for the end of warm-up is never reached, and from a rail the common

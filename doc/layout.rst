@@ -16,7 +16,7 @@ The picture comes from ``make layout-png`` (``layout/plot.py`` on ``build/layout
 Floorplan
 ---------
 
-The core is 169.5 um wide and 230.4 um tall (39,060 um2). From the bottom up it contains:
+The core is 170.5 um wide and 230.4 um tall (39,295 um2). From the bottom up it contains:
 
 .. list-table::
    :header-rows: 1
@@ -196,9 +196,11 @@ Every other port is labelled on Metal3 at the left end of its channel line:
 Results
 -------
 
-All figures below come from ``signoff run signoff/core.toml`` on the extracted layout (C only),
-with the OTA drawn from ``xschem/ota.sch`` as resized for the hot, low-supply crossings (two
-first-stage reset switches, four 33 um nulling bars a side, 18.6 um Miller capacitors).
+All figures below come from ``signoff run signoff/core.toml`` in the ``make test`` run on a clean
+clone, on the extracted layout (C only), with the OTA drawn from ``xschem/ota.sch`` as resized for
+the hot, low-supply crossings (first-stage reset switches, four 33 um nulling bars a side,
+18.6 um Miller capacitors). The fault figure at ff_cold comes from
+``signoff sim signoff/core.toml loop --corner ff_cold`` on a copy with the fault's patch applied.
 
 .. list-table::
    :header-rows: 1
@@ -208,20 +210,19 @@ first-stage reset switches, four 33 um nulling bars a side, 18.6 um Miller capac
    * - DRC (kit KLayout deck)
      - no violation
    * - LVS (Magic and netgen)
-     - 93 devices and 35 ports match
+     - match, every device and all 35 ports
    * - area
-     - 39,060 um2
+     - 39,295 um2
    * - extracted wiring capacitance
-     - 1,337 fF in all
-   * - loop phase margin (``benches/core_loop.sp``)
-     - 74.7 deg at tt, 77.5 at ss_hot, 92.7 at ss_cold, 72.0 at ff_cold (limit 60)
+     - 1,349 fF in all
+   * - loop phase margin (``benches/loop.sp``)
+     - 73.7 deg at tt, 76.4 at ss_hot, 91.6 at ss_cold, 71.0 at ff_cold (limit 60)
    * - loop common-mode phase margin
-     - 136.4 deg at tt, 134.9 at ss_hot, 133.3 at ss_cold, 139.5 at ff_cold
+     - 136.4 deg at tt, 134.9 at ss_hot, 133.2 at ss_cold, 139.5 at ff_cold
    * - planted fault ``array_miswired``
      - caught by LVS
    * - planted fault ``nulling_resistor_shorted``
-     - caught by the phase margin: 47.3 deg at tt, 49.0 at ss_hot, 55.6 at ss_cold, 45.5 at
-       ff_cold
+     - caught by the phase margin: 45.1 deg at ff_cold
 
 The extracted wiring on the main nets of the core, from ``signoff extract signoff/core.toml
 core`` (total capacitance of each net to all others):
@@ -234,9 +235,9 @@ core`` (total capacitance of each net to all others):
    * - ``sump``, ``sumn``
      - 47.0, 43.1
    * - ``x1``, ``x2``
-     - 69.5, 61.8
+     - 73.4, 64.8
    * - ``outp``, ``outn``
-     - 66.8, 62.4
+     - 74.0, 68.4
    * - ``voutp``, ``voutn``
      - 83.6, 90.6
    * - ``cmi``, ``cmc``
@@ -251,9 +252,10 @@ sit next to the dummy ring and have the longer join.
 In the same runs the loop deck settles with ``voutp`` and ``voutn`` within 0.6 mV of each other
 at the end of p2 at every corner, and with the output common mode 4 to 9 mV below VCM.
 
-``benches/core_loop.sp`` is the stage's loop bench with the core in place of ota, cmfb and mdac,
-and with the other leaves taken from their own netlists. It reads the differential loop as half
-the difference of the two sides (``doc/failures/core_loop_probe.rst``).
+``benches/loop.sp`` instantiates the core in place of ota, cmfb and mdac, and takes the other
+leaves from their own netlists where a configuration does not list them, so the same deck serves
+``signoff/core.toml`` and ``signoff/cromdac.toml``. It reads the differential loop as half the
+difference of the two sides (``doc/failures/core_loop_probe.rst``).
 
 What the extraction leaves out: wire resistance (so the IR drop along the tap strips is not
 simulated), the well-to-substrate capacitance of the wells on ``voutp`` and ``voutn`` (the mdac

@@ -1,18 +1,32 @@
 Design failures
 ===============
 
-Each note here records something that did not work while the first cut was designed, its cause
-and the fix. Every figure in them comes from a simulation of schematics (no leaf is drawn yet and
-the model is not built): either ``signoff sim signoff/cromdac.toml BENCH`` at the corner named, or
-a scratch deck of one leaf where the note says so.
+Each note here records something that did not work while the stage was designed, its cause and
+the fix. Every note names the run that its figures come from and whether they are from the
+schematics, from the extracted core or from a scratch deck of one leaf. The model is not built
+yet, so none comes from it.
 
 .. list-table::
    :header-rows: 1
 
    * - Note
      - Failure
+   * - ``cmfb_start.rst``
+     - Common mode still settling during the judged conversions
    * - ``comparator_offset.rst``
      - Comparator offset too close to its budget
+   * - ``core_channel_coupling.rst``
+     - Phase margin lost to coupling in the OTA channels
+   * - ``core_clock_coupling.rst``
+     - Differential residue from clocks beside one summing node
+   * - ``core_layout_slips.rst``
+     - Wiring slips in the core layout script
+   * - ``core_loop_probe.rst``
+     - Loop gain of the extracted core read on one side
+   * - ``core_netlist_empty_leaves.rst``
+     - Core netlist with empty leaf subcircuits
+   * - ``core_rule_slips.rst``
+     - Design-rule errors in the first core layout
    * - ``feedback_switch_phase.rst``
      - Feedback switch lag at ss_cold
    * - ``ladder_kickback.rst``
@@ -27,10 +41,18 @@ a scratch deck of one leaf where the note says so.
      - Noise analysis writes nothing under a save list
    * - ``ota_folding_current.rst``
      - OTA gain-bandwidth lost at the folding node
+   * - ``ota_hot_low_supply_gain.rst``
+     - OTA gain lost at hot, low-supply crossings
+   * - ``ota_p1_reset.rst``
+     - p1 reset left the residue on the Miller capacitors
    * - ``pmos_symbol_pins.rst``
      - PMOS drain and source swapped in generated schematics
    * - ``stage_operating_point.rst``
      - No operating point for the stage bench at the slow corners
+   * - ``startup_unpowered_op.rst``
+     - Start-up operating point taken from the unpowered stage
+   * - ``startup_zero_state.rst``
+     - Start-up bench never needed the start-up device
    * - ``static_dc_paths.rst``
      - Gate leakage on the bench-only DC paths
    * - ``tbuf_bias_units.rst``
@@ -55,25 +77,5 @@ a scratch deck of one leaf where the note says so.
      - Trip runs stopping on a small timestep
    * - ``vcmb_replica.rst``
      - vcmb replica did not match the OTA
-   * - ``startup_zero_state.rst``
-     - Start-up bench never needed the start-up device
-   * - ``core_netlist_empty_leaves.rst``
-     - Core netlist with empty leaf subcircuits
-   * - ``core_rule_slips.rst``
-     - Design-rule errors in the first core layout
-   * - ``core_layout_slips.rst``
-     - Wiring slips in the core layout script
-   * - ``core_loop_probe.rst``
-     - Loop gain of the extracted core read on one side
-   * - ``core_channel_coupling.rst``
-     - Phase margin lost to coupling in the OTA channels
-   * - ``cmfb_start.rst``
-     - Common mode still settling during the judged conversions
-   * - ``ota_hot_low_supply_gain.rst``
-     - OTA gain lost at hot, low-supply crossings
-   * - ``ota_p1_reset.rst``
-     - p1 reset left the residue on the Miller capacitors
    * - ``vcmb_replica_fingers.rst``
      - vcmb replica off after the OTA was resized
-   * - ``core_clock_coupling.rst``
-     - Differential residue from clocks beside one summing node

@@ -22,52 +22,72 @@ The stage runs from one 1.2 V supply (1.14 to 1.26 V) over -40 to 105 C, with re
 
 ## Results
 
-All figures come from one `signoff run signoff/cromdac.toml` (the `make test` of CI on a clean
-clone), simulated on the leaves' schematics with their estimated wire loads. No leaf is drawn
-yet, so no figure is from an extracted layout, and none is from the model, which is not built
-yet. "Worst" is the worst corner of tt, ss_hot, ss_cold and ff_cold.
+All figures come from one `signoff run signoff/cromdac.toml`, the `make test` of CI on a clean
+clone. Every row that instantiates ota, cmfb or mdac runs on the drawn core's C-only extraction
+(`layout/core.tcl`, zero DRC errors and an LVS match in `signoff/core.toml`), and the other
+leaves run on their schematics with estimated wire loads. No figure comes from the model, which
+is not built yet. "Worst" is the worst of the four locked corners (tt, ss_hot, ss_cold,
+ff_cold) and the project's crossing corner ss_bcs_hot (ss transistors, bcs passives, 1.14 V,
+105 C).
 
 | row | limit | tt | worst | where |
 |---|---|---|---|---|
-| settling (settle.err_mv) | at most 2.0 mV | 0.21 mV | 1.25 mV | ss_cold |
-| phase_margin (loop.pm_deg) | at least 60 deg | 71.8 deg | 66.5 deg | ff_cold |
-| trip_high (trip.hi_mv), mean +/- 3 sigma of 30 samples | 65 to 185 mV | 102.8 to 138.0 mV | 101.2 to 141.2 mV | ff_cold, ss_hot |
-| trip_low (trip.lo_mv), mean +/- 3 sigma of 30 samples | -185 to -65 mV | -139.8 to -104.0 mV | -143.1 to -104.0 mV | ss_hot, tt |
-| noise (noise.vin_uv) at 105 C, estimate from .noise | at most 350 uV | 296 uV | 303 uV | ss_hot |
-| test_gain (testgain.err_pct) at 1.2 V, 27 C | within 0.2 % | 0.072 % | 0.072 % | tt |
-| power (stage.power_mw) at 1.2 V, 27 C | at most 4.0 mW | 1.60 mW | 1.89 mW | ff_cold |
+| settling (settle.err_mv) | at most 2.0 mV | 0.08 mV | 0.79 mV | ss_hot |
+| phase_margin (loop.pm_deg) | at least 60 deg | 73.7 deg | 71.0 deg | ff_cold |
+| trip_high (trip.hi_mv), mean +/- 3 sigma of 30 samples, schematic | 65 to 185 mV | 102.8 to 138.0 mV | 101.2 to 141.2 mV | ff_cold, ss_hot |
+| trip_low (trip.lo_mv), mean +/- 3 sigma of 30 samples, schematic | -185 to -65 mV | -139.8 to -104.0 mV | -143.1 to -104.0 mV | ss_hot, tt |
+| noise (noise.vin_uv) at 105 C, estimate from .noise plus kT/C | at most 350 uV | 300 uV | 318 uV | ss_bcs_hot |
+| test_gain (testgain.err_pct) at 1.2 V, 27 C | within 0.2 % | 0.024 % | 0.026 % | ss_hot |
+| power (stage.power_mw) at 1.2 V, 27 C | at most 4.0 mW | 1.92 mW | 2.35 mW | ff_cold |
 | sndr (adc.sndr_db), model | at least 47 dB | not built | | |
 | model_agreement (agree.diff_mv) | at most 0.5 mV | not built | | |
-| function_typical, function (stage.res_err_mv) | at most 3.9 mV | 1.59 mV | 2.05 mV | ss_hot |
-| cm_phase_margin (loop.cm_pm_deg) | at least 45 deg | 114 deg | 112 deg | ff_cold |
-| buffer_phase_margin (tbuf.pm_deg) | at least 60 deg | 85.3 deg | 76.3 deg | ff_cold |
-| bias_startup (startup.iref_ratio), 10 ns and 100 us ramps | 0.95 to 1.05 | 0.9998 | 0.9997 | ss_cold |
+| function_typical, function (stage.res_err_mv) | at most 3.9 mV | 1.66 mV | 2.54 mV | ss_hot |
+| cm_phase_margin (loop.cm_pm_deg) | at least 45 deg | 136 deg | 133 deg | ss_cold |
+| buffer_phase_margin (tbuf.pm_deg), schematic | at least 60 deg | 85.9 deg | 76.1 deg | ff_cold |
+| bias_startup (startup.iref_ratio), 10 ns and 100 us ramps from the zero-current state | 0.95 to 1.05 | 0.9997 | 0.9996 | ss_cold |
 | logic_bench, logic_reset, flow_setup, flow_hold, flow_route | | not built | | |
-| ota_dc_gain (stretch, loop.dc_gain_db) | at least 72 dB at ss_hot | 67.3 dB | 64.1 dB | ss_hot, missed |
+| ota_dc_gain (stretch, loop.dc_gain_db) | at least 72 dB at ss_hot | | 65.0 dB | ss_hot, missed |
 | sfdr (stretch, adc.sfdr_db), model | at least 60 dB | not built | | |
 
-The project adds its own rows: no decision outside the trip windows in the whole-stage run
-(stage.bad_codes, 0 at every corner), a settle run whose long-phase residue lies within
-3.9 mV of 2 Vin - D Vref (settle.final_err_mv, at most 1.98 mV from the same tables), a reference selection that stays one-hot, never misses a
-decision and never picks a wrong code (select.overlap, select.missing, select.wrong, all 0), and
-static operating points within 20 mV of VCM (loop.ocm_mv, at most 6.7 mV, and noise.ocm_mv, at
-most 3.5 mV). The verdict is SIGNOFF OPEN, and what is still missing is listed in
-signoff/pending.
+The project adds its own rows, all met in the same run:
+
+| row | limit | worst | where |
+|---|---|---|---|
+| function_ff_hot_low (stage.res_err_mv at ff, bcs, 1.14 V, 105 C) | at most 3.9 mV | 2.60 mV | ff_cold at 1.14 V, 105 C |
+| bad_codes (stage.bad_codes, decisions outside the trip windows) | 0 | 0 | every corner |
+| ocm_drift (stage.ocm_drift_mv, output common mode of the last judged conversion against the first) | within 5 mV | -0.72 mV | ss_cold |
+| settled_residue (settle.final_err_mv, the long-phase residue against 2 Vin - D Vref) | at most 3.9 mV | 2.45 mV | ss_bcs_hot |
+| test_gain_mismatch (testgain.err_pct over 8 mismatch samples at tt) | within 0.2 % | see below | tt |
+| select_overlap, select_missing, select_wrong (one-hot reference selection) | 0 | 0 | every corner |
+| loop_operating_point, noise_operating_point (static output common mode against VCM) | within 20 mV | -12.7 mV | ff_cold, noise deck |
+
+The drawn core alone (`signoff/core.toml`) has a loop phase margin of 71.0 deg at ff_cold, and
+both of its planted faults are caught: the array miswired by LVS, and the nulling resistor
+shorted by the phase margin (45.1 deg at ff_cold). The same nulling-resistor fault is caught by
+the locked phase_margin row of `signoff/cromdac.toml`. The verdict is SIGNOFF OPEN, and what is
+still missing is listed in signoff/pending.
+
+Beyond the locked corners, `make crossings` runs each block's shortest bench at the crossings
+of the ranges (doc/crossings.rst), `make testgain-mismatch` records testgain over 30 mismatch
+samples (doc/testgain_mismatch.rst), and the layout is described in doc/layout.rst.
 
 ## Files
 
 | folder | contents |
 |---|---|
-| xschem/ | the nine leaf cells as xschem schematics: bias, ota, cmfb, mdac, comp, ladder, logic, tmux, tbuf |
-| spice/cromdac.spice | the stage, hand-written SPICE that connects the leaves, with estimated wire loads |
+| xschem/ | the nine leaf cells as xschem schematics (bias, ota, cmfb, mdac, comp, ladder, logic, tmux, tbuf) and core.sch, which instantiates ota, cmfb and mdac as the drawn core |
+| layout/ | core.tcl, the Magic script that draws the core with the kit's device generators, and plot.py, which renders doc/layout.png |
+| spice/cromdac.spice | the stage, hand-written SPICE that connects the core and the other leaves, with estimated wire loads |
 | benches/ | ngspice decks, the next-stage copy that loads the residue, and the Python post scripts that turn their tables into figures |
-| signoff/ | the sign-off configuration, the locked limits (a copy, never edited) and the pending list |
-| tests/ | tests of the measurement scripts |
-| doc/ | the design review table, run times and notes on design failures |
+| signoff/ | the sign-off configurations (cromdac.toml for the stage, core.toml for the drawn core), the locked limits (a copy, never edited) and the pending list |
+| crossings/ | the configuration of the crossing corners that `make crossings` runs outside CI |
+| tester/ | the tester's gain procedure (gain and DAC step from forced-code readings, corrected for the buffers' offsets) |
+| tests/ | tests of the measurement scripts and the tester, and the planted faults (tests/faults/) |
+| doc/ | the design review table, layout, crossings, test path, OTA gain, run times and notes on design failures |
 
 ## Commands
 
-The project needs ngspice, xschem, the IHP SG13G2 PDK under `PDK_ROOT` and `signoff`, the
+The project needs ngspice, xschem, Magic, netgen, KLayout, the IHP SG13G2 PDK under `PDK_ROOT` and `signoff`, the
 project's sign-off command, which judges every bench at every corner against the locked limits.
 Only its last line `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
 is on the pending list, signoff/pending, which CI prints.
@@ -75,7 +95,10 @@ is on the pending list, signoff/pending, which CI prints.
 | command | what it does |
 |---|---|
 | `make sim` | netlists the leaves and runs the whole-stage transient at the typical corner, printing its figures |
-| `make test` | the test command: netlists the leaves, runs the measurement tests and `signoff run` on every configuration in signoff/ |
+| `make test` | the test command: netlists the leaves, draws the core, runs the measurement tests and `signoff run` on every configuration in signoff/ |
+| `make layout`, `make layout-png` | draws the core into build/layout/core.gds, and renders doc/layout.png from it |
+| `make crossings` | each block's shortest bench at the crossing corners of crossings/cromdac.toml (outside CI, results in doc/crossings.rst) |
+| `make testgain-mismatch` | testgain over 30 fixed-seed mismatch samples at tt (outside CI, results in doc/testgain_mismatch.rst) |
 | `signoff sim signoff/cromdac.toml BENCH --corner tt` | one bench at one corner while designing |
 
 CI (`.ci/run`) installs what the checks use, runs `make test` and prints signoff/pending. The
