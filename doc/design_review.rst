@@ -148,8 +148,13 @@ Nothing here eases a limit.
      - With 70 fF of extracted summing-node capacitance beta is 0.44, not 0.5, and an OTA sized
        for 560 MHz leaves the loop at 157 MHz at ss_hot, about 2.3 mV of settling error.
      - risk to settling at ss_hot
-     - The OTA unity gain is sized with beta from the extracted summing-node capacitance.
-     - settle bench at every corner on the extracted core
+     - The loop is judged with the extracted summing nodes (47 and 43 fF of wiring) rather than
+       with an assumed Cp. On the extracted core the loop crosses over at 219 MHz at ss_hot and
+       288 MHz at tt, above the 180 MHz that the settling budget needs, although the OTA's own
+       gain-bandwidth (about 500 MHz at tt on the schematic) is under the 640 MHz first estimate,
+       because the Miller capacitors grew with the gain mend (``doc/ota_gain.rst``).
+     - settle bench at every corner on the extracted core (0.79 mV worst, ss_hot); loop
+       crossover from the loop deck's tables of the same run
    * - R15
      - A next-stage copy on a fixed 1.2 V supply gives its switches 60 mV more gate drive than the
        stage's at 1.14 V, so the load that R10 judges on is lighter than the chip's, and its
