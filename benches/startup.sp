@@ -7,6 +7,7 @@
 * resistor at ground), which holds by itself without the start-up device.
 .csparam tstop = {tramp + 6u}
 .csparam tsample = {tramp + 5u}
+.csparam vsupply = {vdd}
 
 * supply and references
 vsup vsup 0 dc {vdd} pwl(0 0 {tramp} {vdd})
@@ -36,13 +37,23 @@ ctp tp 0 10p
 ctn tn 0 10p
 
 .ic v(xdut.xbias.pg)={vdd} v(xdut.xbias.nc)=0 v(xdut.xbias.nr)=0
-.option method=gear reltol=1e-4
-.save v(xdut.xbias.nr)
+* Use the trapezoidal rule, because gear stops on a timestep too small in the stage's latches at
+* 0.59 V of the 100 us ramp (ss, bcs, 1.26 V, -40 C).
+.option method=trap reltol=1e-4
+.save v(xdut.xbias.nr) v(vdd)
 
 .control
 * operating point at full supply, from the sources' dc values
 op
 let reference_op = v(xdut.xbias.nr)
+
+* When Newton fails, ngspice's transient fallback takes the sources at time zero, where every
+* ramp is at 0 V, so its operating point is the unpowered stage and not the core's off state.
+let supply_op = v(vdd)
+if supply_op < 0.99 * vsupply
+  echo "startup: no operating point at full supply (v(vdd) = $&supply_op V)"
+  quit 1
+end
 if reference_op < 0.02
   echo "startup: operating point has the core off (v(nr) = $&reference_op V)"
   quit 1

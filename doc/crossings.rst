@@ -217,15 +217,62 @@ select.overlap, select.missing and select.wrong are 0 at every crossing.
 Bias: startup
 -------------
 
-``signoff sim crossings/cromdac.toml startup --corner ss_cold,ff_hot_low,ss_bcs_hot_low,ss_bcs_cold_low,ff_wcs_hot_low,ff_wcs_cold_low,ss_bcs_hot_high,ss_bcs_cold_high,ff_wcs_hot_high,ff_wcs_cold_high --at tramp=10n,100u -j 1 --out build/crossings/startup``
+``signoff sim crossings/cromdac.toml startup --corner ss_cold,ff_hot_low,ss_bcs_hot_low,ss_bcs_cold_low,ff_wcs_hot_low,ff_wcs_cold_low,ss_bcs_hot_high,ss_bcs_cold_high,ff_wcs_hot_high,ff_wcs_cold_high --at tramp=10n,100u -j 1 --out build/startup-fix/cross-trap``
 
-startup.iref_ratio lies between 0.9996 and 1.0000 for both ramps at every crossing but two. At
-ss_bcs_cold_low the 10 ns ramp stopped on a timestep too small at 9 ns (the 100 us ramp gives
-0.9996). At ss_bcs_cold_high both ramps stopped before the transient, because the deck's
-operating point found the constant-gm core in its zero-current state. The bias cell of the
-committed first cut does the same at that corner, so this is not caused by the OTA's bias
-changes. It is open: the start-up device does not pull the core out of the zero-current state
-in the operating point at slow transistors, fast passives, -40 C and 1.26 V.
+These runs use the extracted core and the schematics of the other leaves.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - iref_ratio, 10 ns ramp
+     - iref_ratio, 100 us ramp
+   * - ss_cold
+     - 0.99964
+     - 0.99964
+   * - ff_hot_low
+     - 0.99986
+     - 0.99986
+   * - ss_bcs_hot_low
+     - 1.00002
+     - 1.00002
+   * - ss_bcs_cold_low
+     - 0.99965
+     - 0.99965
+   * - ff_wcs_hot_low
+     - 0.99989
+     - 0.99989
+   * - ff_wcs_cold_low
+     - 0.99967
+     - 0.99968
+   * - ss_bcs_hot_high
+     - 1.00000
+     - 1.00000
+   * - ss_bcs_cold_high
+     - 0.99962
+     - 0.99962
+   * - ff_wcs_hot_high
+     - 0.99992
+     - 0.99992
+   * - ff_wcs_cold_high
+     - 0.99973
+     - 0.99974
+
+The same deck at the five corners of ``signoff/cromdac.toml`` (tt, ss_hot, ss_cold, ff_cold and
+ss_bcs_hot, ``--out build/startup-fix/locked-trap``) gives 0.99964 to 1.00002 for both ramps.
+
+The earlier run had stopped before its transient at ss_bcs_cold_high with "operating point has the
+core off". That operating point was ngspice's transient fallback, which took every ramp at 0 V,
+so the stage was unpowered (``failures/startup_unpowered_op.rst``). The start-up circuit was not
+changed. The deck now stops with its own message when the operating point is not at full supply.
+With the extracted core that operating point converges, and the only failure left under gear
+integration was the 100 us ramp at ss_bcs_cold_high, which stopped on a timestep too small at
+46.5 us (0.59 V of supply). The deck now uses the trapezoidal rule, which runs through there.
+In that run the core starts at about 31 us, when the supply passes 0.40 V.
+
+The bench still needs the start-up device. With ``XMs3`` commented out of a scratch copy of the
+ss_bcs_cold_high netlist, the 10 ns ramp gives 5.6e-5. The 100 us ramp of that copy stops on a
+timestep too small at 98.7 us under both integration rules, so it gives no figure.
 
 What was mended
 ---------------

@@ -49,6 +49,8 @@ yet, so none comes from it.
      - PMOS drain and source swapped in generated schematics
    * - ``stage_operating_point.rst``
      - No operating point for the stage bench at the slow corners
+   * - ``startup_gear_timestep.rst``
+     - Start-up ramp stopping on a small timestep
    * - ``startup_unpowered_op.rst``
      - Start-up operating point taken from the unpowered stage
    * - ``startup_zero_state.rst``

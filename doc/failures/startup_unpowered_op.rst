@@ -32,7 +32,7 @@ The start-up circuit does its job at that corner and at every other. The bias le
 full supply and started by ``.ic`` from the zero-current state (``pg`` at the supply, ``nc`` and
 ``nr`` at 0), has ``v(nr)`` past 10 mV within 8.3 ns at all four locked corners, ``ss_bcs_hot`` and
 the ten crossings (scratch deck of the bias schematic, one per corner). In operation ``su`` sits
-between 15 and 33 mV, so ``Ms3`` is off and adds no current to ``pg``. The circuit was left as it
+between 14 and 33 mV, so ``Ms3`` is off and adds no current to ``pg``. The circuit was left as it
 was.
 
 The deck now compares ``v(vdd)`` in the operating point with the corner's supply and stops with
