@@ -8,9 +8,13 @@ crossings from ``crossings/cromdac.toml``, which has the same library and benche
 ``signoff/cromdac.toml``, its own corners and no rows. ``make crossings`` runs all of them, and
 ``crossings/README.md`` lists the corners.
 
-Every figure below comes from the leaves' schematics with their estimated wire loads, with the
-OTA and bias as they stand after the changes described at the end. None is from an extracted
-layout or from the model. Each table names the command that made it, and the corner names are
+The loop, stage, trip, tbuf and select figures below come from the leaves' schematics with their
+estimated wire loads, with the OTA and bias as they stand after the gain mend described below,
+and before the core was drawn. The startup figures come from the extracted core and the other
+leaves' schematics. None is from the model. These runs were not repeated on the final extracted
+core, whose p1 reset switches were widened afterwards (``doc/failures/ota_p1_reset.rst``); the
+crossing ss_bcs_hot and the fast, hot, low-supply case of the stage are rows of
+``signoff/cromdac.toml`` and run in CI on the extracted core. Each table names the command that made it, and the corner names are
 those of ``crossings/cromdac.toml`` (for example ``ff_wcs_hot_low`` is ff transistors, wcs
 passives, 1.14 V and 105 C).
 

@@ -528,13 +528,13 @@ set input_pair {4 0.13 10}
 set pcascode {3.6 0.3 20}
 set top_source {2.4 0.2 6}
 set second_stage {2.4 0.2 28}
-set reset_p {4 0.13 4}
-set first_reset_p {4 0.13 2}
+set reset_p {4 0.13 8}
+set first_reset_p {4 0.13 6}
 set fold_sink {3.08 0.5 10}
 set ncascode {2.4 0.3 10}
 set load {1 0.8 28}
-set reset_n {4 0.13 2}
-set first_reset_n {3 0.13 4}
+set reset_n {4 0.13 4}
+set first_reset_n {3 0.13 12}
 set top_switch {4 0.13 2}
 set miller 18.6
 set nulling_length 132.0

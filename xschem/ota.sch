@@ -160,25 +160,25 @@ C {sg13g2_pr/cap_cmim.sym} 700 1140 0 0 {name=Cc2 model=cap_cmim w=18.6u l=18.6u
 C {lab_pin.sym} 700 1110 0 0 {name=l87 sig_type=std_logic lab=z2}
 C {lab_pin.sym} 700 1170 0 0 {name=l88 sig_type=std_logic lab=outn}
 T {Miller 0.52 pF} 740 1180 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1140 0 0 {name=Msn l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1140 0 0 {name=Msn l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 1110 0 0 {name=l89 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 980 1140 0 1 {name=l90 sig_type=std_logic lab=ph1}
 C {lab_pin.sym} 1020 1170 0 0 {name=l91 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 1020 1140 0 0 {name=l92 sig_type=std_logic lab=vss}
-T {p1 reset: outputs shorted, near 0.3 kohm with Msp at tt} 1040 1180 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 1140 0 0 {name=Msp l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {p1 reset: outputs shorted, near 0.15 kohm with Msp at tt; doubled so that a full-scale residue clears within p1 at ss and -40 C} 1040 1180 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 1140 0 0 {name=Msp l=0.13u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 1170 0 0 {name=l93 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 1280 1140 0 1 {name=l94 sig_type=std_logic lab=ph1n}
 C {lab_pin.sym} 1320 1110 0 0 {name=l95 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 1320 1140 0 0 {name=l96 sig_type=std_logic lab=vdd}
 T {p1 reset, PMOS half} 1340 1180 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1140 0 0 {name=Men l=0.13u w=12u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1140 0 0 {name=Men l=0.13u w=36u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 1110 0 0 {name=l97 sig_type=std_logic lab=x1}
 C {lab_pin.sym} 1580 1140 0 1 {name=l98 sig_type=std_logic lab=ph1}
 C {lab_pin.sym} 1620 1170 0 0 {name=l99 sig_type=std_logic lab=x2}
 C {lab_pin.sym} 1620 1140 0 0 {name=l100 sig_type=std_logic lab=vss}
-T {p1 reset of the first stage: x1 and x2 equalised, or the Miller capacitors keep the last residue. The second stage multiplies this resistance by 1 + gm2 R(outputs) in the reset time constant, and at ss and -40 C x1 sits near 0.48 V where Mep is off, so Men alone must be strong} 1640 1180 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 1400 0 0 {name=Mep l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {p1 reset of the first stage: x1 and x2 equalised, or the Miller capacitors keep the last residue. The second stage multiplies this resistance by 1 + gm2 R(outputs) in the reset time constant, and at ss and -40 C x1 sits near 0.48 V where Mep is off, so Men alone must be strong: 36 um leaves 1.6 mV of a 0.5 V residue at the end of p1 at ss_cold, where 12 um left 27 mV} 1640 1180 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 1400 0 0 {name=Mep l=0.13u w=24u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 1430 0 0 {name=l101 sig_type=std_logic lab=x1}
 C {lab_pin.sym} 80 1400 0 1 {name=l102 sig_type=std_logic lab=ph1n}
 C {lab_pin.sym} 120 1370 0 0 {name=l103 sig_type=std_logic lab=x2}

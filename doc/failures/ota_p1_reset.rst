@@ -23,3 +23,13 @@ Men is now 12 um, and the output switch is 8 um (Msn) and 16 um (Msp). The large
 output at the end of any of the 24 p1 phases is then 1.45 mV at tt and 5.5 mV at that crossing.
 At ss_cold, with wcs passives, the locked configuration's stage run still leaves 22 mV, which is
 open.
+
+On the extracted core the reset still left 26.7 mV of a 0.5 V residue at the end of p1 at
+ss_cold (``stage.reset_mv`` in the CI stage run). At ss, 1.14 V and -40 C the switches sit near
+mid-rail with little overdrive, and the reset decayed with a time constant of about 4 ns against
+a p1 of 11.9 ns. The output switches are now twice as wide (Msn 16 um, Msp 32 um) and the
+first-stage equaliser three times (Men 36 um, Mep 24 um). The same stage run at ss_cold then
+leaves 1.6 mV, and the core's loop phase margin at ff_cold falls from 71.0 to 67.1 deg
+(``signoff sim signoff/cromdac.toml stage --corner ss_cold`` and ``signoff sim
+signoff/core.toml loop --corner ff_cold``, extracted core). The row p1_reset now holds
+``stage.reset_mv`` to 5 mV at every corner.
