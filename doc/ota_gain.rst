@@ -131,7 +131,11 @@ at that corner. The same run gives 1.62 mW at ss, 1.2 V and 27 C. At ss_cold (``
 signoff/cromdac.toml stage --corner ss_cold -j 1``) the function figure is 0.92 mV, but the p1
 reset leaves up to 22 mV at the end of p1, since the equaliser has little gate drive with x1 near
 0.5 V at -40 C. That costs the function figure nothing there, because the next p2 still settles,
-but the reset is not near zero at that corner and needs a stronger equaliser.
+but the reset was not near zero at that corner. The reset switches were widened afterwards
+(``doc/failures/ota_p1_reset.rst``), and the row p1_reset now holds the figure at every corner.
+
+All figures in this section come from the schematic before the core was drawn. The README gives
+the same figures on the extracted core.
 
 Noise misses its 280 uV design target, as it did before (303 uV), though it meets the 350 uV
 limit. The amplifier's part is 273 uV at ss_hot. Lowering it means lowering the gm of the sinks
