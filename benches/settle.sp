@@ -60,9 +60,11 @@ cdl dl 0 10f
 .tran 100p {tstop}
 
 .control
-op
-let cmc_start = v(xdut.vcmb)
-let ocm_start = v(vcm)
+* The levels come from the starting point of a one-step transient, whose .ic holds the floating
+* nodes: a plain operating point of the whole stage does not converge at ff_cold.
+tran 1p 1p
+let cmc_start = v(xdut.vcmb)[0]
+let ocm_start = v(vcm)[0]
 set cmc_start = "$&cmc_start"
 set ocm_start = "$&ocm_start"
 alterparam cmc_start = $cmc_start

@@ -129,9 +129,10 @@ def report(samples, command):
         "============================",
         "",
         f"``testgain.err_pct`` for {len(samples)} fixed-seed mismatch samples at tt, 1.2 V and 27 C, on",
-        "the schematics of every leaf. The tester procedure computes the gain at the pins from the",
-        "three calibration positions and the forced-code readings, and the figure compares it with",
-        "the gain measured on the residue nodes. Sample N uses seed N.",
+        "the drawn core's C-only extraction and the other leaves' schematics. The tester procedure",
+        "computes the gain at the pins from the three calibration positions and the forced-code",
+        "readings, and the figure compares it with the gain measured on the residue nodes. Sample N",
+        "uses seed N.",
         "",
         f"{within} of {len(samples)} samples lie within +/-{LIMIT_PCT} %.",
     ]
