@@ -47,6 +47,8 @@ yet, so none comes from it.
      - p1 reset left the residue on the Miller capacitors
    * - ``pmos_symbol_pins.rst``
      - PMOS drain and source swapped in generated schematics
+   * - ``stage_op_ff_cold.rst``
+     - Stage operating point lost at ff_cold after the reset resize
    * - ``stage_operating_point.rst``
      - No operating point for the stage bench at the slow corners
    * - ``startup_gear_timestep.rst``
