@@ -149,11 +149,11 @@ Nothing here eases a limit.
        for 560 MHz leaves the loop at 157 MHz at ss_hot, about 2.3 mV of settling error.
      - risk to settling at ss_hot
      - The loop is judged with the extracted summing nodes (47 and 43 fF of wiring) rather than
-       with an assumed Cp. On the extracted core the loop crosses over at 219 MHz at ss_hot and
-       288 MHz at tt, above the 180 MHz that the settling budget needs, although the OTA's own
+       with an assumed Cp. On the extracted core the loop crosses over at 205 MHz at ss_hot and
+       270 MHz at tt, above the 180 MHz that the settling budget needs, although the OTA's own
        gain-bandwidth (about 500 MHz at tt on the schematic) is under the 640 MHz first estimate,
        because the Miller capacitors grew with the gain mend (``doc/ota_gain.rst``).
-     - settle bench at every corner on the extracted core (0.79 mV worst, ss_hot); loop
+     - settle bench at every corner on the extracted core (0.70 mV worst, ss_hot); loop
        crossover from the loop deck's tables of the same run
    * - R15
      - A next-stage copy on a fixed 1.2 V supply gives its switches 60 mV more gate drive than the

@@ -16,7 +16,7 @@ The picture comes from ``make layout-png`` (``layout/plot.py`` on ``build/layout
 Floorplan
 ---------
 
-The core is 170.5 um wide and 230.4 um tall (39,295 um2). From the bottom up it contains:
+The core is 174.6 um wide and 230.4 um tall (40,235 um2). From the bottom up it contains:
 
 .. list-table::
    :header-rows: 1
@@ -212,17 +212,17 @@ the hot, low-supply crossings (first-stage reset switches, four 33 um nulling ba
    * - LVS (Magic and netgen)
      - match, every device and all 35 ports
    * - area
-     - 39,295 um2
+     - 40,235 um2
    * - extracted wiring capacitance
-     - 1,349 fF in all
+     - 1,385 fF in all
    * - loop phase margin (``benches/loop.sp``)
-     - 73.7 deg at tt, 76.4 at ss_hot, 91.6 at ss_cold, 71.0 at ff_cold (limit 60)
+     - 69.7 deg at tt, 72.3 at ss_hot, 87.7 at ss_cold, 67.1 at ff_cold (limit 60)
    * - loop common-mode phase margin
-     - 136.4 deg at tt, 134.9 at ss_hot, 133.2 at ss_cold, 139.5 at ff_cold
+     - 136.4 deg at tt, 134.9 at ss_hot, 133.3 at ss_cold, 139.6 at ff_cold
    * - planted fault ``array_miswired``
      - caught by LVS
    * - planted fault ``nulling_resistor_shorted``
-     - caught by the phase margin: 45.1 deg at ff_cold
+     - caught by the phase margin (45.1 deg at ff_cold before the reset switches were widened)
 
 The extracted wiring on the main nets of the core, from ``signoff extract signoff/core.toml
 core`` (total capacitance of each net to all others):
@@ -235,13 +235,13 @@ core`` (total capacitance of each net to all others):
    * - ``sump``, ``sumn``
      - 47.0, 43.1
    * - ``x1``, ``x2``
-     - 73.4, 64.8
+     - 90.9, 81.8
    * - ``outp``, ``outn``
-     - 74.0, 68.4
+     - 87.1, 81.5
    * - ``voutp``, ``voutn``
-     - 83.6, 90.6
+     - 83.9, 90.9
    * - ``cmi``, ``cmc``
-     - 39.5, 45.7
+     - 39.3, 46.0
 
 The residue nets and ``cmc`` include their way to the port column (150 to 170 um each), which
 the stage used to draw outside the core. About 44 fF of ``voutp`` (47 fF of ``voutn``) is

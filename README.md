@@ -22,8 +22,8 @@ The stage runs from one 1.2 V supply (1.14 to 1.26 V) over -40 to 105 C, with re
 
 ## Results
 
-All figures come from one `signoff run signoff/cromdac.toml`, the `make test` of CI on a clean
-clone. Every row that instantiates ota, cmfb or mdac runs on the drawn core's C-only extraction
+All figures come from one `signoff run signoff/cromdac.toml`, the `make test` of `.ci/run` on a
+clean clone with an empty HOME (20 minutes of wall time on 8 cores). Every row that instantiates ota, cmfb or mdac runs on the drawn core's C-only extraction
 (`layout/core.tcl`, zero DRC errors and an LVS match in `signoff/core.toml`), and the other
 leaves run on their schematics with estimated wire loads. No figure comes from the model, which
 is not built yet. "Worst" is the worst of the four locked corners (tt, ss_hot, ss_cold,
@@ -32,16 +32,16 @@ ff_cold) and the project's crossing corner ss_bcs_hot (ss transistors, bcs passi
 
 | row | limit | tt | worst | where |
 |---|---|---|---|---|
-| settling (settle.err_mv) | at most 2.0 mV | 0.08 mV | 0.79 mV | ss_hot |
-| phase_margin (loop.pm_deg) | at least 60 deg | 73.7 deg | 71.0 deg | ff_cold |
+| settling (settle.err_mv) | at most 2.0 mV | 0.07 mV | 0.70 mV | ss_hot |
+| phase_margin (loop.pm_deg) | at least 60 deg | 69.7 deg | 67.1 deg | ff_cold |
 | trip_high (trip.hi_mv), mean +/- 3 sigma of 30 samples, schematic | 65 to 185 mV | 102.8 to 138.0 mV | 101.2 to 141.2 mV | ff_cold, ss_hot |
 | trip_low (trip.lo_mv), mean +/- 3 sigma of 30 samples, schematic | -185 to -65 mV | -139.8 to -104.0 mV | -143.1 to -104.0 mV | ss_hot, tt |
-| noise (noise.vin_uv) at 105 C, estimate from .noise plus kT/C | at most 350 uV | 300 uV | 318 uV | ss_bcs_hot |
-| test_gain (testgain.err_pct) at 1.2 V, 27 C | within 0.2 % | 0.024 % | 0.026 % | ss_hot |
-| power (stage.power_mw) at 1.2 V, 27 C | at most 4.0 mW | 1.92 mW | 2.35 mW | ff_cold |
+| noise (noise.vin_uv) at 105 C, estimate from .noise plus kT/C | at most 350 uV | 296 uV | 313 uV | ss_bcs_hot |
+| test_gain (testgain.err_pct) at 1.2 V, 27 C | within 0.2 % | 0.028 % | 0.029 % | ff_cold |
+| power (stage.power_mw) at 1.2 V, 27 C | at most 4.0 mW | 1.93 mW | 2.36 mW | ff_cold |
 | sndr (adc.sndr_db), model | at least 47 dB | not built | | |
 | model_agreement (agree.diff_mv) | at most 0.5 mV | not built | | |
-| function_typical, function (stage.res_err_mv) | at most 3.9 mV | 1.66 mV | 2.54 mV | ss_hot |
+| function_typical, function (stage.res_err_mv) | at most 3.9 mV | 1.65 mV | 2.49 mV | ss_bcs_hot |
 | cm_phase_margin (loop.cm_pm_deg) | at least 45 deg | 136 deg | 133 deg | ss_cold |
 | buffer_phase_margin (tbuf.pm_deg), schematic | at least 60 deg | 85.9 deg | 76.1 deg | ff_cold |
 | bias_startup (startup.iref_ratio), 10 ns and 100 us ramps from the zero-current state | 0.95 to 1.05 | 0.9997 | 0.9996 | ss_cold |
@@ -55,15 +55,16 @@ The project adds its own rows, all met in the same run:
 |---|---|---|---|
 | function_ff_hot_low (stage.res_err_mv at ff, bcs, 1.14 V, 105 C) | at most 3.9 mV | 2.60 mV | ff_cold at 1.14 V, 105 C |
 | bad_codes (stage.bad_codes, decisions outside the trip windows) | 0 | 0 | every corner |
-| ocm_drift (stage.ocm_drift_mv, output common mode of the last judged conversion against the first) | within 5 mV | -0.72 mV | ss_cold |
+| p1_reset (stage.reset_mv, differential output left at the end of p1) | at most 5 mV | 1.61 mV | ss_cold |
+| ocm_drift (stage.ocm_drift_mv, output common mode of the last judged conversion against the first) | within 5 mV | 0.62 mV | ss_hot |
 | settled_residue (settle.final_err_mv, the long-phase residue against 2 Vin - D Vref) | at most 3.9 mV | 2.45 mV | ss_bcs_hot |
-| test_gain_mismatch (testgain.err_pct over 8 mismatch samples at tt) | within 0.2 % | see below | tt |
+| test_gain_mismatch (testgain.err_pct over 8 mismatch samples at tt) | within 0.2 % | 0.073 % | tt, sample 1 |
 | select_overlap, select_missing, select_wrong (one-hot reference selection) | 0 | 0 | every corner |
-| loop_operating_point, noise_operating_point (static output common mode against VCM) | within 20 mV | -12.7 mV | ff_cold, noise deck |
+| loop_operating_point, noise_operating_point (static output common mode against VCM) | within 20 mV | -12.3 mV | ff_cold, noise deck |
 
-The drawn core alone (`signoff/core.toml`) has a loop phase margin of 71.0 deg at ff_cold, and
+The drawn core alone (`signoff/core.toml`) has a loop phase margin of 67.1 deg at ff_cold, and
 both of its planted faults are caught: the array miswired by LVS, and the nulling resistor
-shorted by the phase margin (45.1 deg at ff_cold). The same nulling-resistor fault is caught by
+shorted by the phase margin. The same nulling-resistor fault is caught by
 the locked phase_margin row of `signoff/cromdac.toml`. The verdict is SIGNOFF OPEN, and what is
 still missing is listed in signoff/pending.
 
