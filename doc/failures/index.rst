@@ -71,6 +71,8 @@ yet, so none comes from it.
      - No place for a loop probe in the test buffer
    * - ``testgain_cpu.rst``
      - Testgain transient over its CPU budget
+   * - ``testgain_handover_mismatch.rst``
+     - Test-gain reading lost in the hand-over window under mismatch
    * - ``testgain_operating_point.rst``
      - No operating point for the stage at the slow corner
    * - ``testgain_transient_op.rst``
