@@ -51,7 +51,7 @@ layout-png: build/layout/core.gds
 # post scripts and tests need numpy and pytest
 $(PYDEPS):
 	@mkdir -p $(dir $@)
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest matplotlib
 	@touch $@
 
 sim: netlist $(PYDEPS)
@@ -98,3 +98,57 @@ crossings: netlist $(PYDEPS)
 	$(CROSSINGS_SIM) select --corner $(CROSSINGS_ALL) -j 2 --out build/crossings/select || failed=1; \
 	$(CROSSINGS_SIM) stage --corner $(CROSSINGS_LOW) -j 2 --out build/crossings/stage || failed=1; \
 	exit $$failed
+
+# The core before layout: its schematics with the estimated wire loads that the LVS netlist
+# leaves out, run at the locked corners and the crossing ss_bcs_hot, two ngspice runs at a time
+# (outside CI; the datasheet sets these figures beside the extracted ones)
+build/xschem/core_prelayout.spice: xschem/core.sch xschem/ota.sch xschem/cmfb.sch xschem/mdac.sch
+	@mkdir -p $(dir $@) $(HOME)/.xschem
+	cd xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set undo_type memory; set top_is_subckt 1' \
+	  -o $(abspath $(dir $@)) -N $(notdir $@) core.sch
+	@grep -q '^\.subckt core ' $@ || { echo "no .subckt core in $@"; rm -f $@; exit 1; }
+
+PRELAYOUT_CORNERS := tt,ss_hot,ss_cold,ff_cold,ss_bcs_hot
+PRELAYOUT_SIM := signoff sim prelayout/cromdac.toml
+
+.PHONY: prelayout
+prelayout: netlist build/xschem/core_prelayout.spice $(PYDEPS)
+	signoff validate prelayout/cromdac.toml
+	@mkdir -p build/prelayout; failed=0; \
+	for bench in settle loop stage; do \
+	  $(PRELAYOUT_SIM) $$bench --corner $(PRELAYOUT_CORNERS) -j 2 --out build/prelayout/$$bench \
+	    > build/prelayout/$$bench.log 2>&1 || failed=1; cat build/prelayout/$$bench.log; \
+	done; \
+	$(PRELAYOUT_SIM) noise --corner $(PRELAYOUT_CORNERS) --at temp=105 -j 2 --out build/prelayout/noise \
+	  > build/prelayout/noise.log 2>&1 || failed=1; cat build/prelayout/noise.log; \
+	$(PRELAYOUT_SIM) stage --corner tt,ss_hot,ff_cold --at vdd=1.2 --at temp=27 -j 2 --out build/prelayout/power \
+	  > build/prelayout/power.log 2>&1 || failed=1; cat build/prelayout/power.log; \
+	$(PRELAYOUT_SIM) stage --corner ff_cold --at vdd=1.14 --at temp=105 -j 2 --out build/prelayout/ff_hot_low \
+	  > build/prelayout/ff_hot_low.log 2>&1 || failed=1; cat build/prelayout/ff_hot_low.log; \
+	$(PRELAYOUT_SIM) testgain --corner tt,ss_hot,ff_cold --at vdd=1.2 --at temp=27 -j 2 --out build/prelayout/testgain \
+	  > build/prelayout/testgain.log 2>&1 || failed=1; cat build/prelayout/testgain.log; \
+	exit $$failed
+
+# Datasheet plots (doc/figures/*.png) and the figures they quote (doc/figures/runs.csv), from
+# runs of their own under build/figures/, at most two ngspice runs at a time. A run that misses
+# a row still leaves its tables, so doc/figures.py, which fails on any missing table, decides
+# the target.
+FIGURES_SIM := signoff sim signoff/cromdac.toml
+FIGURES_DEPS := build/.figures-deps
+
+$(FIGURES_DEPS): $(PYDEPS)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+	@touch $@
+
+.PHONY: figures
+figures: netlist layout $(FIGURES_DEPS)
+	-$(FIGURES_SIM) settle --corner ss_hot --out build/figures/settle_extracted & \
+	$(FIGURES_SIM) settle --corner ss_hot --schematic --out build/figures/settle_schematic; wait
+	-$(FIGURES_SIM) loop --corner ff_cold --out build/figures/loop_extracted & \
+	$(FIGURES_SIM) loop --corner ff_cold --schematic --out build/figures/loop_schematic; wait
+	-$(FIGURES_SIM) trip --corner tt --samples 30 -j 1 --out build/figures/trip_mismatch & \
+	$(FIGURES_SIM) testgain --corner tt --samples 0 --out build/figures/testgain; wait
+	-$(FIGURES_SIM) adc --corner tt --out build/figures/adc
+	-$(MAKE) linearity
+	$(PYTHON) doc/figures.py

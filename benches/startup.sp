@@ -37,6 +37,10 @@ ctp tp 0 10p
 ctn tn 0 10p
 
 .ic v(xdut.xbias.pg)={vdd} v(xdut.xbias.nc)=0 v(xdut.xbias.nr)=0
+* Newton finds no full-supply operating point at ss, bcs, 1.26 V and -40 C from its default guess,
+* so the core resistor gets a guess near its level. It does not reach the transient, which starts
+* from the .ic state.
+.nodeset v(xdut.xbias.nr)=0.065
 * Use the trapezoidal rule, because gear stops on a timestep too small in the stage's latches at
 * 0.59 V of the 100 us ramp (ss, bcs, 1.26 V, -40 C).
 .option method=trap reltol=1e-4

@@ -183,3 +183,130 @@ A run takes 1.4 to 1.9 CPU minutes at tt, depending on the load of the machine. 
 points of the deck converge by gmin stepping at the three corners, without ngspice's transient
 fallback. The mismatch record is in ``doc/testgain_mismatch.rst``. The procedure was not run at
 ss_cold or at other supplies, and the mux's settling at ss_cold rests on the one-gate deck above.
+
+Trip points
+-----------
+
+The tester reads the trip points with tm_en high and no force. It steps the differential input
+through a ramp, lets the comparators decide once at each step, and reads dh and dl back (the
+controller shifts them out serially). ``tester/trip.py`` sorts the decisions by input, so a ramp
+may run in either direction, and takes each trip point midway between the highest input decided
+low and the lowest decided high. The result is good to half a ramp step, so steps of 2 mV (about
+60 decisions across each 120 mV trip window) give each trip point to 1 mV.
+
+Noise can make one decision fall out of order next to the trip point. One such flip within two
+ramp steps of the transition is accepted and counted. The procedure fails the part when:
+
+- dh or dl does not go from low to high inside the ramp.
+- Either changes more than three times along the ramp, or its flip lies further out.
+- dh is high while dl is low at some input, which no input can cause.
+- Two decisions share one input, or an input or a decision is not a number (decisions must be 0
+  or 1).
+
+Readings file
+-------------
+
+``python3 -m tester READINGS.csv`` runs the gain procedure and the trip-point procedure on one
+file of tester readings and prints whatever figures the file holds. Each row is one reading, and
+its ``kind`` column says which. Cells that a kind does not use must be empty, so that a row that
+has slipped a column fails instead of being misread. The columns may come in any order. Voltages
+are in volts, and ``vin`` is always the differential input.
+
+.. list-table::
+   :header-rows: 1
+
+   * - kind
+     - filled columns
+     - meaning
+   * - calibration
+     - position, tp, tn
+     - pins at the end of a calibration position (01, 11 or 10, with the leading zero)
+   * - conversion
+     - code, vin, tp, tn
+     - pins at the end of p2 of a forced conversion (code -1, 0 or +1)
+   * - decision
+     - vin, dh, dl
+     - decisions read back at one input of the trip ramp (0 or 1)
+
+For example, a file that starts
+
+.. code-block:: text
+
+   kind,position,code,vin,tp,tn,dh,dl
+   calibration,01,,,0.849750,0.349580,,
+   calibration,11,,,0.350530,0.850310,,
+   calibration,10,,,0.600100,0.599990,,
+   conversion,,1,0.400,0.750350,0.448980,,
+   conversion,,-1,-0.400,0.449930,0.750910,,
+   decision,,,-0.200,,,0,0
+   decision,,,-0.196,,,0,0
+
+and goes on with more conversions and the rest of the ramp (``tests/cases/readings.csv``) prints
+
+.. code-block:: text
+
+   gain = 1.99700
+   gain_positive = 1.99700
+   gain_negative = 1.99700
+   dac_step_mv = 497.60
+   dropped = 0
+   trip_high_mv = 130.0
+   trip_low_mv = -118.0
+   flips = 0
+
+A file with only decisions prints the last three lines, and one with only calibration and
+conversion readings the first five. A missing file, a header that does not name exactly the eight
+columns, a value that is not a number, or readings that cannot give a figure (calibration without
+conversions, one residue sign only, a ramp without a transition) print one line starting with
+``tester:`` and exit with 1.
+
+Spectrum
+--------
+
+SNDR and SFDR of the modelled converter come from ``tester/spectrum.py``, which takes a record
+sampled coherently (a whole, prime number of tone cycles that shares no factor with the record
+length) and applies no window. ``pick_cycles(length, frequency, rate)`` returns the prime nearest
+to the wanted frequency that fits. With a coherent record every component lands in exactly one
+bin of the one-sided FFT, and the figures are sums of bin powers:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Bins
+   * - DC
+     - bin 0, left out of every figure
+   * - signal
+     - the bin equal to the number of cycles
+   * - distortion
+     - harmonics 2 to 9, each folded into the first Nyquist zone, each bin counted once
+   * - noise
+     - every other bin, up to and including Nyquist
+   * - largest spur
+     - the largest bin other than DC and the signal, whether a harmonic or not
+
+SNDR is signal over noise plus distortion, SNR signal over noise, THD distortion over signal (in
+dBc, so negative), SFDR signal over the largest spur, and ENOB is (SNDR - 1.76) / 6.02.
+
+The record is rejected (``SpectrumError``, a ``ValueError``) when it is shorter than 4096
+samples, not one-dimensional, not numeric, holds a NaN or an infinity, or is constant. It is also
+rejected as not coherent when the number of cycles shares a factor with the length, when any bin
+holds more power than the signal's bin, or when the two bins on each side of the signal hold,
+together, more than 100 times the mean noise power of four bins (leakage of a tone that is off its
+bin by 0.0015 cycles or more at 8 bits). A real spur that close to the tone is rejected in
+the same way.
+
+An ideal 8-bit quantiser with a -1 dBFS sine gives an SNDR within 0.2 dB of 6.02 N + 1.76 - 1 =
+48.9 dB, depending on where the sine sits on the code grid (the tests sweep it over one step).
+
+Linearity
+---------
+
+``tester/linearity.py`` turns a code histogram into DNL and INL, in LSB, for every code but the
+two end codes. With a sine that overdrives both ends of the range, the cumulative histogram
+places each transition at minus the cosine of pi times the share of samples below it, and the
+code widths follow from the transitions. With a ramp, each inner code's count is its width. DNL
+is each width over the mean width, less one, and INL is the running sum of the DNL, which puts
+it against the line through the two end transitions. A sine that does not reach both end codes,
+a count that is negative or not whole, or codes that are not consecutive are rejected
+(``LinearityError``).

@@ -47,10 +47,14 @@ yet, so none comes from it.
      - p1 reset left the residue on the Miller capacitors
    * - ``pmos_symbol_pins.rst``
      - PMOS drain and source swapped in generated schematics
+   * - ``spectrum_noise_floor.rst``
+     - Coherence check failing an ideal quantiser
    * - ``stage_op_ff_cold.rst``
      - Stage operating point lost at ff_cold after the reset resize
    * - ``stage_operating_point.rst``
      - No operating point for the stage bench at the slow corners
+   * - ``startup_cold_high_op.rst``
+     - No full-supply operating point for the startup deck at ss, bcs, 1.26 V, -40 C
    * - ``startup_gear_timestep.rst``
      - Start-up ramp stopping on a small timestep
    * - ``startup_unpowered_op.rst``

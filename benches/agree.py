@@ -1,0 +1,108 @@
+#!/usr/bin/env python3
+"""Settling error of the stage model against the transistors, on the settle deck's sequence."""
+import sys
+from pathlib import Path
+
+# the project root in place of benches/, whose select.py would hide the standard module
+sys.path[0] = str(Path(__file__).resolve().parents[1])
+
+import numpy as np
+
+from benches import residue, sequence
+from benches.table import MeasureError, read_columns
+from model import decks, icarus, params
+
+ROLES = ("up", "up_long", "down", "down_long")
+
+
+def transistor_errors(table):
+    """Signed settling errors (V) of both steps: normal p2 against the four-times-longer one."""
+    results = {r["role"]: r for r in residue.conversions(table, sequence.SETTLE)}
+    for role in ROLES:
+        if role not in results:
+            raise MeasureError(f"settle: conversion {role} missing")
+    return {"up": results["up"]["residue"] - results["up_long"]["residue"],
+            "down": results["down"]["residue"] - results["down_long"]["residue"]}
+
+
+def schedule(table):
+    """Each settle cycle's inputs, references, and the OTA output and copy residue as p2 starts."""
+    rows = []
+    for cycle, times in zip(sequence.SETTLE, sequence.instants(sequence.SETTLE)):
+        start = times.start + sequence.P2_RISE_NS
+        rows.append([
+            residue.at(table, "v(vinp)", times.sample), residue.at(table, "v(vinn)", times.sample),
+            residue.at(table, "v(vrefp)", times.judge), residue.at(table, "v(vrefn)", times.judge),
+            cycle.stretch,
+            residue.at(table, "v(voutp)", start) - residue.at(table, "v(voutn)", start),
+            residue.copy_voltage(table, "p", start) - residue.copy_voltage(table, "n", start),
+        ])
+    return rows
+
+
+def model_errors(lines):
+    residues = {}
+    for line in lines:
+        words = line.split()
+        if words and words[0] == "residue":
+            residues[int(words[1])] = float(words[2])
+    if len(residues) != len(sequence.SETTLE):
+        raise MeasureError(f"model printed {len(residues)} residues, expected {len(sequence.SETTLE)}")
+    by_role = {cycle.role: residues[k] for k, cycle in enumerate(sequence.SETTLE) if cycle.role}
+    return {"up": by_role["up"] - by_role["up_long"], "down": by_role["down"] - by_role["down_long"]}
+
+
+def difference(model, transistor):
+    """Larger of the two directions' |model - transistor|."""
+    return max(abs(model[key] - transistor[key]) for key in ("up", "down"))
+
+
+def corner_parameters(corner, capacitors):
+    """Loop and step decks at this corner, into the model's parameter values."""
+    text = decks.run("loop", "benches/loop.sp", corner, ["loop_dm.dat", "loop_ota.dat"])
+    loop = params.loop_figures(corner.folder / "loop_dm.dat", corner.folder / "loop_ota.dat")
+    vcmi = (decks.printed(text, "level_sump") + decks.printed(text, "level_sumn")) / 2
+
+    decks.write_step_sources(corner, capacitors["unit_area"])
+    decks.run("model_step", "benches/model_step.sp", corner, ["model_step.dat"])
+    table = read_columns(corner.folder / "model_step.dat", first="time", ordered=True)
+    step = params.step_figures(table, decks.STEP, sequence.instants(decks.STEP))
+    unit_c = params.unit_capacitance(table, 1e7)
+    return params.stage_values(capacitors, unit_c, loop, step, vcmi, corner.temp)
+
+
+def main():
+    try:
+        corner = decks.Corner()
+        capacitors = params.read_capacitors(corner.netlist)
+
+        decks.run("settle", "benches/settle.sp", corner, ["settle.dat"])
+        table = residue.read_table(corner.folder / "settle.dat")
+        transistor = transistor_errors(table)
+
+        values, sources = corner_parameters(corner, capacitors)
+        values.update(mismatch=0, noise=0)
+        sources.update(mismatch="off: the transistor run draws none", noise="off: devices are silent in transient")
+        params.write_file(corner.folder / "stage.txt", values, sources)
+
+        with open(corner.folder / "agree_schedule.txt", "w") as handle:
+            for row in schedule(table):
+                handle.write(" ".join(f"{value:.9g}" for value in row) + "\n")
+        lines = icarus.run("agree_tb", [Path(__file__).resolve().parents[1] / "model" / "agree_tb.sv"],
+                           corner.folder)
+        model = model_errors(lines)
+    except (MeasureError, OSError) as error:
+        print(f"agree: {error}", file=sys.stderr)
+        return 1
+
+    print(f"diff_mv = {1e3 * difference(model, transistor):.6g}")
+    for side, errors in (("model", model), ("transistor", transistor)):
+        for key in ("up", "down"):
+            print(f"{side}_{key}_mv = {1e3 * errors[key]:.6g}")
+    for name in ("a0", "unity_hz", "pole2_hz", "slew_rise", "slew_fall", "tail_gain", "tail_tau", "copy_tau"):
+        print(f"{name} = {values[name]:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,75 @@
+* cromdac model step deck: full-scale steps up and down with a doubled p2, and one array unit
+.include spice/cromdac.spice
+.include benches/nextstage.spice
+.include model_step_sources.spice
+
+* supply and references
+vsup vsup 0 {vdd}
+rsup vsup vdd 1
+vnext vnext 0 {vdd}
+rnext vnext vddn 1
+vrp vrp_src 0 0.85
+rrp vrp_src vrefp 5
+vrn vrn_src 0 0.35
+rrn vrn_src vrefn 5
+vcms vcm_src 0 0.6
+rcm vcm_src vcm 5
+
+* phases and input through 50 ohm
+rp1e p1e_src p1e 50
+rp1 p1_src p1 50
+rp2 p2_src p2 50
+rp2e p2e_src p2e 50
+rinp vinp_src vinp 50
+rinn vinn_src vinn 50
+
+* test mode and force lines held low
+vlow low 0 0
+rtm low tm_en 50
+rts1 low tsel1 50
+rts0 low tsel0 50
+rfen low fen 50
+rfup low fup 50
+rfdn low fdn 50
+
+xdut vdd 0 vinp vinn vrefp vrefn vcm p1 p1e p2 tm_en tsel1 tsel0 fen fup fdn voutp voutn dh dl tp tn cromdac
+xnext vddn 0 voutp voutn vrefp vrefn vcm p2 p2e p1 nextstage
+
+ctp tp 0 10p
+ctn tn 0 10p
+cdh dh 0 10f
+cdl dl 0 10f
+
+* One array unit on a 10 V/us ramp: its current gives the unit's capacitance at this corner.
+vunit unit_top 0 pwl(0 0 {tstop} {tstop*1e7})
+xunit unit_top 0 cap_cmim w={unit_w} l={unit_l}
+
+* Bench-only 1 Tohm from every node to ground, as in the settle deck
+.option method=gear reltol=1e-4 rshunt=1e12
+
+* CMFB capacitors and outputs start where the settle deck starts them
+.param cmc_start=0.5 ocm_start=0.6
+.ic v(xdut.cmc)={cmc_start} v(voutp)={ocm_start} v(voutn)={ocm_start}
+
+.save v(voutp) v(voutn) v(vrefp) v(vrefn) i(vunit) v(xdut.vcmb) v(vcm)
+.save v(xnext.sump) v(xnext.sumn)
+.save v(xnext.xmdac.bfp) v(xnext.xmdac.bap) v(xnext.xmdac.bbp)
+.save v(xnext.xmdac.bfn) v(xnext.xmdac.ban) v(xnext.xmdac.bbn)
+.tran 20p {tstop}
+
+.control
+set num_threads=1
+tran 1p 1p
+let cmc_start = v(xdut.vcmb)[0]
+let ocm_start = v(vcm)[0]
+set cmc_start = "$&cmc_start"
+set ocm_start = "$&ocm_start"
+alterparam cmc_start = $cmc_start
+alterparam ocm_start = $ocm_start
+reset
+run
+set wr_singlescale
+set wr_vecnames
+wrdata model_step.dat v(voutp) v(voutn) v(vrefp) v(vrefn) i(vunit) v(xnext.sump) v(xnext.sumn) v(xnext.xmdac.bfp) v(xnext.xmdac.bap) v(xnext.xmdac.bbp) v(xnext.xmdac.bfn) v(xnext.xmdac.ban) v(xnext.xmdac.bbn)
+.endc
+.end

@@ -1,0 +1,92 @@
+"""Block decks of the model commands, run through ngspice at the command's corner."""
+import os
+import re
+import subprocess
+from pathlib import Path
+
+try:
+    from benches import sequence
+    from benches.table import MeasureError
+except ImportError:
+    import sequence
+    from table import MeasureError
+
+ROOT = Path(__file__).resolve().parents[1]
+
+# step deck: the copy holds -0.5 V before the step up, as in the settle deck
+STEP = [sequence.Cycle(0.0), sequence.Cycle(-0.5),
+        sequence.Cycle(0.5, stretch=2, role="up"), sequence.Cycle(-0.5, stretch=2, role="down")]
+
+# log lines after which a run's results are worthless
+FAILURE = re.compile(r"^\s*(error|fatal)\b(?!\s*=)|timestep too small|simulation\(s\) aborted|"
+                     r"no such command|unable to open|undefined parameter|too (few|many) parameters",
+                     re.IGNORECASE | re.MULTILINE)
+
+
+class Corner:
+    """The command's corner, from the environment that signoff sets."""
+
+    def __init__(self, environ=None):
+        environ = os.environ if environ is None else environ
+        try:
+            self.folder = Path(environ["SIGNOFF_DIR"])
+            self.header = Path(environ["SIGNOFF_HEADER"])
+            self.netlist = Path(environ["SIGNOFF_NETLIST"])
+            self.name = environ["SIGNOFF_CORNER"]
+            self.temp = float(environ["SIGNOFF_TEMP"])
+            self.vdd = float(environ["SIGNOFF_VDD"])
+        except (KeyError, ValueError) as error:
+            raise MeasureError(f"corner environment incomplete: {error}")
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise MeasureError(f"{path} missing")
+
+
+def deck_text(source, corner):
+    """A bench deck with the corner's header and netlist in front and one ngspice thread."""
+    lines = Path(source).read_text().splitlines()
+    body = []
+    for line in lines[1:]:
+        if line.strip().lower() == ".end":
+            continue
+        body.append(line)
+        if line.strip().lower() == ".control":
+            body.append("set num_threads=1")
+    return "\n".join([f"{lines[0]} ({corner.name})", f".include {corner.header}",
+                      f".include {corner.netlist}", *body, ".end", ""])
+
+
+def run(name, source, corner, outputs):
+    """Run one deck in the corner's folder; every file in outputs must come out of it."""
+    deck = corner.folder / f"{name}.sp"
+    log = corner.folder / f"{name}.log"
+    deck.write_text(deck_text(source, corner))
+    for output in outputs:
+        (corner.folder / output).unlink(missing_ok=True)
+    with open(log, "w") as handle:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=corner.folder, stdout=handle,
+                              stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    found = FAILURE.search(text)
+    if done.returncode != 0 or found:
+        reason = found[0].strip() if found else f"exit code {done.returncode}"
+        raise MeasureError(f"{name}: ngspice failed ({reason}); see {log}")
+    for output in outputs:
+        if not (corner.folder / output).is_file():
+            raise MeasureError(f"{name}: ngspice wrote no {output}; see {log}")
+    return text
+
+
+def printed(text, name):
+    """A value that a deck echoes as 'name = value'."""
+    found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)", text, re.MULTILINE)
+    if not found:
+        raise MeasureError(f"{name} not printed")
+    return float(found[-1])
+
+
+def write_step_sources(corner, unit_area_um2):
+    side = f"{unit_area_um2 ** 0.5:.6g}u"
+    text = sequence.spice_sources(STEP, "model step deck sources")
+    text += f".param unit_w={side} unit_l={side}\n"
+    (corner.folder / "model_step_sources.spice").write_text(text)

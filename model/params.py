@@ -1,0 +1,308 @@
+"""Stage model parameters from the block decks and the netlist of one corner."""
+import math
+import re
+
+import numpy as np
+
+try:
+    from benches import loopgain, trip
+    from benches.table import MeasureError, read_columns, read_rows
+except ImportError:
+    import loopgain
+    import trip
+    from table import MeasureError, read_columns, read_rows
+
+BOLTZMANN = 1.380649e-23
+
+# nominal values of the plan, also the model's defaults
+NOMINAL = {
+    "a0": 10 ** (75 / 20),
+    "unity_hz": 180e6 / 0.64,
+    "pole2_hz": 600e6,
+    "slew_rise": 0.6e9,
+    "slew_fall": 0.6e9,
+    "unit_c": 62.5e-15,
+    "unit_area": 40.96,
+    "cp": 70e-15,
+    "cin": 0.0,
+    "copy_tau": 0.5e-9,
+    "trip_hi": 0.125,
+    "trip_lo": -0.125,
+    "temp_c": 27.0,
+}
+
+# array nets of one side: feedback units and the two halves of Cs
+GROUPS = {"cf": "bf", "csa": "ba", "csb": "bb"}
+
+SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def spice_number(text):
+    """A SPICE value such as 6.4u, 1.2e-15 or 10meg."""
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", text.strip().lower())
+    if not match:
+        raise MeasureError(f"not a SPICE number: {text!r}")
+    return float(match[1]) * SUFFIX.get(match[2] or "", 1.0)
+
+
+def subcircuits(text):
+    """Lines of each subcircuit, continuation lines joined."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    found = {}
+    name = None
+    for line in lines:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        key = words[0].lower()
+        if key == ".subckt" and len(words) > 1:
+            name = words[1].lower()
+            found[name] = []
+        elif key == ".ends":
+            name = None
+        elif name is not None:
+            found[name].append(words)
+    return found
+
+
+def plate(node):
+    """Array net of a capacitor's lower plate, without the instance prefix of an extraction."""
+    return re.sub(r"^(xmdac[._])", "", node.lower())
+
+
+def array_capacitors(body):
+    """Areas (um2) of the array's units by group and side, and other capacitance on the summing nodes."""
+    units = {f"{group}_{side}": [] for group in GROUPS for side in "pn"}
+    wiring = {"p": 0.0, "n": 0.0}
+    for words in body:
+        name = words[0].lower()
+        if len(words) >= 4 and words[3].lower() == "cap_cmim" and name.startswith("x"):
+            top, bottom = words[1].lower(), plate(words[2])
+            settings = dict(word.lower().split("=", 1) for word in words[4:] if "=" in word)
+            for group, net in GROUPS.items():
+                for side in "pn":
+                    if top == f"sum{side}" and bottom == f"{net}{side}":
+                        if "w" not in settings or "l" not in settings:
+                            raise MeasureError(f"{words[0]}: no w or l")
+                        count = int(spice_number(settings.get("m", "1")))
+                        area = spice_number(settings["w"]) * spice_number(settings["l"]) * 1e12
+                        units[f"{group}_{side}"] += [area] * count
+        elif name.startswith("c") and len(words) >= 4:
+            nodes = {words[1].lower(), words[2].lower()}
+            for side in "pn":
+                if f"sum{side}" in nodes and nodes != {f"sum{side}"}:
+                    wiring[side] += spice_number(words[3])
+    return units, wiring
+
+
+def read_capacitors(path):
+    """The array of the drawn core (or of the mdac schematic) in a netlist."""
+    try:
+        text = open(path).read()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}")
+    cells = subcircuits(text)
+    for cell in ("core", "mdac"):
+        if cell in cells:
+            units, wiring = array_capacitors(cells[cell])
+            if any(units.values()):
+                break
+    else:
+        raise MeasureError(f"{path}: no core or mdac subcircuit with array capacitors")
+    for key, areas in units.items():
+        if not areas:
+            raise MeasureError(f"{path}: no {key} unit in the {cell} array")
+    areas = {area for group in units.values() for area in group}
+    if len(areas) != 1:
+        raise MeasureError(f"{path}: array units of different areas {sorted(areas)}")
+    return {"cell": cell, "units": {key: len(value) for key, value in units.items()},
+            "unit_area": areas.pop(), "wiring_p": wiring["p"], "wiring_n": wiring["n"]}
+
+
+def loop_figures(loop_path, ota_path):
+    """DC gain, loop unity-gain frequency, second pole and feedback factor from the loop deck."""
+    frequency, loop = loopgain.read_complex(loop_path)
+    ota_frequency, ota = loopgain.read_complex(ota_path)
+    if len(ota_frequency) != len(frequency) or np.any(ota_frequency != frequency):
+        raise MeasureError("loop and OTA tables are on different frequencies")
+    margin, crossing = loopgain.phase_margin(frequency, loop)
+    if not 0 < margin < 90:
+        raise MeasureError(f"phase margin {margin:.1f} deg is outside what a two-pole loop can show")
+
+    # two poles with the same crossing and margin: T = wu / (s (1 + s / p2))
+    pole2 = crossing / math.tan(math.radians(90 - margin))
+    unity = crossing * math.sqrt(1 + (crossing / pole2) ** 2)
+
+    # Feedback factor a decade below the crossing, where the bench-only DC paths have no say
+    # and the OTA is still well above its own dominant pole.
+    k = int(np.argmin(np.abs(np.log10(frequency) - math.log10(crossing / 10))))
+    beta = abs(loop[k] / ota[k])
+    a0 = abs(ota[0])
+    if not 0.05 < beta < 1:
+        raise MeasureError(f"feedback factor {beta:.3f} out of range")
+    return {"a0": a0, "unity_hz": unity, "pole2_hz": pole2, "beta": beta,
+            "crossing_hz": crossing, "margin_deg": margin}
+
+
+def slew_rates(table, windows):
+    """Steepest rise and fall of the differential output, each inside its own window (s)."""
+    time = table["time"]
+    vdiff = table["v(voutp)"] - table["v(voutn)"]
+    slope = np.gradient(vdiff, time)
+    rates = {}
+    for name, (start, stop) in windows.items():
+        inside = (time >= start) & (time <= stop)
+        if np.count_nonzero(inside) < 10:
+            raise MeasureError(f"too few points in the {name} window")
+        rates[name] = float(np.max(slope[inside]) if name == "slew_rise" else -np.min(slope[inside]))
+        if rates[name] <= 0:
+            raise MeasureError(f"{name}: the output does not move that way")
+    return rates
+
+
+def unit_capacitance(table, ramp_v_per_s):
+    """One array unit, from the current that a voltage ramp drives into it."""
+    current = np.median(np.abs(table["i(vunit)"][len(table["i(vunit)"]) // 2:]))
+    value = current / ramp_v_per_s
+    if not 10e-15 < value < 1e-12:
+        raise MeasureError(f"unit capacitance {value:.3e} F out of range")
+    return value
+
+
+def trip_points(path):
+    table = trip.read_table(path)
+    high = trip.trip_point(table["vh"], trip.decisions(table["hp"], table["hn"]))
+    low = trip.trip_point(table["vl"], trip.decisions(table["lp"], table["ln"]))
+    return {"trip_hi": high, "trip_lo": low}
+
+
+def input_capacitance(capacitors, unit_c, beta):
+    """What the feedback factor leaves for the OTA input and the summing node's devices, per side."""
+    units = capacitors["units"]
+    cf = unit_c * (units["cf_p"] + units["cf_n"]) / 2
+    cs = unit_c * (units["csa_p"] + units["csb_p"] + units["csa_n"] + units["csb_n"]) / 2
+    wiring = (capacitors["wiring_p"] + capacitors["wiring_n"]) / 2
+    return cf / beta - cf - cs - wiring
+
+
+def write_file(path, values, sources):
+    """Parameter file: one 'name value' a line, with where each value came from."""
+    with open(path, "w") as handle:
+        for name, value in values.items():
+            handle.write(f"{name} {value:.9g}\n")
+    with open(str(path) + ".trace", "w") as handle:
+        for name in values:
+            handle.write(f"{name}: {sources.get(name, 'default')}\n")
+
+
+def read_file(path):
+    values = {}
+    for number, line in enumerate(open(path), start=1):
+        words = line.split()
+        if not words:
+            continue
+        if len(words) != 2:
+            raise MeasureError(f"{path}:{number}: expected 'name value'")
+        values[words[0]] = float(words[1])
+    return values
+
+
+def copy_residue(table):
+    """Differential voltage across the next stage's capacitors, charge-weighted, at every point."""
+    sides = []
+    for side in "pn":
+        bottom = sum(weight * table[f"v(xnext.xmdac.{plate}{side})"]
+                     for plate, weight in (("bf", 0.5), ("ba", 0.25), ("bb", 0.25)))
+        sides.append(bottom - table[f"v(xnext.sum{side})"])
+    return sides[0] - sides[1]
+
+
+# tail fit window after p2 rises, ns: after the ringing, before the tail sinks into reltol
+TAIL_WINDOW = (7.0, 15.0)
+SLEW_WINDOW = 5.0
+
+
+def step_figures(table, cycles, instants):
+    """Slew rates, slow tail and the copy's lag from the step deck's two long phases."""
+    time = table["time"]
+    output = table["v(voutp)"] - table["v(voutn)"]
+    copy = copy_residue(table)
+    found = {}
+    tails = []
+    lags = []
+    for cycle, times in zip(cycles, instants):
+        if cycle.role not in ("up", "down"):
+            continue
+        rise = (times.start + 12.55) * 1e-9
+        judge = times.judge * 1e-9
+        name = "slew_rise" if cycle.role == "up" else "slew_fall"
+        found.update(slew_rates({"time": time, "v(voutp)": table["v(voutp)"], "v(voutn)": table["v(voutn)"]},
+                                {name: (rise, rise + SLEW_WINDOW * 1e-9)}))
+
+        # slow tail: log of the distance to the end value, fitted over the window
+        end = float(np.interp(judge, time, copy))
+        start = float(np.interp(rise, time, output))
+        step = end - start
+        inside = (time >= rise + TAIL_WINDOW[0] * 1e-9) & (time <= rise + TAIL_WINDOW[1] * 1e-9)
+        missing = (end - copy[inside]) * np.sign(step)
+        if np.count_nonzero(inside) < 10 or np.any(missing <= 0):
+            raise MeasureError(f"{cycle.role}: the output does not approach its end value from one side")
+        slope, intercept = np.polyfit(time[inside] - rise, np.log(missing), 1)
+        if slope >= 0:
+            raise MeasureError(f"{cycle.role}: the tail does not decay")
+        tails.append((-1.0 / slope, math.exp(intercept) / abs(step)))
+
+        # copy lag: copy' = (output - copy) / tau over the same window
+        gap = (output - copy)[inside]
+        pull = np.gradient(copy, time)[inside]
+        lags.append(float(np.sum(gap * gap) / np.sum(gap * pull)))
+    if len(tails) != 2:
+        raise MeasureError("step deck: up or down phase missing")
+    found["tail_tau"] = sum(t for t, _ in tails) / 2
+    found["tail_gain"] = sum(g for _, g in tails) / 2
+    found["copy_tau"] = sum(lags) / 2
+    if not 0 < found["copy_tau"] < 5e-9:
+        raise MeasureError(f"copy time constant {found['copy_tau']:.3g} s out of range")
+    return found
+
+
+def stage_values(capacitors, unit_c, loop, step, vcmi, temp_c, trips=None):
+    """The parameter file of one stage, and where each value came from."""
+    units = capacitors["units"]
+    cin = input_capacitance(capacitors, unit_c, loop["beta"])
+    values = {
+        "a0": loop["a0"], "unity_hz": loop["unity_hz"], "pole2_hz": loop["pole2_hz"],
+        "slew_rise": step["slew_rise"], "slew_fall": step["slew_fall"],
+        "tail_gain": step["tail_gain"], "tail_tau": step["tail_tau"], "copy_tau": step["copy_tau"],
+        "unit_c": unit_c, "unit_area": capacitors["unit_area"],
+        **{f"{key}_units": count for key, count in units.items()},
+        "cp_p": capacitors["wiring_p"] + cin, "cp_n": capacitors["wiring_n"] + cin,
+        "vcmi": vcmi, "temp_c": temp_c,
+    }
+    sources = {
+        "a0": "loop deck, |(oap - oan) / (sumn - sump)| at its lowest frequency",
+        "unity_hz": f"loop deck, two poles with its crossing {loop['crossing_hz'] / 1e6:.1f} MHz and margin {loop['margin_deg']:.1f} deg",
+        "pole2_hz": "loop deck, as unity_hz",
+        "slew_rise": "step deck, steepest rise of voutp - voutn in the first 5 ns of the up step",
+        "slew_fall": "step deck, steepest fall in the first 5 ns of the down step",
+        "tail_gain": f"step deck, exponential fit {TAIL_WINDOW[0]:g} to {TAIL_WINDOW[1]:g} ns into the long p2, mean of both steps",
+        "tail_tau": "step deck, as tail_gain",
+        "copy_tau": "step deck, next stage's capacitors against voutp in the tail window",
+        "unit_c": "step deck, current of one unit on a 10 V/us ramp",
+        "unit_area": "netlist, w l of the array units",
+        "cp_p": f"netlist wiring on sump plus {cin * 1e15:.2f} fF left by the loop deck's feedback factor {loop['beta']:.4f}",
+        "cp_n": "netlist wiring on sumn plus the same share",
+        "vcmi": "loop deck, summing-node level of its switched transient",
+        "temp_c": "corner",
+    }
+    for key in units:
+        sources[f"{key}_units"] = f"netlist, cap_cmim units of the {capacitors['cell']} array"
+    if trips:
+        values.update(trips)
+        sources.update(trip_hi="trip deck", trip_lo="trip deck")
+    return values, sources

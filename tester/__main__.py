@@ -1,0 +1,5 @@
+import sys
+
+from tester.readings import main
+
+sys.exit(main())
