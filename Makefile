@@ -152,3 +152,10 @@ figures: netlist layout $(FIGURES_DEPS)
 	-$(FIGURES_SIM) adc --corner tt --out build/figures/adc
 	-$(MAKE) linearity
 	$(PYTHON) doc/figures.py
+
+# An adc run at tt (signoff sim, into build/linearity/adc), then a sine histogram of 2^17 samples
+# through the modelled converter with its parameters (about 3 minutes of Icarus), into DNL and
+# INL. doc/linearity.rst is written even when a step fails, and the target then fails.
+.PHONY: linearity
+linearity: netlist $(PYDEPS)
+	$(PYTHON) model/linearity.py

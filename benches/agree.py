@@ -57,20 +57,6 @@ def difference(model, transistor):
     return max(abs(model[key] - transistor[key]) for key in ("up", "down"))
 
 
-def corner_parameters(corner, capacitors):
-    """Loop and step decks at this corner, into the model's parameter values."""
-    text = decks.run("loop", "benches/loop.sp", corner, ["loop_dm.dat", "loop_ota.dat"])
-    loop = params.loop_figures(corner.folder / "loop_dm.dat", corner.folder / "loop_ota.dat")
-    vcmi = (decks.printed(text, "level_sump") + decks.printed(text, "level_sumn")) / 2
-
-    decks.write_step_sources(corner, capacitors["unit_area"])
-    decks.run("model_step", "benches/model_step.sp", corner, ["model_step.dat"])
-    table = read_columns(corner.folder / "model_step.dat", first="time", ordered=True)
-    step = params.step_figures(table, decks.STEP, sequence.instants(decks.STEP))
-    unit_c = params.unit_capacitance(table, 1e7)
-    return params.stage_values(capacitors, unit_c, loop, step, vcmi, corner.temp)
-
-
 def main():
     try:
         corner = decks.Corner()
@@ -80,7 +66,7 @@ def main():
         table = residue.read_table(corner.folder / "settle.dat")
         transistor = transistor_errors(table)
 
-        values, sources = corner_parameters(corner, capacitors)
+        values, sources = decks.stage_parameters(corner, capacitors)
         values.update(mismatch=0, noise=0)
         sources.update(mismatch="off: the transistor run draws none", noise="off: devices are silent in transient")
         params.write_file(corner.folder / "stage.txt", values, sources)

@@ -38,9 +38,13 @@ ctn tn 0 10p
 
 .ic v(xdut.xbias.pg)={vdd} v(xdut.xbias.nc)=0 v(xdut.xbias.nr)=0
 * Newton finds no full-supply operating point at ss, bcs, 1.26 V and -40 C from its default guess,
-* so the core resistor gets a guess near its level. It does not reach the transient, which starts
-* from the .ic state.
-.nodeset v(xdut.xbias.nr)=0.065
+* so the bias leaf's nodes get a guess near their levels there. It does not reach the transient,
+* which starts from the .ic state.
+.nodeset v(xdut.xbias.g3)=1.25908 v(xdut.xbias.g4)=3.57018e-09 v(xdut.xbias.nc)=0.420473
++ v(xdut.xbias.nr)=0.0674957 v(xdut.xbias.pg)=0.644988 v(xdut.xbias.qa)=0.166594
++ v(xdut.xbias.rf)=0.269415 v(xdut.xbias.rs)=0.937756 v(xdut.xbias.rt)=1.06862
++ v(xdut.xbias.rx)=0.605615 v(xdut.xbias.su)=0.0221513 v(xdut.xbias.tm_n)=1.25908
++ v(xdut.xbias.xcv.1)=0.341613 v(xdut.xbias.xrc.dt)=0
 * Use the trapezoidal rule, because gear stops on a timestep too small in the stage's latches at
 * 0.59 V of the 100 us ramp (ss, bcs, 1.26 V, -40 C).
 .option method=trap reltol=1e-4

@@ -6,22 +6,23 @@ ranges also allow combinations that none of them covers, such as fast transistor
 105 C, or slow transistors with fast passives. We run each block's shortest bench at those
 crossings from ``crossings/cromdac.toml``, which has the same library and benches as
 ``signoff/cromdac.toml``, its own corners and no rows. ``make crossings`` runs all of them, and
-``crossings/README.md`` lists the corners.
+``crossings/README.md`` lists the corners. The corner names are those of that file (for example
+``ff_wcs_hot_low`` is ff transistors, wcs passives, 1.14 V and 105 C).
 
-The loop, stage, trip, tbuf and select figures below come from the leaves' schematics with their
-estimated wire loads, with the OTA and bias as they stand after the gain mend described below,
-and before the core was drawn. The startup figures come from the extracted core and the other
-leaves' schematics. None is from the model. These runs were not repeated on the final extracted
-core, whose p1 reset switches were widened afterwards (``doc/failures/ota_p1_reset.rst``); the
-crossing ss_bcs_hot and the fast, hot, low-supply case of the stage are rows of
-``signoff/cromdac.toml`` and run in CI on the extracted core. Each table names the command that made it, and the corner names are
-those of ``crossings/cromdac.toml`` (for example ``ff_wcs_hot_low`` is ff transistors, wcs
-passives, 1.14 V and 105 C).
+All the tables below were run on the finished core, drawn by ``layout/core.tcl`` with four 28 um
+nulling bars a side. The loop, stage and startup benches simulate its Magic extraction
+(capacitance only) together with the schematics of the other leaves. The trip, tbuf and select
+benches hold no part of the core, so their figures come from the schematics of the comparators and
+ladder, the bias and test buffer, and the logic. None is from the model. The commands are those of
+the ``crossings`` target in the ``Makefile``, each run on its own, two ngspice runs at a time. The
+whole-stage bench runs at the 1.14 V crossings only, because its runs are long (17.5 minutes for
+its six crossings here).
 
 OTA, CMFB and MDAC: loop
 ------------------------
 
-``signoff sim crossings/cromdac.toml loop --corner ss_cold,ff_hot_low,ss_bcs_hot_low,ss_bcs_cold_low,ff_wcs_hot_low,ff_wcs_cold_low,ss_bcs_hot_high,ss_bcs_cold_high,ff_wcs_hot_high,ff_wcs_cold_high -j 1 --out build/crossings/loop``
+``signoff sim crossings/cromdac.toml loop --corner ss_cold,ff_hot_low,ss_bcs_hot_low,ss_bcs_cold_low,ff_wcs_hot_low,ff_wcs_cold_low,ss_bcs_hot_high,ss_bcs_cold_high,ff_wcs_hot_high,ff_wcs_cold_high -j 2 --out build/crossings/loop``
+(extracted core)
 
 .. list-table::
    :header-rows: 1
@@ -32,62 +33,71 @@ OTA, CMFB and MDAC: loop
      - loop.dc_gain_db
      - loop.ocm_mv
    * - ss_cold
-     - 98.0
-     - 125.3
+     - 86.9
+     - 132.6
      - 66.4
-     - -2.3
+     - -3.3
    * - ff_hot_low
-     - 71.3
-     - 134.5
+     - 67.1
+     - 146.7
      - 63.6
-     - -8.5
+     - -13.9
    * - ss_bcs_hot_low
-     - 80.1
-     - 132.7
+     - 71.2
+     - 144.9
      - 63.1
-     - -2.3
+     - -2.4
    * - ss_bcs_cold_low
-     - 90.6
-     - 130.2
+     - 78.4
+     - 140.9
      - 65.1
-     - -0.2
+     - 0.7
    * - ff_wcs_hot_low
-     - 71.4
-     - 127.8
+     - 71.3
+     - 135.7
      - 64.3
-     - -10.5
+     - -17.0
    * - ff_wcs_cold_low
-     - 86.3
-     - 126.0
+     - 80.7
+     - 133.0
      - 65.3
-     - -7.7
+     - -12.2
    * - ss_bcs_hot_high
-     - 72.9
-     - 130.9
+     - 67.3
+     - 142.3
      - 65.8
-     - -1.7
+     - -1.4
    * - ss_bcs_cold_high
-     - 82.2
-     - 127.9
+     - 72.3
+     - 138.1
      - 67.5
-     - 0.1
+     - 2.8
    * - ff_wcs_hot_high
-     - 65.4
-     - 126.6
+     - 66.6
+     - 134.2
      - 66.4
-     - -8.9
+     - -15.5
    * - ff_wcs_cold_high
-     - 78.5
-     - 124.7
+     - 76.1
+     - 131.4
      - 67.9
-     - -6.5
+     - -10.8
 
-Before the OTA was changed, the same bench gave 57.5 dB at ff_hot_low and 58.3 dB at
-ss_bcs_hot_low. The lowest phase margin is now 65.4 degrees, at ff_wcs_hot_high, where the
-nulling resistor is at its highest.
+Every crossing meets the 60 degree phase margin and the 65 degree design target. The lowest
+margin is 66.6 degrees at ff_wcs_hot_high, where the nulling resistor is at its highest. With the
+33 um bars that the core had before, the same bench gave 58.8 degrees there
+(``failures/nulling_length_ff_hot_high.rst``). The locked corners of ``signoff/core.toml`` give
+72.8 degrees at tt, 76.8 at ss_hot, 86.9 at ss_cold and 68.8 at ff_cold on the same core.
+
+The DC gain is under the 72 dB stretch row ``ota_dc_gain`` at every crossing (63.1 dB at
+ss_bcs_hot_low is the lowest). That row is open (``stretch-ota-dc-gain`` in ``signoff/pending``),
+and ``ota_gain.rst`` explains it.
 
 Whole stage
 -----------
+
+``signoff sim crossings/cromdac.toml stage --corner ss_cold,ff_hot_low,ss_bcs_hot_low,ss_bcs_cold_low,ff_wcs_hot_low,ff_wcs_cold_low -j 2 --out build/crossings/stage``
+(extracted core)
 
 .. list-table::
    :header-rows: 1
@@ -96,59 +106,56 @@ Whole stage
      - stage.res_err_mv
      - stage.bad_codes
      - stage.reset_mv
+     - stage.ocm_drift_mv
      - stage.ocm_mv
-     - Run
+   * - ss_cold
+     - 1.39
+     - 0
+     - 1.29
+     - 0.13
+     - -13.2
    * - ff_hot_low
-     - 2.39
+     - 2.58
      - 0
-     - 0.73
-     - -20.0
-     - A
+     - 0.24
+     - 0.58
+     - -30.1
    * - ss_bcs_hot_low
-     - 1.96
+     - 2.47
      - 0
-     - 1.02
-     - -7.6
-     - A
+     - 0.24
+     - 0.44
+     - -10.3
    * - ss_bcs_cold_low
-     - 1.22
+     - 1.92
      - 0
-     - 5.52
-     - -6.4
-     - B
+     - 0.56
+     - 0.78
+     - -5.8
    * - ff_wcs_hot_low
-     - 2.37
+     - 2.08
      - 0
+     - 0.22
      - 0.59
-     - -23.0
-     - D
+     - -35.1
    * - ff_wcs_cold_low
-     - 1.14
+     - 1.50
      - 0
-     - 1.72
-     - -17.2
-     - C
+     - 0.55
+     - 0.45
+     - -25.5
 
-The runs are:
-
-- A: ``signoff sim crossings/cromdac.toml stage --corner ff_hot_low,ss_bcs_hot_low -j 1 --out build/crossings/stage-hot3``
-- B: ``signoff sim crossings/cromdac.toml stage --corner ss_bcs_cold_low -j 1 --out build/crossings/stage-cold3``.
-  It repeats an earlier run (``--out build/crossings/stage-rest``) made with the p1 reset
-  switches one size smaller than now (equaliser 4 um, output switch 4 um and 8 um), which gave
-  62 mV of stage.reset_mv there and made us enlarge them.
-- C: ``signoff sim crossings/cromdac.toml stage --corner ff_wcs_cold_low -j 1 --out build/crossings/stage-ffwcscold``
-- D: ``signoff sim crossings/cromdac.toml stage --corner ff_wcs_hot_low -j 1 --out build/crossings/stage-ffwcs``
-
-Before the change the function figure was 4.24 mV at ff_hot_low and 3.92 mV at ss_bcs_hot_low,
-against the limit of 3.9 mV. Every crossing now stays under the 2.5 mV design target. Note that
-the output common mode of the stage run sits 17 to 23 mV under VCM at the fast corners with a
-low supply, while the static decks put it within 11 mV. The stage at ss_cold, a corner of the locked configuration, is in
-ota_gain.rst.
+Every crossing meets the rows function (3.9 mV), bad_codes, p1_reset (5 mV) and ocm_drift
+(5 mV). The residue error at ff_hot_low, 2.58 mV, is above the 2.5 mV design target, where the
+schematics had given 2.39 mV. The output common mode of the stage run sits 25 to 35 mV under VCM
+at the fast crossings with a low supply (17 to 23 mV on the schematics), while the loop deck's
+operating point puts it within 17 mV. No row holds ``stage.ocm_mv``.
 
 Comparators and ladder: trip
 ----------------------------
 
-``signoff sim crossings/cromdac.toml trip --corner ss_cold,ff_hot_low,ss_bcs_hot_low,ss_bcs_cold_low,ff_wcs_hot_low,ff_wcs_cold_low,ss_bcs_hot_high,ss_bcs_cold_high,ff_wcs_hot_high,ff_wcs_cold_high --samples 0 -j 1 --out build/crossings/trip``
+``signoff sim crossings/cromdac.toml trip --corner ss_cold,ff_hot_low,ss_bcs_hot_low,ss_bcs_cold_low,ff_wcs_hot_low,ff_wcs_cold_low,ss_bcs_hot_high,ss_bcs_cold_high,ff_wcs_hot_high,ff_wcs_cold_high --samples 0 -j 2 --out build/crossings/trip``
+(schematics)
 
 The trip points without mismatch are +/-122 mV at ss_cold, ff_hot_low, ss_bcs_hot_low,
 ff_wcs_cold_low, ss_bcs_hot_high and ff_wcs_cold_high, +/-119 mV at both ss_bcs cold corners and
@@ -157,7 +164,8 @@ ff_wcs_cold_low, ss_bcs_hot_high and ff_wcs_cold_high, +/-119 mV at both ss_bcs 
 Test buffer: tbuf
 -----------------
 
-``signoff sim crossings/cromdac.toml tbuf --corner ss_cold,ff_hot_low,ss_bcs_hot_low,ss_bcs_cold_low,ff_wcs_hot_low,ff_wcs_cold_low,ss_bcs_hot_high,ss_bcs_cold_high,ff_wcs_hot_high,ff_wcs_cold_high -j 1 --out build/crossings/tbuf``
+``signoff sim crossings/cromdac.toml tbuf --corner ss_cold,ff_hot_low,ss_bcs_hot_low,ss_bcs_cold_low,ff_wcs_hot_low,ff_wcs_cold_low,ss_bcs_hot_high,ss_bcs_cold_high,ff_wcs_hot_high,ff_wcs_cold_high -j 2 --out build/crossings/tbuf``
+(schematics)
 
 .. list-table::
    :header-rows: 1
@@ -207,23 +215,25 @@ Test buffer: tbuf
      - 87.9
      - 0.06
 
-The phase margin holds everywhere. The buffer's loop gain falls under its 70 dB budget at the
-fast, hot crossings (61.1 dB at ff_hot_low). The test-gain row is judged at 1.2 V and 27 C, so no
-row sees this, but a test run at a hot, low supply would read the gain about 0.1% low.
+The phase margin holds everywhere. The buffer's loop gain misses its 70 dB budget at three fast,
+hot crossings: 61.1 dB at ff_hot_low, 66.4 dB at ff_wcs_hot_low and 69.7 dB at ff_wcs_hot_high.
+These are unmet (``crossing-tbuf-gain`` in ``signoff/pending``). The test-gain row is judged at
+1.2 V and 27 C, so no row sees them, but a test run at a hot, low supply would read the gain about
+0.1% low.
 
 Logic: select
 -------------
 
-``signoff sim crossings/cromdac.toml select --corner ss_cold,ff_hot_low,ss_bcs_hot_low,ss_bcs_cold_low,ff_wcs_hot_low,ff_wcs_cold_low,ss_bcs_hot_high,ss_bcs_cold_high,ff_wcs_hot_high,ff_wcs_cold_high -j 1 --out build/crossings/select``
+``signoff sim crossings/cromdac.toml select --corner ss_cold,ff_hot_low,ss_bcs_hot_low,ss_bcs_cold_low,ff_wcs_hot_low,ff_wcs_cold_low,ss_bcs_hot_high,ss_bcs_cold_high,ff_wcs_hot_high,ff_wcs_cold_high -j 2 --out build/crossings/select``
+(schematic)
 
 select.overlap, select.missing and select.wrong are 0 at every crossing.
 
 Bias: startup
 -------------
 
-``signoff sim crossings/cromdac.toml startup --corner ss_cold,ff_hot_low,ss_bcs_hot_low,ss_bcs_cold_low,ff_wcs_hot_low,ff_wcs_cold_low,ss_bcs_hot_high,ss_bcs_cold_high,ff_wcs_hot_high,ff_wcs_cold_high --at tramp=10n,100u -j 1 --out build/startup-fix/cross-trap``
-
-These runs use the extracted core and the schematics of the other leaves.
+``signoff sim crossings/cromdac.toml startup --corner ss_cold,ff_hot_low,ss_bcs_hot_low,ss_bcs_cold_low,ff_wcs_hot_low,ff_wcs_cold_low,ss_bcs_hot_high,ss_bcs_cold_high,ff_wcs_hot_high,ff_wcs_cold_high --at tramp=10n,100u -j 2 --out build/crossings/startup``
+(extracted core)
 
 .. list-table::
    :header-rows: 1
@@ -238,8 +248,8 @@ These runs use the extracted core and the schematics of the other leaves.
      - 0.99986
      - 0.99986
    * - ss_bcs_hot_low
-     - 1.00002
-     - 1.00002
+     - 1.00000
+     - 1.00000
    * - ss_bcs_cold_low
      - 0.99965
      - 0.99965
@@ -262,27 +272,30 @@ These runs use the extracted core and the schematics of the other leaves.
      - 0.99973
      - 0.99974
 
-The same deck at the five corners of ``signoff/cromdac.toml`` (tt, ss_hot, ss_cold, ff_cold and
-ss_bcs_hot, ``--out build/startup-fix/locked-trap``) gives 0.99964 to 1.00002 for both ramps.
+In the run above, the deck stopped at ss_bcs_cold_high on both ramps with "no operating point at
+full supply (v(vdd) = -3.0e-7 V)". Gmin and source stepping failed, and ngspice's transient
+fallback took every ramp at 0 V, which is the stop that ``failures/startup_cold_high_op.rst``
+describes. The ``.nodeset`` of the core resistor node alone no longer helped there, although the
+same deck converged at this crossing with 33 um and with 38 um bars, which points to Newton's
+starting guess and not to the start-up circuit. ``benches/startup.sp`` now gives every node of the
+bias leaf a ``.nodeset`` at its level at this crossing. The figures in the table for
+ss_bcs_cold_high come from ``signoff sim crossings/cromdac.toml startup --corner ss_bcs_cold_high
+--at tramp=10n,100u -j 2 --out build/try/startup_cold_high`` with that deck, and the same deck gave
+0.99975 at tt (``signoff sim signoff/cromdac.toml startup --corner tt``). The other crossings were
+not repeated with it.
 
-The earlier run had stopped before its transient at ss_bcs_cold_high with "operating point has the
-core off". That operating point was ngspice's transient fallback, which took every ramp at 0 V,
-so the stage was unpowered (``failures/startup_unpowered_op.rst``). The start-up circuit was not
-changed. The deck now stops with its own message when the operating point is not at full supply.
-With the extracted core that operating point converges, and the only failure left under gear
-integration was the 100 us ramp at ss_bcs_cold_high, which stopped on a timestep too small at
-46.5 us (0.59 V of supply). The deck now uses the trapezoidal rule, which runs through there.
-In that run the core starts at about 31 us, when the supply passes 0.40 V.
-
-The bench still needs the start-up device. With ``XMs3`` commented out of a scratch copy of the
-ss_bcs_cold_high netlist, the 10 ns ramp gives 5.6e-5. The 100 us ramp of that copy stops on a
-timestep too small at 98.7 us under both integration rules, so it gives no figure.
+``failures/startup_unpowered_op.rst`` and ``failures/startup_zero_state.rst`` explain why the
+deck starts from the zero-current state and checks the supply in its operating point.
 
 What was mended
 ---------------
 
-The OTA was the block that failed at the hot, low-supply crossings. Its cascodes and loads were
-at the edge of saturation, and its bias lines did not follow the cascodes over temperature.
-ota_gain.rst describes the change and failures/ota_hot_low_supply_gain.rst the cause. The p1
-reset, which left part of each residue on the Miller capacitors, was mended in the same change
-(failures/ota_p1_reset.rst).
+The OTA was the block that failed at the hot, low-supply crossings on the schematics. Its
+cascodes and loads were at the edge of saturation, and its bias lines did not follow the cascodes
+over temperature. ``ota_gain.rst`` describes the change and ``failures/ota_hot_low_supply_gain.rst``
+the cause. The p1 reset, which left part of each residue on the Miller capacitors, was mended in
+the same change (``failures/ota_p1_reset.rst``).
+
+On the extracted core the loop then missed the phase margin at ff_wcs_hot_high (58.8 degrees), and
+the nulling bars were shortened from 33 um to 28 um (``failures/nulling_length_ff_hot_high.rst``).
+Every table above was run after that change.

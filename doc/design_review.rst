@@ -65,8 +65,11 @@ Nothing here eases a limit.
    * - R7
      - A single-pole model is off by 0.9 to 1 mV against a Miller loop.
      - misses model_agreement
-     - The model's linear region is the closed-loop two-pole response, with separate slew rates.
-     - pending: the model is not built yet
+     - The model's linear region is the closed-loop two-pole response, with unity gain and second
+       pole from the loop deck at the same corner, separate rising and falling slew rates and a
+       slow tail from a step deck, and the next stage's sampling lag (``doc/model.rst``).
+     - agree bench at every corner of ``signoff/cromdac.toml`` (row model_agreement, the larger of
+       the two step directions)
    * - R8
      - The locked rows imply about 164 runs, about 35 minutes on 8 cores.
      - risk
@@ -115,7 +118,9 @@ Nothing here eases a limit.
        taken from that timing.
      - logic leaf (latches). In the stage run at tt of CI (schematic), dh and dl read 2 ns and 11 ns into the
        following p1 equal the decision in all 23 conversions (read from its table). The
-       controller and its constraints are pending (``controller-rtl``).
+       controller captures on the rising edge of p1, its SDC gives dh and dl 11.6 to 13.5 ns of
+       input delay (``doc/controller.rst``), and the flow bench times it at slow and fast
+       (row flow_setup, flow_hold). The logic bench reads back known decisions (row logic_bench).
    * - R11
      - With the pair hand-over near VCM, a slope taken from the three calibration readings is
        0.2 % steep on both signs, and the ladders' current through the 5 ohm reference sources
@@ -133,7 +138,9 @@ Nothing here eases a limit.
      - A circuit fault patches the leaf schematic and ``layout/core.tcl`` together, and its build
        step remakes the GDS. The layout fault alone is caught by LVS.
      - faults ``nulling_resistor_shorted`` (phase_margin, in ``signoff/core.toml`` and
-       ``signoff/cromdac.toml``) and ``array_miswired`` (LVS, ``signoff/core.toml``)
+       ``signoff/cromdac.toml``), ``cf_unit_short`` (sndr, ``signoff/cromdac.toml``, through the
+       Cf units that the model reads from the extraction) and ``array_miswired`` (LVS,
+       ``signoff/core.toml``)
    * - R13
      - An SC-CMFB settles at VCM plus its refresh bias error, 12 to 18 mV at a slow corner, so an
        absolute 10 mV band for the end of warm-up is never reached, and from a rail the common

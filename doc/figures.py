@@ -76,9 +76,9 @@ FIGURE_LINE = re.compile(r"^([A-Za-z_]\w*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+
 
 
 def printed(folder):
-    """Figures that a run printed ("name = value"): the deck's measures, then its post script's."""
+    """Figures that a run printed ("name = value"): the deck's measures, then its post script's or its command's."""
     figures = {}
-    for name in ("run.log", "post.log"):
+    for name in ("run.log", "post.log", "command.log"):
         path = Path(folder) / name
         if not path.exists():
             continue

@@ -16,7 +16,7 @@ The picture comes from ``make layout-png`` (``layout/plot.py`` on ``build/layout
 Floorplan
 ---------
 
-The core is 174.6 um wide and 230.4 um tall (40,235 um2). From the bottom up it contains:
+The core is 174.6 um wide and 225.4 um tall (39,362 um2). From the bottom up it contains:
 
 .. list-table::
    :header-rows: 1
@@ -41,7 +41,7 @@ The core is 174.6 um wide and 230.4 um tall (40,235 um2). From the bottom up it 
    * - OTA nmos row
      - Top-plate switches, folding sinks, cascodes, first-stage reset, loads, output reset
    * - OTA passives
-     - Above the nmos row, the two nulling resistors (four 33 um ``rsil`` bars in series each)
+     - Above the nmos row, the two nulling resistors (four 28 um ``rsil`` bars in series each)
        over the nmos cascodes, then the two 18.6 um Miller capacitors side by side over the loads
    * - port pairs
      - On the right edge, level with the gap between the cmfb capacitors and the OTA
@@ -162,15 +162,15 @@ output pairs. Positions are in the core's own coordinates (um).
      - Residue side (y)
      - OTA side (y)
    * - ``voutn``, ``outn``
-     - 145.3
+     - 150.41
      - 144.5
      - 145.5
    * - ``cmc``, ``cmi``
-     - 147.3
+     - 152.41
      - 144.5
      - 145.5
    * - ``voutp``, ``outp``
-     - 149.3
+     - 154.41
      - 144.5
      - 145.5
 
@@ -196,11 +196,11 @@ Every other port is labelled on Metal3 at the left end of its channel line:
 Results
 -------
 
-All figures below come from ``signoff run signoff/core.toml`` in the ``make test`` run on a clean
-clone, on the extracted layout (C only), with the OTA drawn from ``xschem/ota.sch`` as resized for
-the hot, low-supply crossings (first-stage reset switches, four 33 um nulling bars a side,
-18.6 um Miller capacitors). The fault figure at ff_cold comes from
-``signoff sim signoff/core.toml loop --corner ff_cold`` on a copy with the fault's patch applied.
+All figures below come from ``signoff run signoff/core.toml`` on the extracted layout (C only),
+with the OTA drawn from ``xschem/ota.sch`` as resized for the hot, low-supply crossings
+(first-stage reset switches, 18.6 um Miller capacitors) and with the nulling bars shortened to
+28 um for the crossing ff_wcs_hot_high (``failures/nulling_length_ff_hot_high.rst``). The fault
+figures come from the same run, which applies the fault's patch to a copy.
 
 .. list-table::
    :header-rows: 1
@@ -212,20 +212,20 @@ the hot, low-supply crossings (first-stage reset switches, four 33 um nulling ba
    * - LVS (Magic and netgen)
      - match, every device and all 35 ports
    * - area
-     - 40,235 um2
+     - 39,362 um2
    * - extracted wiring capacitance
-     - 1,385 fF in all
+     - 1,380 fF in all
    * - loop phase margin (``benches/loop.sp``)
-     - 69.7 deg at tt, 72.3 at ss_hot, 87.7 at ss_cold, 67.1 at ff_cold (limit 60)
+     - 72.8 deg at tt, 76.8 at ss_hot, 86.9 at ss_cold, 68.8 at ff_cold (limit 60)
    * - loop common-mode phase margin
-     - 136.4 deg at tt, 134.9 at ss_hot, 133.3 at ss_cold, 139.6 at ff_cold
+     - 135.9 deg at tt, 134.3 at ss_hot, 132.6 at ss_cold, 139.1 at ff_cold
    * - planted fault ``array_miswired``
      - caught by LVS
    * - planted fault ``nulling_resistor_shorted``
-     - caught by the phase margin (45.1 deg at ff_cold before the reset switches were widened)
+     - caught by the phase margin (43.5 deg at ff_cold, at most 53.9 deg at the four corners)
 
-The extracted wiring on the main nets of the core, from ``signoff extract signoff/core.toml
-core`` (total capacitance of each net to all others):
+The extracted wiring on the main nets of the core, from the extracted netlist of the same run
+(total capacitance of each net to all others):
 
 .. list-table::
    :header-rows: 1
@@ -250,7 +250,7 @@ switches, which are closed in p2. The summing nodes differ by 3.9 fF because the
 sit next to the dummy ring and have the longer join.
 
 In the same runs the loop deck settles with ``voutp`` and ``voutn`` within 0.6 mV of each other
-at the end of p2 at every corner, and with the output common mode 4 to 9 mV below VCM.
+at the end of p2 at every corner, and with the output common mode 3 to 8 mV below VCM.
 
 ``benches/loop.sp`` instantiates the core in place of ota, cmfb and mdac, and takes the other
 leaves from their own netlists where a configuration does not list them, so the same deck serves

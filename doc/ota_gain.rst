@@ -22,7 +22,8 @@ the sinks are wider, and the NMOS loads are 28 um at l = 0.8 um, which keeps the
 an output of 0.35 V and raises their output resistance. The second stage is wider with the same 0.2
 um length. Because the folding node now delivers more of the input pair's current, the loop became
 faster. The Miller capacitors grew to 0.52 pF and the nulling resistor fell to 1.85 kohm (four 33
-um rsil bars) to hold the phase margin. The larger Miller capacitors lower the amplifier's noise,
+um rsil bars) to hold the phase margin. The bars were shortened to 28 um once the core was drawn
+(``doc/failures/nulling_length_ff_hot_high.rst``). The larger Miller capacitors lower the amplifier's noise,
 but the wider sinks and top sources add more, so the noise bench gives 309 uV at ss_hot (303 uV
 before), of which 273 uV is the amplifier's.
 

@@ -537,7 +537,7 @@ set reset_n {4 0.13 4}
 set first_reset_n {3 0.13 12}
 set top_switch {4 0.13 2}
 set miller 18.6
-set nulling_length 132.0
+set nulling_length 112.0
 set nulling_segments 4
 
 # devices {drain gate source bulk w l nf} for a size and a finger count

@@ -80,6 +80,7 @@ module cromdac_stage #(
       fd = $fopen(PARAMS, "r");
       if (fd == 0) $fatal(1, "cromdac_stage: cannot open %s", PARAMS);
       while ($fscanf(fd, "%s %f\n", name, value) == 2) set_parameter(name, value);
+      if (!$feof(fd)) $fatal(1, "cromdac_stage: %s holds a line that is not 'name value'", PARAMS);
       $fclose(fd);
     end
     draw_seed = SEED;

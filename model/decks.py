@@ -4,12 +4,9 @@ import re
 import subprocess
 from pathlib import Path
 
-try:
-    from benches import sequence
-    from benches.table import MeasureError
-except ImportError:
-    import sequence
-    from table import MeasureError
+from benches import sequence
+from benches.table import MeasureError, read_columns
+from model import params
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -44,7 +41,7 @@ class Corner:
 
 def deck_text(source, corner):
     """A bench deck with the corner's header and netlist in front and one ngspice thread."""
-    lines = Path(source).read_text().splitlines()
+    lines = (ROOT / source).read_text().splitlines()
     body = []
     for line in lines[1:]:
         if line.strip().lower() == ".end":
@@ -90,3 +87,22 @@ def write_step_sources(corner, unit_area_um2):
     text = sequence.spice_sources(STEP, "model step deck sources")
     text += f".param unit_w={side} unit_l={side}\n"
     (corner.folder / "model_step_sources.spice").write_text(text)
+
+
+def stage_parameters(corner, capacitors, trips=False):
+    """Loop and step decks at this corner, and the trip deck when asked, into the model's values."""
+    text = run("loop", "benches/loop.sp", corner, ["loop_dm.dat", "loop_ota.dat"])
+    loop = params.loop_figures(corner.folder / "loop_dm.dat", corner.folder / "loop_ota.dat")
+    vcmi = (printed(text, "level_sump") + printed(text, "level_sumn")) / 2
+
+    write_step_sources(corner, capacitors["unit_area"])
+    run("model_step", "benches/model_step.sp", corner, ["model_step.dat"])
+    table = read_columns(corner.folder / "model_step.dat", first="time", ordered=True)
+    step = params.step_figures(table, STEP, sequence.instants(STEP))
+    unit_c = params.unit_capacitance(table, 1e7)
+
+    found = None
+    if trips:
+        run("trip", "benches/trip.sp", corner, ["trip.dat"])
+        found = params.trip_points(corner.folder / "trip.dat")
+    return params.stage_values(capacitors, unit_c, loop, step, vcmi, corner.temp, found)

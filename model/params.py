@@ -208,7 +208,13 @@ def read_file(path):
             continue
         if len(words) != 2:
             raise MeasureError(f"{path}:{number}: expected 'name value'")
-        values[words[0]] = float(words[1])
+        try:
+            value = float(words[1])
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: {words[1]} is not a number")
+        if not math.isfinite(value):
+            raise MeasureError(f"{path}:{number}: {words[0]} is {words[1]}")
+        values[words[0]] = value
     return values
 
 
@@ -225,6 +231,29 @@ def copy_residue(table):
 # tail fit window after p2 rises, ns: after the ringing, before the tail sinks into reltol
 TAIL_WINDOW = (7.0, 15.0)
 SLEW_WINDOW = 5.0
+TAIL_SPAN_NS = 4.0
+COPY_WINDOW = (0.3, 3.0)
+
+
+def tail_part(time, missing, role):
+    """The longest stretch of the tail window in which the output approaches its end value from one side.
+
+    An output that overshoots early in the window comes back from the far side, and its tail then
+    has a negative gain. Late in the window a tail of a few microvolts can cross the end value,
+    which itself drifts by that much until the judging instant, and that part is left out.
+    """
+    if len(time) < 10:
+        raise MeasureError(f"{role}: too few points in the tail window")
+    signs = np.sign(missing)
+    edges = np.flatnonzero(np.diff(signs) != 0) + 1
+    runs = [(begin, stop) for begin, stop in zip(np.r_[0, edges], np.r_[edges, len(time)]) if signs[begin] != 0]
+    if not runs:
+        raise MeasureError(f"{role}: the output sits on its end value in the tail window")
+    begin, stop = max(runs, key=lambda run: time[run[1] - 1] - time[run[0]])
+    if stop - begin < 10 or time[stop - 1] - time[begin] < TAIL_SPAN_NS * 1e-9:
+        raise MeasureError(f"{role}: the output does not approach its end value from one side "
+                           f"for {TAIL_SPAN_NS:g} ns of the tail window")
+    return time[begin:stop], missing[begin:stop]
 
 
 def step_figures(table, cycles, instants):
@@ -249,25 +278,28 @@ def step_figures(table, cycles, instants):
         start = float(np.interp(rise, time, output))
         step = end - start
         inside = (time >= rise + TAIL_WINDOW[0] * 1e-9) & (time <= rise + TAIL_WINDOW[1] * 1e-9)
-        missing = (end - copy[inside]) * np.sign(step)
-        if np.count_nonzero(inside) < 10 or np.any(missing <= 0):
-            raise MeasureError(f"{cycle.role}: the output does not approach its end value from one side")
-        slope, intercept = np.polyfit(time[inside] - rise, np.log(missing), 1)
+        part = tail_part(time[inside] - rise, (end - copy[inside]) * np.sign(step), cycle.role)
+        slope, intercept = np.polyfit(part[0], np.log(np.abs(part[1])), 1)
         if slope >= 0:
             raise MeasureError(f"{cycle.role}: the tail does not decay")
-        tails.append((-1.0 / slope, math.exp(intercept) / abs(step)))
+        tails.append((-1.0 / slope, math.copysign(math.exp(intercept), part[1][-1]) / abs(step)))
 
-        # copy lag: copy' = (output - copy) / tau over the same window
-        gap = (output - copy)[inside]
-        pull = np.gradient(copy, time)[inside]
+        # copy lag: copy' = (output - copy) / tau while the output still moves fast, since in
+        # the tail the gap is microvolts
+        early = (time >= rise + COPY_WINDOW[0] * 1e-9) & (time <= rise + COPY_WINDOW[1] * 1e-9)
+        gap = (output - copy)[early]
+        pull = np.gradient(copy, time)[early]
         lags.append(float(np.sum(gap * gap) / np.sum(gap * pull)))
     if len(tails) != 2:
         raise MeasureError("step deck: up or down phase missing")
     found["tail_tau"] = sum(t for t, _ in tails) / 2
-    found["tail_gain"] = sum(g for _, g in tails) / 2
     found["copy_tau"] = sum(lags) / 2
+    # the fit sees the tail through the copy's lag, which the model applies to the OTA output
+    found["tail_gain"] = sum(g for _, g in tails) / 2 * (1 - found["copy_tau"] / found["tail_tau"])
     if not 0 < found["copy_tau"] < 5e-9:
         raise MeasureError(f"copy time constant {found['copy_tau']:.3g} s out of range")
+    if found["tail_tau"] <= found["copy_tau"]:
+        raise MeasureError(f"tail time constant {found['tail_tau']:.3g} s not longer than the copy's")
     return found
 
 
@@ -290,9 +322,9 @@ def stage_values(capacitors, unit_c, loop, step, vcmi, temp_c, trips=None):
         "pole2_hz": "loop deck, as unity_hz",
         "slew_rise": "step deck, steepest rise of voutp - voutn in the first 5 ns of the up step",
         "slew_fall": "step deck, steepest fall in the first 5 ns of the down step",
-        "tail_gain": f"step deck, exponential fit {TAIL_WINDOW[0]:g} to {TAIL_WINDOW[1]:g} ns into the long p2, mean of both steps",
+        "tail_gain": f"step deck, exponential fit {TAIL_WINDOW[0]:g} to {TAIL_WINDOW[1]:g} ns into the long p2 (its longest one-sided stretch), mean of both steps",
         "tail_tau": "step deck, as tail_gain",
-        "copy_tau": "step deck, next stage's capacitors against voutp in the tail window",
+        "copy_tau": f"step deck, next stage's capacitors against voutp {COPY_WINDOW[0]:g} to {COPY_WINDOW[1]:g} ns into p2",
         "unit_c": "step deck, current of one unit on a 10 V/us ramp",
         "unit_area": "netlist, w l of the array units",
         "cp_p": f"netlist wiring on sump plus {cin * 1e15:.2f} fF left by the loop deck's feedback factor {loop['beta']:.4f}",

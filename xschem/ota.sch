@@ -120,35 +120,35 @@ C {lab_pin.sym} 1280 620 0 1 {name=l66 sig_type=std_logic lab=cmc}
 C {lab_pin.sym} 1320 650 0 0 {name=l67 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1320 620 0 0 {name=l68 sig_type=std_logic lab=vss}
 T {load set by cmc} 1340 660 0 0 0.15 0.15 {}
-C {sg13g2_pr/rsil.sym} 1600 620 0 0 {name=Rz1a w=0.5u l=33u model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 1600 620 0 0 {name=Rz1a w=0.5u l=28u model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 590 0 0 {name=l69 sig_type=std_logic lab=x1}
 C {lab_pin.sym} 1600 650 0 0 {name=l70 sig_type=std_logic lab=z1a}
-T {nulling resistor 1.85 kohm in four straight 33 um bars: LHP zero near the crossover, 65 deg or more at every crossing} 1640 660 0 0 0.15 0.15 {}
-C {sg13g2_pr/rsil.sym} 100 880 0 0 {name=Rz1b w=0.5u l=33u model=rsil body=vss spiceprefix=X b=0 m=1}
+T {nulling resistor 1.58 kohm at tt (7 ohm/sq rsil) in four straight 28 um bars: LHP zero near the crossover, 65 deg or more at every crossing of the extracted core. Longer bars bring the pole of Rz and the extracted x1 load down to the crossover (58.8 deg at ff, wcs, 1.26 V, 105 C with 33 um bars)} 1640 660 0 0 0.15 0.15 {}
+C {sg13g2_pr/rsil.sym} 100 880 0 0 {name=Rz1b w=0.5u l=28u model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 850 0 0 {name=l71 sig_type=std_logic lab=z1a}
 C {lab_pin.sym} 100 910 0 0 {name=l72 sig_type=std_logic lab=z1b}
 T {nulling resistor bar} 140 920 0 0 0.15 0.15 {}
-C {sg13g2_pr/rsil.sym} 400 880 0 0 {name=Rz1c w=0.5u l=33u model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 400 880 0 0 {name=Rz1c w=0.5u l=28u model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 850 0 0 {name=l73 sig_type=std_logic lab=z1b}
 C {lab_pin.sym} 400 910 0 0 {name=l74 sig_type=std_logic lab=z1c}
 T {nulling resistor bar} 440 920 0 0 0.15 0.15 {}
-C {sg13g2_pr/rsil.sym} 700 880 0 0 {name=Rz1d w=0.5u l=33u model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 700 880 0 0 {name=Rz1d w=0.5u l=28u model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 700 850 0 0 {name=l75 sig_type=std_logic lab=z1c}
 C {lab_pin.sym} 700 910 0 0 {name=l76 sig_type=std_logic lab=z1}
 T {nulling resistor bar} 740 920 0 0 0.15 0.15 {}
-C {sg13g2_pr/rsil.sym} 1000 880 0 0 {name=Rz2a w=0.5u l=33u model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 1000 880 0 0 {name=Rz2a w=0.5u l=28u model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 850 0 0 {name=l77 sig_type=std_logic lab=x2}
 C {lab_pin.sym} 1000 910 0 0 {name=l78 sig_type=std_logic lab=z2a}
 T {nulling resistor, as Rz1} 1040 920 0 0 0.15 0.15 {}
-C {sg13g2_pr/rsil.sym} 1300 880 0 0 {name=Rz2b w=0.5u l=33u model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 1300 880 0 0 {name=Rz2b w=0.5u l=28u model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1300 850 0 0 {name=l79 sig_type=std_logic lab=z2a}
 C {lab_pin.sym} 1300 910 0 0 {name=l80 sig_type=std_logic lab=z2b}
 T {nulling resistor bar} 1340 920 0 0 0.15 0.15 {}
-C {sg13g2_pr/rsil.sym} 1600 880 0 0 {name=Rz2c w=0.5u l=33u model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 1600 880 0 0 {name=Rz2c w=0.5u l=28u model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 850 0 0 {name=l81 sig_type=std_logic lab=z2b}
 C {lab_pin.sym} 1600 910 0 0 {name=l82 sig_type=std_logic lab=z2c}
 T {nulling resistor bar} 1640 920 0 0 0.15 0.15 {}
-C {sg13g2_pr/rsil.sym} 100 1140 0 0 {name=Rz2d w=0.5u l=33u model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 100 1140 0 0 {name=Rz2d w=0.5u l=28u model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 1110 0 0 {name=l83 sig_type=std_logic lab=z2c}
 C {lab_pin.sym} 100 1170 0 0 {name=l84 sig_type=std_logic lab=z2}
 T {nulling resistor bar} 140 1180 0 0 0.15 0.15 {}

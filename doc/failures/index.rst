@@ -3,8 +3,8 @@ Design failures
 
 Each note here records something that did not work while the stage was designed, its cause and
 the fix. Every note names the run that its figures come from and whether they are from the
-schematics, from the extracted core or from a scratch deck of one leaf. The model is not built
-yet, so none comes from it.
+schematics, from the extracted core, from a scratch deck of one leaf, from the model or from the
+controller's flow.
 
 .. list-table::
    :header-rows: 1
@@ -39,6 +39,8 @@ yet, so none comes from it.
      - Phase margin lost to the real output load
    * - ``noise_deck_save.rst``
      - Noise analysis writes nothing under a save list
+   * - ``nulling_length_ff_hot_high.rst``
+     - Phase margin short at ff, wcs, 1.26 V, 105 C on the extracted core
    * - ``ota_folding_current.rst``
      - OTA gain-bandwidth lost at the folding node
    * - ``ota_hot_low_supply_gain.rst``
@@ -47,8 +49,12 @@ yet, so none comes from it.
      - p1 reset left the residue on the Miller capacitors
    * - ``pmos_symbol_pins.rst``
      - PMOS drain and source swapped in generated schematics
+   * - ``select_module_shadow.rst``
+     - Bench scripts hiding the standard select module
    * - ``spectrum_noise_floor.rst``
      - Coherence check failing an ideal quantiser
+   * - ``sta_violation_count.rst``
+     - OpenSTA crash on the violation counts
    * - ``stage_op_ff_cold.rst``
      - Stage operating point lost at ff_cold after the reset resize
    * - ``stage_operating_point.rst``

@@ -10,3 +10,8 @@ an iref_ratio of 0.99962 for the 10 ns ramp (``signoff sim`` of a scratch copy,
 ``--corner ss_bcs_cold_high,ss_cold --at tramp=10n``, extracted core). ss_cold gives 0.99964 with
 and without the guess. The guess is now in ``benches/startup.sp``. It acts on the full-supply
 operating point only, since the transient starts from the ``.ic`` state with ``uic``.
+
+The guess stopped helping once the nulling resistors were shortened to 28 um, and the deck again
+found no operating point at this crossing (``make crossings``, extracted core). Every node of the
+bias leaf now gets a ``.nodeset`` at its level there, read from a run that converged. That deck
+gives 0.99962 on both ramps at ss_bcs_cold_high and 0.99975 at tt.

@@ -1,0 +1,211 @@
+cromdac datasheet
+=================
+
+cromdac is the first stage of an 8-bit, 40 MS/s pipelined ADC on IHP SG13G2. It samples a
+differential input, resolves it into a 1.5-bit code D of -1, 0 or +1 with two StrongARM
+comparators at about +/-Vref/4, and drives the residue 2 Vin - D Vref onto the next stage's
+capacitors through a flip-around MDAC and a fully differential two-stage OTA. Comparator offsets
+up to 125 mV are taken up by the back end's overlapping-bit correction. A test mode routes the
+residue or a reference through a transmission-gate mux and two unity-gain buffers to a pair of
+test pins, and forces the code, so that a tester can read the interstage gain and the trip points.
+
+.. code-block:: text
+
+    vinp/vinn ──┬──────────────► mdac (Cs halves, Cf, switches) ─ sump/sumn ─► ota ─┬─► voutp/voutn
+                │                  ▲ p1 p1e p2, select lines          cmc ▲         ├─► cmfb ─► cmc
+                ├─► comp H ─┐      │                                       │         └─► tmux ─► tbuf x2 ─► tp/tn
+                └─► comp L ─┴─► logic (phase buffers, valid gate, select latch, force retiming) ─► dh, dl
+    vrefp/vrefn ─► ladder (th, tl) ─► comp refs        bias (constant gm, start-up, vcmi) ─► all
+
+The OTA, the CMFB and the MDAC with its 16-unit capacitor array are drawn as one cell, ``core``
+(174.6 um by 225.4 um, ``doc/layout.rst``). The bias, comparators, ladder, logic, test mux and
+test buffers are schematics. The test-mode controller (``doc/controller.rst``) is a separate
+synthesised block clocked by p1.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - ``vdd``, ``vss``
+     - supply
+     - 1.2 V and ground
+   * - ``vinp``, ``vinn``
+     - in
+     - Stage input, sampled when p1e falls. Full scale is +/-0.5 V differential around VCM.
+   * - ``vrefp``, ``vrefn``, ``vcm``
+     - in
+     - References (0.85 V and 0.35 V) and the output common mode (0.6 V)
+   * - ``p1``, ``p1e``, ``p2``
+     - in
+     - Non-overlapping phases (table below)
+   * - ``tm_en``
+     - in
+     - Test path on. The buffers are biased and the mux drives them.
+   * - ``tsel1``, ``tsel0``
+     - in
+     - What the buffers see in test mode: 00 the residue, 01 VREFP on p and VREFN on n, 10 VCM on
+       both, 11 VREFN on p and VREFP on n
+   * - ``fen``, ``fup``, ``fdn``
+     - in
+     - Forced code. With ``fen`` high, ``fup`` forces +1, ``fdn`` forces -1, and neither or both
+       force 0. The lines are retimed by a latch open during p1, so they may change at any time.
+   * - ``voutp``, ``voutn``
+     - out
+     - Residue, valid at the end of p2
+   * - ``dh``, ``dl``
+     - out
+     - ``dh`` is high above the upper trip point and ``dl`` above the lower one. Both are latched
+       during p2 and hold through the next p1, so the controller captures them on the rising edge
+       of p1.
+   * - ``tp``, ``tn``
+     - out
+     - Test pins, up to 10 pF each, driven only while ``tm_en`` is high
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Value
+   * - Supply
+     - 1.14 to 1.26 V, 1.2 V nominal
+   * - Temperature
+     - -40 to 105 C
+   * - Process
+     - tt, ss and ff transistors, with typical, wcs and bcs passives
+   * - VREFP, VREFN, VCM
+     - 0.85 V, 0.35 V, 0.6 V, each from a 5 ohm source
+   * - Conversion rate
+     - 40 MS/s (25 ns period), and 1 MS/s in test mode
+   * - Load
+     - The next stage's sampling capacitors (a copy of this stage's array and switches)
+
+.. list-table:: Phases at 40 MS/s
+   :header-rows: 1
+
+   * - Phase
+     - High
+     - Use
+   * - p1e
+     - 0 to 11.6 ns
+     - Top plates to vcmi, comparators reset. The input is sampled and the comparators decide
+       when it falls.
+   * - p1
+     - 0 to 11.9 ns
+     - Bottom plates track the input, OTA outputs shorted, force lines retimed
+   * - p2
+     - 12.5 to 24.4 ns
+     - Cf to the output, the Cs halves to the references chosen by D
+
+The benches drive the phases through 50 ohm with 100 ps edges. The test clock keeps the same
+shape with a 1 us period.
+
+Test mode
+---------
+
+In test mode the residue and the three calibration positions reach ``tp`` and ``tn`` through
+the buffers. The tester's gain procedure reads the residue at chosen inputs with the code forced
+to each of its three values, reads the calibration positions to take out the buffers' own
+offsets, and computes the interstage gain and the DAC step (``doc/tester.rst``). The trip points
+come from the decisions read back over an input ramp. Both are available from the command line
+as ``python3 -m tester READINGS.csv``.
+
+The tester reaches the test lines through the controller's serial port. Its ports, frame and
+register map are in ``doc/controller.rst``. Register 0 holds ``tm_en``, ``tsel0``, ``tsel1``,
+``fen``, ``fup`` and ``fdn`` in bits 0 to 5. Writing 1 to bit 0 of register 1 captures the
+decisions of the next eight conversions, which registers 2 and 3 read back.
+
+Performance
+-----------
+
+Every row of the specification and the project's own rows are judged by ``signoff run
+signoff/cromdac.toml`` at the four locked corners (tt, ss_hot, ss_cold, ff_cold) and at the
+crossing ss_bcs_hot (ss transistors, bcs passives, 1.14 V, 105 C), unless a row names its own
+corners. Every bench that contains the OTA, the CMFB or the MDAC runs on the drawn core's C-only
+extraction, and the other leaves run on their schematics with estimated wire loads. The model
+rows take the first stage's parameters from loop, step and trip decks at the same corner on the
+extracted core. The source column below says which applies to each row. Stretch rows are
+printed and gate nothing.
+
+.. include:: rows.rst
+
+Rows that are not met, and every part not yet built, are listed in ``signoff/pending`` with
+their best figures. The OTA's DC gain misses its stretch target of 72 dB at ss_hot
+(``doc/ota_gain.rst``). Figures beyond the locked corners, at every crossing of the supply,
+temperature and process ranges, are in ``doc/crossings.rst``.
+
+Layout cost
+-----------
+
+The same benches on the core's schematics, with their estimated wire loads, and on the drawn
+core's extraction show what the layout cost. The table below sets the figures of ``make
+prelayout`` (``prelayout/cromdac.toml``, the core from its schematics) beside those of the signoff
+run above, at the same corners and conditions. The settle and loop plots below show the same
+comparison as curves.
+
+.. include:: layout_cost.rst
+
+Curves
+------
+
+Each plot below is made by ``doc/figures.py`` from the runs that ``make figures`` leaves in
+``build/figures/``. ``doc/figures/runs.csv`` gives every figure that a plot quotes, with its run
+and whether it comes from the schematic, the extracted core or the model.
+
+.. image:: figures/settle.png
+   :width: 100%
+
+Settling of the residue on the next stage's capacitors at ss_hot, extracted core and schematic,
+for the full-scale steps of the settle bench.
+
+.. image:: figures/loop.png
+   :width: 100%
+
+Loop gain and phase of the amplifier in its amplification configuration at ff_cold, extracted
+core and schematic.
+
+.. image:: figures/trip.png
+   :width: 100%
+
+Trip points over 30 mismatch samples at tt (schematic).
+
+.. image:: figures/testgain.png
+   :width: 100%
+
+Test-mode readings at tt on the extracted core, and the gain that the tester computes from them.
+
+.. image:: figures/spectrum.png
+   :width: 100%
+
+Output spectrum of the modelled converter for a -1 dBFS sine, 4096 samples, with stage 1 from the
+tt decks on the extracted core.
+
+.. image:: figures/linearity.png
+   :width: 100%
+
+DNL and INL of the modelled converter from a sine histogram (``doc/linearity.rst``).
+
+.. image:: layout.png
+   :width: 100%
+
+The drawn core (``make layout-png``).
+
+The modelled converter
+----------------------
+
+The SNDR and SFDR rows come from six model stages (``doc/model.rst``), a 2-bit flash on the last
+residue and the overlapping-bit correction adder. Stage 1 takes this corner's parameters: gain,
+loop unity-gain frequency and second pole from the loop deck, both slew rates and the settling
+tail from a step deck, the capacitor units and summing-node wiring from the extracted netlist,
+and the trip points from the trip deck. Stages 2 to 6 take the same values, as copies of the same
+stage, with their own mismatch and noise seeds (2 to 6). A real pipeline would scale the later
+stages down, so their noise and settling here are those of a full-size stage. The flash and the
+adder are ideal. An ideal 8-bit quantiser gives 48.7 dB SNDR on the same -1 dBFS record, so the
+47 dB row leaves 1.7 dB for the whole pipeline.

@@ -1,0 +1,252 @@
+Stage model
+===========
+
+The stage model (``model/cromdac_stage.sv``) is a real-number SystemVerilog module with the pins
+of the stage. It samples the input and takes the comparator decisions when p1e falls, and when p2
+rises it works out the residue that the OTA is heading for. The OTA output then moves there from
+the level that p1 left, first slewing at the rate of its direction and then settling linearly as
+a two-pole loop, with a slow tail on top. The outputs carry the residue as the next stage's
+capacitors see it: they follow the OTA through their sampling switch and hold from the end of p2.
+The model runs in Icarus (``iverilog -g2012``) and takes its values from a parameter file that
+the benches write from block decks at their own corner.
+
+Residue
+-------
+
+Each side keeps the charge that p1 left on its summing node. We take every voltage from vcmi, the
+summing-node level in p1. With the summing node at x in p2 and the code's reference levels ra and
+rb on the two halves of Cs, the p side obeys::
+
+   csa (x - ra) + csb (x - rb) + cf (x - out) + cp x = -(csa + csb + cf) vin
+
+and the n side obeys the same equation with its own capacitors. The OTA closes the loop with a
+finite DC gain A0 and an ideal common-mode loop, so the outputs sit at vcm +- d/2 with::
+
+   d = A0 (xn - xp)
+
+The model solves both sides together. For equal sides, with Cs = csa + csb and the feedback factor
+beta = Cf / (Cs + Cf + Cp), the result is the familiar one::
+
+   d = ((Cs + Cf) vin - Cs D Vref) / Cf  x  1 / (1 + 1 / (A0 beta))
+
+where D is the code (-1, 0 or +1) and Vref = VREFP - VREFN. With the tt values of
+``build/linearity/adc`` (extracted core, A0 = 2182 and the loop deck's beta of 0.418) the gain
+error is -0.11 %. When the sides differ, a term (vcm - vcmi) (cf_n / total_n - cf_p / total_p),
+with each total the whole capacitance on that summing node, adds an offset. A Cf unit missing on
+one side therefore shows up as both a gain error and an offset.
+
+The comparators decide on the input at the falling edge of p1e: dh is set above trip_hi and dl
+above trip_lo, and the code is +1 for dh, -1 for neither and 0 otherwise. In test mode the force
+lines pass through a latch that is open during p1. With fen asserted, fup alone forces +1, fdn
+alone -1, and both or neither 0.
+
+Settling
+--------
+
+When p2 rises, the error e0 is the OTA output minus its target. The OTA output starts at
+reset_out (0 V by default, the level that p1's reset leaves). We use the three regions of Mar,
+"Data Converters", section 4.7, with tau = 1 / (2 pi unity_hz) and SR = slew_rise when the output
+must rise and slew_fall when it must fall:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Region
+     - Condition
+     - What the output does
+   * - Linear
+     - abs(e0) <= tau SR
+     - settles from e0 with zero slope
+   * - Partial slewing
+     - tau SR < abs(e0) <= (T2 + tau) SR
+     - slews at SR for ts = abs(e0) / SR - tau, then settles from tau SR with slope SR
+   * - Slew limited
+     - abs(e0) > (T2 + tau) SR
+     - still slewing when p2 ends, having moved by T2 SR
+
+T2 is the length of p2. Mar uses one pole in the linear region. We use the closed loop of two
+poles, with the loop gain T(s) = wu / (s (1 + s / wp2)), because one pole cannot follow the Miller
+loop closely enough to agree with the transistors within the specification's 0.5 mV. The output
+error e and the error c of the copy on the next stage's capacitors then follow::
+
+   e'' = -wp2 e' - wu wp2 e
+   c'  = (e - c) / copy_tau
+
+The model solves this system with a matrix exponential in whole picoseconds, so the result does
+not depend on the time step. STEP_NS only sets how often the outputs are updated (0.1 ns in the
+agree bench and one update at 11.5 ns in the converter). While slewing, the copy trails the output
+by SR copy_tau after a few copy_tau.
+
+The slow tail is a single exponential that is added on top. For a step from out0 to the target,
+the OTA output gets -tail_gain (target - out0) exp(-t / tail_tau), and the copy gets the same term
+seen through its lag, multiplied by tail_tau / (tail_tau - copy_tau). The fit is made on the copy,
+so ``model/params.py`` multiplies the fitted share by 1 - copy_tau / tail_tau. At ff_cold the loop
+rings, and the copy overshoots its end value and then crosses it again late in the window by a
+few microvolts, so the fit takes the longest stretch of the window that stays on one side. A
+negative tail_gain means a tail that comes back from an overshoot.
+
+At tt (``build/linearity/adc``) tau is 0.64 ns and SR is about 1.5 V/ns, so tau SR is about
+0.95 V. Every p2 starts from the reset level and a residue lies within about 0.5 V of it, so at tt
+every stage of the converter settles in the linear region.
+
+Mismatch and noise
+------------------
+
+Each capacitor is built from cap_cmim units, and each unit is drawn as the kit draws it::
+
+   C = unit_c (1 + mismatch x 0.01 / sqrt(unit_area) x N(0, 1))
+
+with unit_area in um2. The 40.96 um2 units thus have a spread of 0.16 % each. The draws come from
+the stage's SEED, in the order cf_p, csa_p, csb_p, cf_n, csa_n, csb_n, and the noise draws follow
+them.
+
+The sampled kT/C noise is drawn once per side at each falling edge of p1e and added to that side's
+sample. The charge noise on a summing node is sqrt(k T (Cs + Cf + Cp)), and referred to the input
+it is divided by Cs + Cf. At 27 C this gives about 100 uV per side and 141 uV differential, well
+below the 1.13 mV of 8-bit quantisation. The sample is noisy, but the comparators decide on the
+clean input.
+
+Parameters
+----------
+
+A parameter file holds one ``name value`` line for each value, in SI units. A value that is left
+out keeps its nominal default. A missing file, an unknown name or a line that is not a name and a
+number stops the run with ``$fatal``. ``model/params.py`` writes the files and leaves a ``.trace`` file
+beside each, with the source of every value. ``model/decks.py`` runs the block decks at the
+bench's corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Name
+     - Default
+     - Source
+   * - a0
+     - 5623 (75 dB)
+     - loop deck, abs((oap - oan) / (sumn - sump)) at its lowest frequency
+   * - unity_hz, pole2_hz
+     - 281.25 MHz, 600 MHz
+     - loop deck, the two-pole loop with the same crossing and phase margin
+   * - slew_rise, slew_fall
+     - 0.6 V/ns each
+     - step deck, steepest rise and fall of voutp - voutn in the first 5 ns of its up and down step
+   * - tail_gain, tail_tau
+     - 0 (no tail)
+     - step deck, exponential fit to the copy 7 to 15 ns into the long p2, over the longest
+       stretch in which it approaches its end value from one side, mean of both steps, referred
+       to the OTA output
+   * - copy_tau
+     - 0.5 ns
+     - step deck, the next stage's capacitors against voutp 0.3 to 3 ns into p2, while the output
+       still moves fast
+   * - unit_c
+     - 62.5 fF
+     - step deck, current of one unit on a 10 V/us ramp
+   * - unit_area
+     - 40.96 um2
+     - netlist, w and l of the array units
+   * - cf, csa and csb units of each side
+     - 4, 2, 2
+     - netlist, the cap_cmim units of the core array (or of the mdac schematic)
+   * - cp_p, cp_n
+     - 70 fF
+     - netlist wiring on sump or sumn, plus the share that the loop deck's feedback factor leaves
+       for the OTA input and the switches (Cf / beta - Cf - Cs - mean wiring)
+   * - vcmi
+     - 0.4 V
+     - loop deck, the summing-node level of its switched transient
+   * - temp_c
+     - 27
+     - the corner
+   * - trip_hi, trip_lo
+     - +-0.125 V
+     - trip deck (adc bench only)
+   * - mismatch, noise
+     - 1
+     - the bench: both on in the adc bench, both off in the agree bench
+   * - reset_out
+     - 0 V
+     - not set by any bench
+
+The step deck (``benches/model_step.sp``) runs the whole stage through conversions of 0 V and
+-0.5 V, then one of +0.5 V (the up step) and one of -0.5 V (the down step), each of the last two
+with p2 twice as long.
+
+The modelled converter
+----------------------
+
+``model/cromdac_adc_tb.sv`` chains six model stages in alternating phases at 40 MS/s. Each stage
+updates its residue once, 11.5 ns into p2, and the next stage samples it when its own p1e falls.
+A 2-bit flash with thresholds at 0 and +-Vref / 2 takes the sixth residue, and
+``model/cromdac_correction.sv`` adds the codes as 126 + 64 d1 + 32 d2 + 16 d3 + 8 d4 + 4 d5 + 2 d6
+plus the flash code. The sum is clamped to 0 to 255, although no legal set of codes leaves that
+range. The delays of the stage codes are aligned so that each output code belongs to one sample.
+
+Stage 1 takes the corner's parameter file (``stage1.txt``). Stages 2 to 6 take the same values
+(``later.txt``) with SEED 2 to 6, so each stage draws its own mismatch and noise. A real pipeline
+would scale the later stages down, so their noise and settling here are those of a full-size stage.
+
+The adc bench (``benches/adc.py``) writes both files, runs a coherent -1 dBFS sine of 4096 samples
+with 2039 cycles (19.91 MHz) and computes SNDR and SFDR with ``tester/spectrum.py``. The run of
+``signoff sim signoff/cromdac.toml adc --corner tt --out build/linearity/adc`` (model, with stage 1
+from the extracted core) gave these figures:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Model at tt
+     - Ideal 8-bit quantiser, same record
+   * - SNDR
+     - 48.59 dB
+     - 48.74 dB
+   * - SFDR
+     - 67.75 dB
+     -
+   * - SNR
+     - 48.74 dB
+     -
+   * - THD
+     - -63.25 dB
+     -
+
+The specification asks for at least 47 dB SNDR, and 60 dB SFDR as a stretch. The ideal column
+quantises the same record with exact 3.9 mV steps (the quantiser of ``tests/test_model_adc.py``).
+Only tt was run for this table. ``make linearity`` uses the same converter and parameters for DNL
+and INL (``doc/linearity.rst``).
+
+Agreement with the transistors
+------------------------------
+
+The agree bench (``benches/agree.py``) runs the settle deck on the transistors: each full-scale
+step once with the normal p2 and once with a p2 four times longer. The settling error of a step
+is its residue with the normal p2 minus its residue with the long one. The model then runs the
+same sequence with the same inputs and references. Each p2 starts from the OTA output and the copy
+residue that the transistors had at that instant, so the figure judges only the settling within
+p2 and carries no error over from the previous conversion. Mismatch and noise are off, because the
+transistor run draws none. The figure ``agree.diff_mv`` is the larger of the two steps'
+differences between the model's and the transistors' settling error, and the specification allows
+0.5 mV.
+
+``signoff sim signoff/cromdac.toml agree --corner tt,ss_hot``, on the extracted core, gave
+0.019 mV at tt and 0.060 mV at ss_hot. Other corners were not part of that run.
+
+What the model leaves out
+-------------------------
+
+- Comparator metastability, noise and kickback. The trip points are fixed values from the trip
+  deck, so no comparator decision varies from one conversion to the next.
+- Output clipping. The OTA output has no swing limit, so an overdriven input produces residues
+  beyond +-Vref that the later stages and the end codes absorb.
+- Gain that changes with the output swing. A0 is the small-signal value at zero output.
+- Charge injection, clock feedthrough, the on-resistance of the sampling switches, clock jitter
+  and the references' own settling.
+- OTA noise in p2, flicker noise and noise from the references. Only the sampled kT/C is drawn.
+- A physical slow tail. The tail is one exponential fitted over a window of the step deck, so it
+  describes that deck's steps and is only an estimate for other step sizes.
+- Differences between stages. Stages 2 to 6 copy stage 1, and the flash and the adder are ideal.
+- The first few hundred picoseconds of p2. On the transistors the OTA output first moves about
+  0.1 V the wrong way through clock feedthrough and the copy starts to follow some 0.2 ns after p2
+  rises, while the model moves from the rising edge (``model/plot_agree.py`` on the agree run at
+  ff_cold). By 4 ns both are within a few millivolts of each other, and the figure judged at the
+  end of p2 does not see the difference.

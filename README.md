@@ -79,27 +79,36 @@ samples (doc/testgain_mismatch.rst), and the layout is described in doc/layout.r
 | xschem/ | the nine leaf cells as xschem schematics (bias, ota, cmfb, mdac, comp, ladder, logic, tmux, tbuf) and core.sch, which instantiates ota, cmfb and mdac as the drawn core |
 | layout/ | core.tcl, the Magic script that draws the core with the kit's device generators, and plot.py, which renders doc/layout.png |
 | spice/cromdac.spice | the stage, hand-written SPICE that connects the core and the other leaves, with estimated wire loads |
-| benches/ | ngspice decks, the next-stage copy that loads the residue, and the Python post scripts that turn their tables into figures |
+| benches/ | ngspice decks, the next-stage copy that loads the residue, the Python post scripts that turn their tables into figures, and the command benches agree, adc and logic |
+| model/ | the real-number SystemVerilog model of the stage (cromdac_stage.sv), the modelled converter (six stages, 2-bit flash, correction adder), and the Python that reads its parameters from the netlist and the block decks |
+| rtl/ | the test-mode controller (cromdac_controller.sv) and its testbench and reset test (rtl/tb/) |
+| flow/ | flow.py, which takes the controller through the stock OpenROAD flow and times it with OpenSTA, with its ORFS configuration and SDC |
 | signoff/ | the sign-off configurations (cromdac.toml for the stage, core.toml for the drawn core), the locked limits (a copy, never edited) and the pending list |
-| crossings/ | the configuration of the crossing corners that `make crossings` runs outside CI |
-| tester/ | the tester's gain procedure (gain and DAC step from forced-code readings, corrected for the buffers' offsets) |
-| tests/ | tests of the measurement scripts and the tester, and the planted faults (tests/faults/) |
-| doc/ | the design review table, layout, crossings, test path, OTA gain, run times and notes on design failures |
+| crossings/, prelayout/ | the configurations that `make crossings` (crossing corners) and `make prelayout` (core from its schematics) run outside CI |
+| tester/ | the tester's procedures: gain and DAC step from forced-code readings, trip points from read-back decisions, SNDR and SFDR from a coherent FFT, DNL and INL from a histogram, and a command line for a readings file |
+| tests/ | tests of the measurement scripts, the model and the tester, their inputs (tests/cases/) and the planted faults (tests/faults/) |
+| doc/ | the datasheet, the model, the controller, the design review table, layout, crossings, test path, OTA gain, linearity, run times and notes on design failures |
 
 ## Commands
 
-The project needs ngspice, xschem, Magic, netgen, KLayout, the IHP SG13G2 PDK under `PDK_ROOT` and `signoff`, the
-project's sign-off command, which judges every bench at every corner against the locked limits.
-Only its last line `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed
-is on the pending list, signoff/pending, which CI prints.
+The project needs ngspice, xschem, Magic, netgen, KLayout, Icarus Verilog (iverilog -g2012),
+Verilator, Yosys with its built-in slang front end, the OpenROAD flow scripts under `FLOW_HOME`
+with OpenROAD and OpenSTA, the IHP SG13G2 PDK under `PDK_ROOT` and `signoff`, the project's
+sign-off command, which judges every bench at every corner against the locked limits. Only its
+last line `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on
+the pending list, signoff/pending, which CI prints.
 
 | command | what it does |
 |---|---|
 | `make sim` | netlists the leaves and runs the whole-stage transient at the typical corner, printing its figures |
-| `make test` | the test command: netlists the leaves, draws the core, runs the measurement tests and `signoff run` on every configuration in signoff/ |
+| `make test` | the test command: netlists the leaves, draws the core, runs the tests and `signoff run` on every configuration in signoff/ |
 | `make layout`, `make layout-png` | draws the core into build/layout/core.gds, and renders doc/layout.png from it |
 | `make crossings` | each block's shortest bench at the crossing corners of crossings/cromdac.toml (outside CI, results in doc/crossings.rst) |
 | `make testgain-mismatch` | testgain over 30 fixed-seed mismatch samples at tt (outside CI, results in doc/testgain_mismatch.rst) |
+| `make linearity` | DNL and INL of the modelled converter from a long sine histogram, with stage 1 from the tt decks (outside CI, doc/linearity.rst) |
+| `make prelayout` | the core's benches on its schematics with estimated wire loads, for the datasheet's layout-cost table (outside CI) |
+| `make figures` | the datasheet's plots and doc/figures/runs.csv from runs of their own (outside CI) |
+| `python3 -m tester READINGS.csv` | gain, DAC step and trip points from a tester's readings file |
 | `signoff sim signoff/cromdac.toml BENCH --corner tt` | one bench at one corner while designing |
 
 CI (`.ci/run`) installs what the checks use, runs `make test` and prints signoff/pending. The
