@@ -80,7 +80,7 @@ def main():
     try:
         corner = decks.Corner()
         capacitors = params.read_capacitors(corner.netlist)
-        values, sources = decks.stage_parameters(corner, capacitors, trips=True)
+        values, sources, notes = decks.stage_parameters(corner, capacitors, trips=True)
         values.update(mismatch=1, noise=1)
         sources.update(mismatch="on: the kit's cap_cmim matching, seed 1 in stage 1",
                        noise=f"on: sampled kT/C at {corner.temp:g} C")
@@ -105,6 +105,7 @@ def main():
     print(f"cycles = {cycles}")
     for name in ("a0", "unity_hz", "slew_rise", "slew_fall", "trip_hi", "trip_lo", "cp_p", "cp_n"):
         print(f"{name} = {values[name]:.6g}")
+    print(f"tail_steps = {notes['tail_steps']}")
     return 0
 
 

@@ -66,7 +66,7 @@ def main():
         table = residue.read_table(corner.folder / "settle.dat")
         transistor = transistor_errors(table)
 
-        values, sources = decks.stage_parameters(corner, capacitors)
+        values, sources, notes = decks.stage_parameters(corner, capacitors)
         values.update(mismatch=0, noise=0)
         sources.update(mismatch="off: the transistor run draws none", noise="off: devices are silent in transient")
         params.write_file(corner.folder / "stage.txt", values, sources)
@@ -87,6 +87,7 @@ def main():
             print(f"{side}_{key}_mv = {1e3 * errors[key]:.6g}")
     for name in ("a0", "unity_hz", "pole2_hz", "slew_rise", "slew_fall", "tail_gain", "tail_tau", "copy_tau"):
         print(f"{name} = {values[name]:.6g}")
+    print(f"tail_steps = {notes['tail_steps']}")
     return 0
 
 

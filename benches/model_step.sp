@@ -1,4 +1,4 @@
-* cromdac model step deck: full-scale steps up and down with a doubled p2, and one array unit
+* cromdac model step deck: full-scale steps up and down with a doubled p2
 .include spice/cromdac.spice
 .include benches/nextstage.spice
 .include model_step_sources.spice
@@ -40,10 +40,6 @@ ctn tn 0 10p
 cdh dh 0 10f
 cdl dl 0 10f
 
-* One array unit on a 10 V/us ramp: its current gives the unit's capacitance at this corner.
-vunit unit_top 0 pwl(0 0 {tstop} {tstop*1e7})
-xunit unit_top 0 cap_cmim w={unit_w} l={unit_l}
-
 * Bench-only 1 Tohm from every node to ground, as in the settle deck
 .option method=gear reltol=1e-4 rshunt=1e12
 
@@ -51,11 +47,11 @@ xunit unit_top 0 cap_cmim w={unit_w} l={unit_l}
 .param cmc_start=0.5 ocm_start=0.6
 .ic v(xdut.cmc)={cmc_start} v(voutp)={ocm_start} v(voutn)={ocm_start}
 
-.save v(voutp) v(voutn) v(vrefp) v(vrefn) i(vunit) v(xdut.vcmb) v(vcm)
+.save v(voutp) v(voutn) v(vrefp) v(vrefn) v(xdut.vcmb) v(vcm)
 .save v(xnext.sump) v(xnext.sumn)
 .save v(xnext.xmdac.bfp) v(xnext.xmdac.bap) v(xnext.xmdac.bbp)
 .save v(xnext.xmdac.bfn) v(xnext.xmdac.ban) v(xnext.xmdac.bbn)
-.tran 20p {tstop}
+.tran 100p {tstop}
 
 .control
 set num_threads=1
@@ -70,6 +66,6 @@ reset
 run
 set wr_singlescale
 set wr_vecnames
-wrdata model_step.dat v(voutp) v(voutn) v(vrefp) v(vrefn) i(vunit) v(xnext.sump) v(xnext.sumn) v(xnext.xmdac.bfp) v(xnext.xmdac.bap) v(xnext.xmdac.bbp) v(xnext.xmdac.bfn) v(xnext.xmdac.ban) v(xnext.xmdac.bbn)
+wrdata model_step.dat v(voutp) v(voutn) v(vrefp) v(vrefn) v(xnext.sump) v(xnext.sumn) v(xnext.xmdac.bfp) v(xnext.xmdac.bap) v(xnext.xmdac.bbp) v(xnext.xmdac.bfn) v(xnext.xmdac.ban) v(xnext.xmdac.bbn)
 .endc
 .end

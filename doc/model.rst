@@ -134,14 +134,15 @@ bench's corner.
      - 0 (no tail)
      - step deck, exponential fit to the copy 7 to 15 ns into the long p2, over the longest
        stretch in which it approaches its end value from one side, mean of both steps, referred
-       to the OTA output
+       to the OTA output. A step with no decaying tail there adds none, and the bench prints how
+       many steps were fitted (``tail_steps``).
    * - copy_tau
      - 0.5 ns
      - step deck, the next stage's capacitors against voutp 0.3 to 3 ns into p2, while the output
        still moves fast
    * - unit_c
      - 62.5 fF
-     - step deck, current of one unit on a 10 V/us ramp
+     - unit deck (``benches/model_unit.sp``), current of one array unit on a 10 V/us ramp
    * - unit_area
      - 40.96 um2
      - netlist, w and l of the array units

@@ -90,7 +90,8 @@ def write_step_sources(corner, unit_area_um2):
 
 
 def stage_parameters(corner, capacitors, trips=False):
-    """Loop and step decks at this corner, and the trip deck when asked, into the model's values."""
+    """Loop, step and unit decks at this corner, and the trip deck when asked, into the model's
+    values, their sources, and figures worth printing beside them."""
     text = run("loop", "benches/loop.sp", corner, ["loop_dm.dat", "loop_ota.dat"])
     loop = params.loop_figures(corner.folder / "loop_dm.dat", corner.folder / "loop_ota.dat")
     vcmi = (printed(text, "level_sump") + printed(text, "level_sumn")) / 2
@@ -99,10 +100,12 @@ def stage_parameters(corner, capacitors, trips=False):
     run("model_step", "benches/model_step.sp", corner, ["model_step.dat"])
     table = read_columns(corner.folder / "model_step.dat", first="time", ordered=True)
     step = params.step_figures(table, STEP, sequence.instants(STEP))
-    unit_c = params.unit_capacitance(table, 1e7)
+    run("model_unit", "benches/model_unit.sp", corner, ["model_unit.dat"])
+    unit_c = params.unit_capacitance(read_columns(corner.folder / "model_unit.dat", first="time", ordered=True), 1e7)
 
     found = None
     if trips:
         run("trip", "benches/trip.sp", corner, ["trip.dat"])
         found = params.trip_points(corner.folder / "trip.dat")
-    return params.stage_values(capacitors, unit_c, loop, step, vcmi, corner.temp, found)
+    values, sources = params.stage_values(capacitors, unit_c, loop, step, vcmi, corner.temp, found)
+    return values, sources, {"tail_steps": step["tail_steps"]}

@@ -235,6 +235,10 @@ TAIL_SPAN_NS = 4.0
 COPY_WINDOW = (0.3, 3.0)
 
 
+class NoTail(MeasureError):
+    """A step whose tail window holds no decaying one-sided tail."""
+
+
 def tail_part(time, missing, role):
     """The longest stretch of the tail window in which the output approaches its end value from one side.
 
@@ -248,12 +252,21 @@ def tail_part(time, missing, role):
     edges = np.flatnonzero(np.diff(signs) != 0) + 1
     runs = [(begin, stop) for begin, stop in zip(np.r_[0, edges], np.r_[edges, len(time)]) if signs[begin] != 0]
     if not runs:
-        raise MeasureError(f"{role}: the output sits on its end value in the tail window")
+        raise NoTail(f"{role}: the output sits on its end value in the tail window")
     begin, stop = max(runs, key=lambda run: time[run[1] - 1] - time[run[0]])
     if stop - begin < 10 or time[stop - 1] - time[begin] < TAIL_SPAN_NS * 1e-9:
-        raise MeasureError(f"{role}: the output does not approach its end value from one side "
-                           f"for {TAIL_SPAN_NS:g} ns of the tail window")
+        raise NoTail(f"{role}: the output does not approach its end value from one side "
+                     f"for {TAIL_SPAN_NS:g} ns of the tail window")
     return time[begin:stop], missing[begin:stop]
+
+
+def tail_fit(time, missing, role):
+    """Time constant and signed share of one step's slow tail."""
+    part = tail_part(time, missing, role)
+    slope, intercept = np.polyfit(part[0], np.log(np.abs(part[1])), 1)
+    if slope >= 0:
+        raise NoTail(f"{role}: the tail does not decay")
+    return -1.0 / slope, math.copysign(math.exp(intercept), part[1][-1])
 
 
 def step_figures(table, cycles, instants):
@@ -263,6 +276,8 @@ def step_figures(table, cycles, instants):
     copy = copy_residue(table)
     found = {}
     tails = []
+    skipped = []
+    steps = 0
     lags = []
     for cycle, times in zip(cycles, instants):
         if cycle.role not in ("up", "down"):
@@ -278,11 +293,12 @@ def step_figures(table, cycles, instants):
         start = float(np.interp(rise, time, output))
         step = end - start
         inside = (time >= rise + TAIL_WINDOW[0] * 1e-9) & (time <= rise + TAIL_WINDOW[1] * 1e-9)
-        part = tail_part(time[inside] - rise, (end - copy[inside]) * np.sign(step), cycle.role)
-        slope, intercept = np.polyfit(part[0], np.log(np.abs(part[1])), 1)
-        if slope >= 0:
-            raise MeasureError(f"{cycle.role}: the tail does not decay")
-        tails.append((-1.0 / slope, math.copysign(math.exp(intercept), part[1][-1]) / abs(step)))
+        steps += 1
+        try:
+            tau, share = tail_fit(time[inside] - rise, (end - copy[inside]) * np.sign(step), cycle.role)
+            tails.append((tau, share / abs(step)))
+        except NoTail as reason:
+            skipped.append(str(reason))
 
         # copy lag: copy' = (output - copy) / tau while the output still moves fast, since in
         # the tail the gap is microvolts
@@ -290,16 +306,25 @@ def step_figures(table, cycles, instants):
         gap = (output - copy)[early]
         pull = np.gradient(copy, time)[early]
         lags.append(float(np.sum(gap * gap) / np.sum(gap * pull)))
-    if len(tails) != 2:
+    if steps != 2:
         raise MeasureError("step deck: up or down phase missing")
-    found["tail_tau"] = sum(t for t, _ in tails) / 2
     found["copy_tau"] = sum(lags) / 2
-    # the fit sees the tail through the copy's lag, which the model applies to the OTA output
-    found["tail_gain"] = sum(g for _, g in tails) / 2 * (1 - found["copy_tau"] / found["tail_tau"])
     if not 0 < found["copy_tau"] < 5e-9:
         raise MeasureError(f"copy time constant {found['copy_tau']:.3g} s out of range")
+
+    # A step without a decaying tail in the window adds none; the count and the reasons go into
+    # the parameter trace and the bench's printout.
+    found["tail_steps"] = len(tails)
+    found["tail_skipped"] = "; ".join(skipped)
+    if not tails:
+        found["tail_tau"] = 0.0
+        found["tail_gain"] = 0.0
+        return found
+    found["tail_tau"] = sum(t for t, _ in tails) / len(tails)
     if found["tail_tau"] <= found["copy_tau"]:
         raise MeasureError(f"tail time constant {found['tail_tau']:.3g} s not longer than the copy's")
+    # the fit sees the tail through the copy's lag, which the model applies to the OTA output
+    found["tail_gain"] = sum(g for _, g in tails) / 2 * (1 - found["copy_tau"] / found["tail_tau"])
     return found
 
 
@@ -322,10 +347,11 @@ def stage_values(capacitors, unit_c, loop, step, vcmi, temp_c, trips=None):
         "pole2_hz": "loop deck, as unity_hz",
         "slew_rise": "step deck, steepest rise of voutp - voutn in the first 5 ns of the up step",
         "slew_fall": "step deck, steepest fall in the first 5 ns of the down step",
-        "tail_gain": f"step deck, exponential fit {TAIL_WINDOW[0]:g} to {TAIL_WINDOW[1]:g} ns into the long p2 (its longest one-sided stretch), mean of both steps",
+        "tail_gain": f"step deck, exponential fit {TAIL_WINDOW[0]:g} to {TAIL_WINDOW[1]:g} ns into the long p2 (its longest one-sided stretch), mean of both steps, "
+                     f"{step['tail_steps']} of 2 fitted" + (f" ({step['tail_skipped']})" if step["tail_skipped"] else ""),
         "tail_tau": "step deck, as tail_gain",
         "copy_tau": f"step deck, next stage's capacitors against voutp {COPY_WINDOW[0]:g} to {COPY_WINDOW[1]:g} ns into p2",
-        "unit_c": "step deck, current of one unit on a 10 V/us ramp",
+        "unit_c": "unit deck, current of one array unit on a 10 V/us ramp",
         "unit_area": "netlist, w l of the array units",
         "cp_p": f"netlist wiring on sump plus {cin * 1e15:.2f} fF left by the loop deck's feedback factor {loop['beta']:.4f}",
         "cp_n": "netlist wiring on sumn plus the same share",
