@@ -130,15 +130,15 @@ signoff/cromdac.toml`` at the four locked corners (tt, ss_hot, ss_cold, ff_cold)
 crossing ss_bcs_hot (ss transistors, bcs passives, 1.14 V, 105 C), unless a row names its own
 corners. Every bench that contains the OTA, the CMFB or the MDAC runs on the drawn core's C-only
 extraction, and the other leaves run on their schematics with estimated wire loads. The model
-rows take the first stage's parameters from loop, step and trip decks at the same corner on the
-extracted core. The source column below says which applies to each row. Stretch rows are
+rows take the first stage's parameters from loop, step, unit and trip decks at the same corner on
+the extracted core. The source column below says which applies to each row. Stretch rows are
 printed and gate nothing.
 
 .. include:: rows.rst
 
-Rows that are not met, and every part not yet built, are listed in ``signoff/pending`` with
-their best figures. The OTA's DC gain misses its stretch target of 72 dB at ss_hot
-(``doc/ota_gain.rst``). Figures beyond the locked corners, at every crossing of the supply,
+Every binding row is met. The OTA's DC gain misses its stretch target of 72 dB at ss_hot
+(``doc/ota_gain.rst``), and ``signoff/pending`` lists it with the other open items and their best
+figures. Figures beyond the locked corners, at every crossing of the supply,
 temperature and process ranges, are in ``doc/crossings.rst``.
 
 Layout cost
@@ -151,6 +151,11 @@ run above, at the same corners and conditions. The settle and loop plots below s
 comparison as curves.
 
 .. include:: layout_cost.rst
+
+The drawn core costs the loop 7 to 8 degrees of phase margin at every corner and adds 0.2 to
+0.6 mV to the residue error of the whole stage, which still leaves it under 2.6 mV against the
+3.9 mV limit. Noise, power and the test-gain reading hardly move. The common-mode loop gains
+margin, because the extracted output nodes carry more capacitance.
 
 Curves
 ------
@@ -204,8 +209,12 @@ The SNDR and SFDR rows come from six model stages (``doc/model.rst``), a 2-bit f
 residue and the overlapping-bit correction adder. Stage 1 takes this corner's parameters: gain,
 loop unity-gain frequency and second pole from the loop deck, both slew rates and the settling
 tail from a step deck, the capacitor units and summing-node wiring from the extracted netlist,
-and the trip points from the trip deck. Stages 2 to 6 take the same values, as copies of the same
-stage, with their own mismatch and noise seeds (2 to 6). A real pipeline would scale the later
+the unit capacitance from a unit deck, and the trip points from the trip deck. Stages 2 to 6
+take the same values, as copies of the same stage, with their own mismatch and noise seeds (2 to
+6). A real pipeline would scale the later
 stages down, so their noise and settling here are those of a full-size stage. The flash and the
 adder are ideal. An ideal 8-bit quantiser gives 48.7 dB SNDR on the same -1 dBFS record, so the
-47 dB row leaves 1.7 dB for the whole pipeline.
+47 dB row leaves 1.7 dB for the whole pipeline. The modelled converter gives 48.58 to 48.62 dB at
+the five corners, within 0.2 dB of the ideal quantiser, so the stage's gain error, settling,
+capacitor mismatch and sampled noise use little of that share. With one Cf unit left out of the
+extracted core (the planted fault) the model gives 34 to 44 dB in the same CI run.

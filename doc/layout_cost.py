@@ -16,6 +16,21 @@ from doc.rows import RowsError, configured_rows  # noqa: E402
 RUN_LINE = re.compile(r"^(\w+) (\w+(?: \w+=[^\s:]+)*): (\w+=\S+(?:, \w+=\S+)*)$")
 
 
+def normal_where(where):
+    """A corner with its conditions, numbers written alike ('tt temp=105.0' and 'tt temp=105')."""
+    corner, *conditions = where.split()
+    if any("=" not in condition for condition in conditions):
+        return where
+    written = []
+    for condition in conditions:
+        key, _, value = condition.partition("=")
+        try:
+            written.append(f"{key}={float(value.rstrip('nNuUmM')):g}{value[len(value.rstrip('nNuUmM')):]}")
+        except ValueError:
+            raise RowsError(f"condition {condition} of {where} not understood")
+    return " ".join([corner, *written])
+
+
 def read_prelayout(paths):
     """{(bench, where, name): value} from the printed lines of signoff sim logs."""
     found = {}
@@ -34,7 +49,7 @@ def read_prelayout(paths):
             for pair in pairs.split(", "):
                 name, value = pair.split("=", 1)
                 try:
-                    found[(bench, where, name)] = float(value)
+                    found[(bench, normal_where(where), name)] = float(value)
                 except ValueError:
                     raise RowsError(f"{path}: {pair} is not a number")
         if matched == 0:
@@ -63,6 +78,7 @@ def pairs(rows, values, prelayout):
             raise RowsError(f"row {name} of the run is not configured")
         figure, unit = figures[name]
         bench, printed = figure.split(".", 1)
+        where = normal_where(where)
         key = (bench, where, printed)
         if key in prelayout:
             found.append((name, figure, where, unit, prelayout[key], extracted))

@@ -40,9 +40,9 @@ Missing codes: 0.
    * - Second pole (pole2_hz)
      - 768.6 MHz
    * - Rising slew rate (slew_rise)
-     - 1482 V/us
+     - 1480 V/us
    * - Falling slew rate (slew_fall)
-     - 1502 V/us
+     - 1500 V/us
    * - Summing node, p side (cp_p)
      - 100.1 fF
    * - Summing node, n side (cp_n)

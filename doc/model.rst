@@ -213,7 +213,8 @@ from the extracted core) gave these figures:
 
 The specification asks for at least 47 dB SNDR, and 60 dB SFDR as a stretch. The ideal column
 quantises the same record with exact 3.9 mV steps (the quantiser of ``tests/test_model_adc.py``).
-Only tt was run for this table. ``make linearity`` uses the same converter and parameters for DNL
+The table's run is a single one at tt, and the CI figures of every corner are given under the
+agreement below. ``make linearity`` uses the same converter and parameters for DNL
 and INL (``doc/linearity.rst``).
 
 Agreement with the transistors
@@ -229,8 +230,44 @@ transistor run draws none. The figure ``agree.diff_mv`` is the larger of the two
 differences between the model's and the transistors' settling error, and the specification allows
 0.5 mV.
 
-``signoff sim signoff/cromdac.toml agree --corner tt,ss_hot``, on the extracted core, gave
-0.019 mV at tt and 0.060 mV at ss_hot. Other corners were not part of that run.
+The ``signoff run signoff/cromdac.toml`` of ``.ci/run`` on a clean clone of 39a85a4 (extracted
+core) gave these figures, and at the same corners the converter's SNDR and SFDR below:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - agree.diff_mv
+     - adc.sndr_db
+     - adc.sfdr_db
+   * - tt
+     - 0.019
+     - 48.59
+     - 67.7
+   * - ss_hot
+     - 0.021
+     - 48.61
+     - 65.1
+   * - ss_cold
+     - 0.004
+     - 48.62
+     - 67.2
+   * - ff_cold
+     - 0.007
+     - 48.61
+     - 68.7
+   * - ss_bcs_hot
+     - 0.015
+     - 48.58
+     - 65.4
+
+The settling errors themselves are small on the extracted core (0.02 to 0.05 mV at tt), so the
+row shows that the model follows the transistors' settling to within a few tens of microvolts,
+and not that it would follow a slower loop equally well. The early agree runs found two weak
+spots in the parameter fits. At ff_cold the loop rings and the slow tail crosses its end value
+late in the window, which the tail fit now handles as described above. The copy's lag, first
+fitted in the tail window where the gap between the OTA and the copy is microvolts, gave 5 ns
+there, and it is now fitted 0.3 to 3 ns into p2 where the gap is about 0.1 V.
 
 What the model leaves out
 -------------------------

@@ -27,6 +27,9 @@ SOURCES = {
     "spec": "extracted core",
 }
 
+# benches that run on no process corner, where signoff's table names tt
+NO_CORNER = {"logic": "no corner (RTL in Icarus)", "flow": "slow and fast libraries"}
+
 STATUS_WORDS = ("met", "missed", "not measured")
 
 
@@ -103,7 +106,7 @@ def joined(rows, table):
         if bench not in SOURCES:
             raise RowsError(f"row {row['name']}: no source known for bench {bench}")
         entries.append({"name": row["name"], "figure": row["figure"], "limit": limit_text(row),
-                        "worst": line["Worst"], "where": line["Where"],
+                        "worst": line["Worst"], "where": NO_CORNER.get(bench, line["Where"]),
                         "range": f"{line['Least']} to {line['Greatest']}",
                         "status": line["Status"].replace(" on the schematic", "").replace(" on the layout", ""),
                         "source": SOURCES[bench]})

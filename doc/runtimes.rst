@@ -1,13 +1,15 @@
 Bench run times
 ===============
 
-Each figure below is the time of one ngspice run at the typical corner in the ``make test`` run
-on a clean clone, read from the times at which signoff wrote the run's deck and its log. Every
-core of the 8-core build machine was busy with one single-threaded run, so the wall time of a
-run is close to its CPU time, though it can be 20% off either way. Every bench that instantiates
-ota, cmfb or mdac runs on the drawn core's C-only extraction. The whole ``.ci/run`` took
-20 minutes of wall time and 131 CPU minutes, with both configurations, the layout and the
-planted faults.
+Each figure below is the time of one run at the typical corner in the ``make test`` of
+``.ci/run`` on a clean clone of 39a85a4, read from the times at which signoff wrote the run's deck
+and its log (or, for a command bench, its command line and its log). Every core of the 8-core
+build machine was busy with one single-threaded run, so the wall time of a run is close to its
+CPU time, though it can be 20% off either way. Every bench that instantiates ota, cmfb or mdac
+runs on the drawn core's C-only extraction. The whole ``.ci/run`` took 28.3 minutes of wall time
+and 167 CPU minutes: 2.5 minutes for ``signoff/core.toml``, 20.2 minutes for the rows of
+``signoff/cromdac.toml`` (150 CPU minutes of runs) and 5.7 minutes for its planted faults, of
+which the Cf-short fault's five adc runs on the rebuilt core are the longest.
 
 .. list-table::
    :header-rows: 1
@@ -18,31 +20,40 @@ planted faults.
      - Target
    * - stage
      - 9 (five corners, three power points, one crossing)
-     - 6.8 min (600 ns, 24 conversions)
+     - 6.2 min (600 ns, 24 conversions)
      - 3 min, missed
    * - settle
      - 5
-     - 3.8 min (371 ns, 12 conversions)
+     - 3.3 min (371 ns, 12 conversions)
      - 3 min, missed
+   * - agree
+     - 5
+     - 5.1 min (the settle deck, the loop, step and unit decks, and the model in Icarus)
+     -
+   * - adc
+     - 5, and 5 more for the Cf-short fault
+     - 2.0 min (loop, step, unit and trip decks, and 4096 samples of the modelled converter in
+       Icarus, about 5 s)
+     -
    * - testgain
      - 11 (three corners, eight mismatch samples)
-     - 2.3 min (6 us at the 1 MHz test clock)
+     - 2.1 min (6 us at the 1 MHz test clock)
      - 3 min
    * - loop
      - 5, and 4 more in ``signoff/core.toml``
-     - 50 s
-     - 30 s, missed
+     - 22 s
+     - 30 s
    * - noise
      - 5
-     - 28 s
+     - 25 s
      - 30 s
    * - tbuf
      - 5
-     - 1 s
+     - 2 s
      - 30 s
    * - startup
      - 10
-     - 38 s for the 100 us ramp
+     - 36 s for the 100 us ramp
      -
    * - trip
      - 120 (30 mismatch samples at four corners)
@@ -50,8 +61,21 @@ planted faults.
      - 10 s
    * - select
      - 5
-     - 17 s
+     - 15 s
      -
+   * - logic
+     - 1 (no corner)
+     - 9 s (Verilator lint, the testbench and the reset test in Icarus, Yosys for the netlist)
+     -
+   * - flow
+     - 1 (no corner)
+     - 79 s (the stock ORFS flow with two threads, and OpenSTA at two corners)
+     -
+
+The model's step deck first ran with a 20 ps print step, which capped ngspice's time step at
+20 ps and made it take two minutes for 124 ns under full load. With the 100 ps step of the settle
+deck it takes 59 s on an idle machine and 82 s in the CI run, and at tt the slew rates moved by
+0.1 %, the copy lag by 2.7 % and the tail by 1.6 %.
 
 The whole-stage transients are slow because Magic extracts every finger of the core as a device
 of its own, 412 PSP transistors in place of the 63 of its schematic, and the stage's logic leaf adds

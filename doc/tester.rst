@@ -156,8 +156,9 @@ Results
 The testgain bench runs the three positions for 600 ns each during two comparator-decided
 cycles, then four forced conversions (+1 and -1 at Vin of 0.45 and 0.5 V), and compares the
 procedure's gain with the gain fitted the same way on the residue nodes. The figures come from
-``signoff sim signoff/cromdac.toml testgain --corner tt,ss_hot,ff_cold --samples 0`` on the
-schematics of every leaf (nothing of the test path is drawn), at 1.2 V and 27 C.
+the ``signoff run signoff/cromdac.toml`` of ``.ci/run`` on a clean clone of 39a85a4, with the
+OTA, CMFB and MDAC from the drawn core's extraction and the test path (mux and buffers) from its
+schematics, at 1.2 V and 27 C.
 
 .. list-table::
    :header-rows: 1
@@ -167,19 +168,19 @@ schematics of every leaf (nothing of the test path is drawn), at 1.2 V and 27 C.
      - Internal gain
      - DAC step at the pins
    * - tt
-     - 0.024 %
-     - 1.9965
-     - 497.6 mV
+     - 0.028 %
+     - 1.9976
+     - 498.3 mV
    * - ss_hot
      - 0.026 %
-     - 1.9970
-     - 497.9 mV
+     - 1.9980
+     - 498.5 mV
    * - ff_cold
-     - 0.025 %
-     - 1.9954
-     - 497.3 mV
+     - 0.029 %
+     - 1.9968
+     - 498.0 mV
 
-A run takes 1.4 to 1.9 CPU minutes at tt, depending on the load of the machine. Both operating
+A run takes about 2.1 minutes at tt on the extracted core (``doc/runtimes.rst``). Both operating
 points of the deck converge by gmin stepping at the three corners, without ngspice's transient
 fallback. The mismatch record is in ``doc/testgain_mismatch.rst``. The procedure was not run at
 ss_cold or at other supplies, and the mux's settling at ss_cold rests on the one-gate deck above.

@@ -23,54 +23,64 @@ The stage runs from one 1.2 V supply (1.14 to 1.26 V) over -40 to 105 C, with re
 ## Results
 
 All figures come from one `signoff run signoff/cromdac.toml`, the `make test` of `.ci/run` on a
-clean clone with an empty HOME (20 minutes of wall time on 8 cores). Every row that instantiates ota, cmfb or mdac runs on the drawn core's C-only extraction
-(`layout/core.tcl`, zero DRC errors and an LVS match in `signoff/core.toml`), and the other
-leaves run on their schematics with estimated wire loads. No figure comes from the model, which
-is not built yet. "Worst" is the worst of the four locked corners (tt, ss_hot, ss_cold,
-ff_cold) and the project's crossing corner ss_bcs_hot (ss transistors, bcs passives, 1.14 V,
-105 C).
+clean clone of 39a85a4 with an empty HOME (28 minutes of wall time on 8 cores, verdict SIGNOFF
+PASS for both configurations). Every row that instantiates ota, cmfb or mdac runs on the drawn
+core's C-only extraction (`layout/core.tcl`, zero DRC errors and an LVS match in
+`signoff/core.toml`), and the other leaves run on their schematics with estimated wire loads.
+The sndr and sfdr rows come from the stage model, with stage 1's parameters from loop, step,
+unit and trip decks on the extracted core at the same corner. "Worst" is the worst of the four
+locked corners (tt, ss_hot, ss_cold, ff_cold) and the project's crossing corner ss_bcs_hot (ss
+transistors, bcs passives, 1.14 V, 105 C). The datasheet, [doc/datasheet.rst](doc/datasheet.rst),
+has every row with its source, the schematic's figures beside the extracted ones, and the curves.
 
 | row | limit | tt | worst | where |
 |---|---|---|---|---|
-| settling (settle.err_mv) | at most 2.0 mV | 0.07 mV | 0.70 mV | ss_hot |
-| phase_margin (loop.pm_deg) | at least 60 deg | 69.7 deg | 67.1 deg | ff_cold |
+| settling (settle.err_mv) | at most 2.0 mV | 0.05 mV | 0.29 mV | ss_hot |
+| phase_margin (loop.pm_deg) | at least 60 deg | 72.8 deg | 68.8 deg | ff_cold |
 | trip_high (trip.hi_mv), mean +/- 3 sigma of 30 samples, schematic | 65 to 185 mV | 102.8 to 138.0 mV | 101.2 to 141.2 mV | ff_cold, ss_hot |
 | trip_low (trip.lo_mv), mean +/- 3 sigma of 30 samples, schematic | -185 to -65 mV | -139.8 to -104.0 mV | -143.1 to -104.0 mV | ss_hot, tt |
-| noise (noise.vin_uv) at 105 C, estimate from .noise plus kT/C | at most 350 uV | 296 uV | 313 uV | ss_bcs_hot |
+| noise (noise.vin_uv) at 105 C, estimate from .noise plus kT/C | at most 350 uV | 286 uV | 305 uV | ss_bcs_hot |
 | test_gain (testgain.err_pct) at 1.2 V, 27 C | within 0.2 % | 0.028 % | 0.029 % | ff_cold |
 | power (stage.power_mw) at 1.2 V, 27 C | at most 4.0 mW | 1.93 mW | 2.36 mW | ff_cold |
-| sndr (adc.sndr_db), model | at least 47 dB | not built | | |
-| model_agreement (agree.diff_mv) | at most 0.5 mV | not built | | |
-| function_typical, function (stage.res_err_mv) | at most 3.9 mV | 1.65 mV | 2.49 mV | ss_bcs_hot |
+| sndr (adc.sndr_db), model | at least 47 dB | 48.59 dB | 48.58 dB | ss_bcs_hot |
+| model_agreement (agree.diff_mv), model against extracted core | at most 0.5 mV | 0.019 mV | 0.021 mV | ss_hot |
+| function_typical, function (stage.res_err_mv) | at most 3.9 mV | 1.62 mV | 2.47 mV | ss_bcs_hot |
 | cm_phase_margin (loop.cm_pm_deg) | at least 45 deg | 136 deg | 133 deg | ss_cold |
 | buffer_phase_margin (tbuf.pm_deg), schematic | at least 60 deg | 85.9 deg | 76.1 deg | ff_cold |
 | bias_startup (startup.iref_ratio), 10 ns and 100 us ramps from the zero-current state | 0.95 to 1.05 | 0.9997 | 0.9996 | ss_cold |
-| logic_bench, logic_reset, flow_setup, flow_hold, flow_route | | not built | | |
+| logic_bench (logic.failures), RTL around the model | 0 | 0 | | no corner |
+| logic_reset (logic.reset_x), RTL and synthesised netlist | 0 | 0 | | no corner |
+| flow_setup, flow_hold (flow.setup_slack_ns, flow.hold_slack_ns), 5 % derate | at least 0 ns | 9.68 ns, 0.096 ns | | slow, fast |
+| flow_route (flow.violations) | 0 | 0 | | |
 | ota_dc_gain (stretch, loop.dc_gain_db) | at least 72 dB at ss_hot | | 65.0 dB | ss_hot, missed |
-| sfdr (stretch, adc.sfdr_db), model | at least 60 dB | not built | | |
+| sfdr (stretch, adc.sfdr_db), model | at least 60 dB | 67.7 dB | 65.1 dB | ss_hot |
 
 The project adds its own rows, all met in the same run:
 
 | row | limit | worst | where |
 |---|---|---|---|
-| function_ff_hot_low (stage.res_err_mv at ff, bcs, 1.14 V, 105 C) | at most 3.9 mV | 2.60 mV | ff_cold at 1.14 V, 105 C |
+| function_ff_hot_low (stage.res_err_mv at ff, bcs, 1.14 V, 105 C) | at most 3.9 mV | 2.58 mV | ff_cold at 1.14 V, 105 C |
 | bad_codes (stage.bad_codes, decisions outside the trip windows) | 0 | 0 | every corner |
-| p1_reset (stage.reset_mv, differential output left at the end of p1) | at most 5 mV | 1.61 mV | ss_cold |
-| ocm_drift (stage.ocm_drift_mv, output common mode of the last judged conversion against the first) | within 5 mV | 0.62 mV | ss_hot |
+| p1_reset (stage.reset_mv, differential output left at the end of p1) | at most 5 mV | 1.29 mV | ss_cold |
+| ocm_drift (stage.ocm_drift_mv, output common mode of the last judged conversion against the first) | within 5 mV | 0.61 mV | ss_hot |
 | settled_residue (settle.final_err_mv, the long-phase residue against 2 Vin - D Vref) | at most 3.9 mV | 2.45 mV | ss_bcs_hot |
 | test_gain_mismatch (testgain.err_pct over 8 mismatch samples at tt) | within 0.2 % | 0.073 % | tt, sample 1 |
 | select_overlap, select_missing, select_wrong (one-hot reference selection) | 0 | 0 | every corner |
-| loop_operating_point, noise_operating_point (static output common mode against VCM) | within 20 mV | -12.3 mV | ff_cold, noise deck |
+| loop_operating_point, noise_operating_point (static output common mode against VCM) | within 20 mV | -12.4 mV | ff_cold, noise deck |
 
-The drawn core alone (`signoff/core.toml`) has a loop phase margin of 67.1 deg at ff_cold, and
-both of its planted faults are caught: the array miswired by LVS, and the nulling resistor
-shorted by the phase margin. The same nulling-resistor fault is caught by
-the locked phase_margin row of `signoff/cromdac.toml`. The verdict is SIGNOFF OPEN, and what is
-still missing is listed in signoff/pending.
+Four planted faults are caught in the same run: the capacitor array miswired (LVS of
+`signoff/core.toml`), the nulling resistors shorted (phase margin, in both configurations), one
+Cf unit left as a dummy (sndr, through the capacitor units that the model reads from the
+extraction) and the controller's force lines swapped (logic_bench). The stretch row ota_dc_gain
+is missed, and signoff/pending lists it with the other open items: the test buffer's loop gain
+at three crossings, the CPU time of the whole-stage transients, the output common mode under
+mismatch, and one 'tool:' row on how signoff labels the source of a figure.
 
 Beyond the locked corners, `make crossings` runs each block's shortest bench at the crossings
 of the ranges (doc/crossings.rst), `make testgain-mismatch` records testgain over 30 mismatch
-samples (doc/testgain_mismatch.rst), and the layout is described in doc/layout.rst.
+samples (doc/testgain_mismatch.rst), `make linearity` gives DNL and INL of the modelled converter
+(doc/linearity.rst), and the layout is described in doc/layout.rst. The model is described in
+doc/model.rst and the test-mode controller in doc/controller.rst.
 
 ## Files
 
