@@ -221,6 +221,50 @@ These are unmet (``crossing-tbuf-gain`` in ``signoff/pending``). The test-gain r
 1.2 V and 27 C, so no row sees them, but a test run at a hot, low supply would read the gain about
 0.1% low.
 
+We tried single-device changes on a scratch copy of ``xschem/tbuf.sch``, each run with
+``signoff sim crossings/cromdac.toml tbuf`` (schematic) at ff_hot_low and ss_cold. None was kept.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - dc_gain_db at ff_hot_low
+     - pm_deg at ff_hot_low
+     - dc_gain_db at ss_cold
+   * - none (the product)
+     - 61.1
+     - 82.3
+     - 81.1
+   * - output PMOS MO 1 um long, 200 um wide
+     - 62.4
+     - 74.1
+     - 85.0
+   * - output PMOS MO 200 um wide at 0.5 um
+     - 55.6
+     - 87.9
+     - 83.2
+   * - top PMOS sources M7, M8 4 um long
+     - 60.9
+     - 62.5
+     - 82.5
+   * - PMOS cascodes M5, M6 2 um long
+     - 62.2
+     - 74.4
+     - 81.7
+   * - output sink cascode MSC 1 um long
+     - 61.3
+     - 82.2
+     - 81.2
+   * - NMOS cascodes M11, M12 8 um long
+     - 61.3
+     - 74.8
+     - 82.5
+
+No output resistance that we lengthened gave more than 1.3 dB, so the loss at the fast, hot
+crossings does not sit in one device's output resistance, and its cause is not found yet. The
+measurement is taken with the buffer's input at 0.8 V, where the input pairs hand over and the
+output PMOS has the least headroom. That is where we would look next.
+
 Logic: select
 -------------
 
