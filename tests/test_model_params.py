@@ -179,3 +179,34 @@ def test_copy_that_never_approaches_fails():
             table[name] = np.full_like(table["time"], table[name][-1])
     with pytest.raises(MeasureError):
         params.step_figures(table, decks.STEP, sequence.instants(decks.STEP))
+
+
+def test_tail_from_an_overshoot_has_negative_gain():
+    table = step_table({"up": 1.5e9, "down": 0.9e9}, tail_gain=-0.02, tail_tau=1.5e-9, copy_tau=0.25e-9)
+    found = params.step_figures(table, decks.STEP, sequence.instants(decks.STEP))
+    assert found["tail_steps"] == 2
+    assert found["tail_tau"] == pytest.approx(1.5e-9, rel=0.01)
+    assert found["tail_gain"] == pytest.approx(-0.02 * (1 - 0.25 / 1.5), rel=0.02)
+
+
+def test_step_without_tail_adds_none():
+    table = step_table({"up": 1.5e9, "down": 0.9e9}, tail_gain=0.0, tail_tau=1.5e-9, copy_tau=0.25e-9)
+    found = params.step_figures(table, decks.STEP, sequence.instants(decks.STEP))
+    assert found["tail_steps"] == 0
+    assert found["tail_gain"] == 0.0
+    assert found["tail_tau"] == 0.0
+    assert "up" in found["tail_skipped"] and "down" in found["tail_skipped"]
+    assert found["slew_rise"] == pytest.approx(1.5e9, rel=1e-6)
+
+
+def test_tail_that_crosses_late_is_fitted_before_the_crossing():
+    # 6 ns above the end value, then 2 ns a few microvolts below it: the longer stretch is kept
+    time = np.arange(800) * 1e-11
+    part = params.tail_part(time, np.r_[np.full(600, 1e-4), np.full(200, -2e-6)], "up")
+    assert len(part[0]) == 600
+    assert np.all(part[1] > 0)
+
+    # in the other order, the later and longer stretch below is kept
+    part = params.tail_part(time, np.r_[np.full(200, 1e-4), np.full(600, -2e-6)], "up")
+    assert len(part[0]) == 600
+    assert np.all(part[1] < 0)

@@ -39,6 +39,8 @@ controller's flow.
      - Phase margin lost to the real output load
    * - ``noise_deck_save.rst``
      - Noise analysis writes nothing under a save list
+   * - ``model_step_deck.rst``
+     - Model parameter decks failing at ss_cold, ff_cold and under the Cf fault
    * - ``nulling_length_ff_hot_high.rst``
      - Phase margin short at ff, wcs, 1.26 V, 105 C on the extracted core
    * - ``ota_folding_current.rst``
