@@ -159,3 +159,12 @@ figures: netlist layout $(FIGURES_DEPS)
 .PHONY: linearity
 linearity: netlist $(PYDEPS)
 	$(PYTHON) model/linearity.py
+
+# The model's typical parameter file, which the controller's testbench reads: the adc bench's
+# decks at tt on the extracted core (outside CI; the file is committed)
+MODEL_PARAMS_SIM := signoff sim signoff/cromdac.toml adc --corner tt --out build/model-params
+
+.PHONY: model-params
+model-params: netlist layout $(PYDEPS)
+	$(MODEL_PARAMS_SIM)
+	$(PYTHON) -m model.params publish build/model-params/spec/adc/tt/stage1.txt model/stage_tt.txt "make model-params ($(MODEL_PARAMS_SIM))"

@@ -15,14 +15,13 @@ from model import decks, icarus, params
 ROLES = ("up", "up_long", "down", "down_long")
 
 
-def transistor_errors(table):
-    """Signed settling errors (V) of both steps: normal p2 against the four-times-longer one."""
+def transistor_residues(table):
+    """Residues (V) of the four judged settle conversions."""
     results = {r["role"]: r for r in residue.conversions(table, sequence.SETTLE)}
     for role in ROLES:
         if role not in results:
             raise MeasureError(f"settle: conversion {role} missing")
-    return {"up": results["up"]["residue"] - results["up_long"]["residue"],
-            "down": results["down"]["residue"] - results["down_long"]["residue"]}
+    return {role: results[role]["residue"] for role in ROLES}
 
 
 def schedule(table):
@@ -40,7 +39,7 @@ def schedule(table):
     return rows
 
 
-def model_errors(lines):
+def model_residues(lines):
     residues = {}
     for line in lines:
         words = line.split()
@@ -48,8 +47,16 @@ def model_errors(lines):
             residues[int(words[1])] = float(words[2])
     if len(residues) != len(sequence.SETTLE):
         raise MeasureError(f"model printed {len(residues)} residues, expected {len(sequence.SETTLE)}")
-    by_role = {cycle.role: residues[k] for k, cycle in enumerate(sequence.SETTLE) if cycle.role}
-    return {"up": by_role["up"] - by_role["up_long"], "down": by_role["down"] - by_role["down_long"]}
+    return {cycle.role: residues[k] for k, cycle in enumerate(sequence.SETTLE) if cycle.role}
+
+
+def settling_errors(residues):
+    """Signed settling errors (V) of both steps: normal p2 against the four-times-longer one."""
+    return {"up": residues["up"] - residues["up_long"], "down": residues["down"] - residues["down_long"]}
+
+
+def settled_levels(residues):
+    return {"up": residues["up_long"], "down": residues["down_long"]}
 
 
 def difference(model, transistor):
@@ -64,7 +71,7 @@ def main():
 
         decks.run("settle", "benches/settle.sp", corner, ["settle.dat"])
         table = residue.read_table(corner.folder / "settle.dat")
-        transistor = transistor_errors(table)
+        transistor_run = transistor_residues(table)
 
         values, sources, notes = decks.stage_parameters(corner, capacitors)
         values.update(mismatch=0, noise=0)
@@ -76,15 +83,26 @@ def main():
                 handle.write(" ".join(f"{value:.9g}" for value in row) + "\n")
         lines = icarus.run("agree_tb", [Path(__file__).resolve().parents[1] / "model" / "agree_tb.sv"],
                            corner.folder)
-        model = model_errors(lines)
+        model_run = model_residues(lines)
     except (MeasureError, OSError) as error:
         print(f"agree: {error}", file=sys.stderr)
         return 1
 
+    model, transistor = settling_errors(model_run), settling_errors(transistor_run)
     print(f"diff_mv = {1e3 * difference(model, transistor):.6g}")
+    print(f"level_mv = {1e3 * difference(settled_levels(model_run), settled_levels(transistor_run)):.6g}")
     for side, errors in (("model", model), ("transistor", transistor)):
         for key in ("up", "down"):
             print(f"{side}_{key}_mv = {1e3 * errors[key]:.6g}")
+    for side, run in (("model", model_run), ("transistor", transistor_run)):
+        for key, level in settled_levels(run).items():
+            print(f"{side}_{key}_level_v = {level:.9g}")
+    static = notes["static"]
+    for side in ("transistor", "model"):
+        print(f"{side}_static_gain_pct = {100 * static[side]['gain']:.6g}")
+        print(f"{side}_static_step_mv = {1e3 * static[side]['step']:.6g}")
+        print(f"{side}_static_offset_mv = {1e3 * static[side]['offset']:.6g}")
+    print(f"static_rms_uv = {1e6 * static['rms']:.6g}")
     for name in ("a0", "unity_hz", "pole2_hz", "slew_rise", "slew_fall", "tail_gain", "tail_tau", "copy_tau"):
         print(f"{name} = {values[name]:.6g}")
     print(f"tail_steps = {notes['tail_steps']}")

@@ -20,6 +20,7 @@ CONTROLLER = ROOT / "rtl" / "cromdac_controller.sv"
 LOGIC_TEST = ROOT / "rtl" / "tb" / "logic_test.sv"
 RESET_TEST = ROOT / "rtl" / "tb" / "reset_test.sv"
 MODEL = ROOT / "model" / "cromdac_stage.sv"
+MODEL_PARAMS = ROOT / "model" / "stage_tt.txt"
 FLOW_CONFIG = ROOT / "flow" / "config.mk"
 
 TOOLS = ["iverilog", "vvp", "verilator", "make", "yosys"]
@@ -143,7 +144,10 @@ def main():
         (work / "lint.log").write_text(lint.stdout + lint.stderr)
         lint_failures = 0 if lint.returncode == 0 else 1
 
-        # testbench around the model
+        # testbench around the model, with its typical parameters
+        if not MODEL_PARAMS.is_file():
+            raise BenchError(f"{MODEL_PARAMS} missing")
+        shutil.copyfile(MODEL_PARAMS, work / MODEL_PARAMS.name)
         passed, failed = check_results(simulate(work, "logic_test", [LOGIC_TEST, CONTROLLER, MODEL]))
         failures = failure_count(passed, failed, EXPECTED_CHECKS) + lint_failures
         if passed + len(failed) < EXPECTED_CHECKS:

@@ -1,4 +1,4 @@
-* cromdac model step deck: full-scale steps up and down with a doubled p2
+* cromdac model step deck: full-scale steps up and down and six settled points, each with a doubled p2
 .include spice/cromdac.spice
 .include benches/nextstage.spice
 .include model_step_sources.spice
@@ -48,6 +48,7 @@ cdl dl 0 10f
 .ic v(xdut.cmc)={cmc_start} v(voutp)={ocm_start} v(voutn)={ocm_start}
 
 .save v(voutp) v(voutn) v(vrefp) v(vrefn) v(xdut.vcmb) v(vcm)
+.save v(vinp) v(vinn) v(dh) v(dl) v(vsup)
 .save v(xnext.sump) v(xnext.sumn)
 .save v(xnext.xmdac.bfp) v(xnext.xmdac.bap) v(xnext.xmdac.bbp)
 .save v(xnext.xmdac.bfn) v(xnext.xmdac.ban) v(xnext.xmdac.bbn)
@@ -66,6 +67,6 @@ reset
 run
 set wr_singlescale
 set wr_vecnames
-wrdata model_step.dat v(voutp) v(voutn) v(vrefp) v(vrefn) v(xnext.sump) v(xnext.sumn) v(xnext.xmdac.bfp) v(xnext.xmdac.bap) v(xnext.xmdac.bbp) v(xnext.xmdac.bfn) v(xnext.xmdac.ban) v(xnext.xmdac.bbn)
+wrdata model_step.dat v(voutp) v(voutn) v(vrefp) v(vrefn) v(vinp) v(vinn) v(dh) v(dl) v(vsup) v(xnext.sump) v(xnext.sumn) v(xnext.xmdac.bfp) v(xnext.xmdac.bap) v(xnext.xmdac.bbp) v(xnext.xmdac.bfn) v(xnext.xmdac.ban) v(xnext.xmdac.bbn)
 .endc
 .end

@@ -7,8 +7,9 @@ rises it works out the residue that the OTA is heading for. The OTA output then 
 the level that p1 left, first slewing at the rate of its direction and then settling linearly as
 a two-pole loop, with a slow tail on top. The outputs carry the residue as the next stage's
 capacitors see it: they follow the OTA through their sampling switch and hold from the end of p2.
-The model runs in Icarus (``iverilog -g2012``) and takes its values from a parameter file that
-the benches write from block decks at their own corner.
+The model runs in Icarus (``iverilog -g2012``) and takes every value from a parameter file that
+the benches write from block decks at their own corner. It has no defaults, so a testbench
+without a complete file stops at time zero.
 
 Residue
 -------
@@ -35,6 +36,47 @@ error is -0.11 %. When the sides differ, a term (vcm - vcmi) (cf_n / total_n - c
 with each total the whole capacitance on that summing node, adds an offset. A Cf unit missing on
 one side therefore shows up as both a gain error and an offset.
 
+The transistors' settled residue has errors that these equations leave out. The step deck ends
+with six settled conversions, two for each code, and ``model/decks.py`` fits the error of each,
+residue minus 2 Vin - D Vref, with one line a code and a common slope::
+
+   error = static_gain (2 Vin - D Vref) + static_step D + static_offset
+
+It then runs the same six points through the model with the three terms at zero, fits the model's
+own line the same way, and writes the differences as the three parameters. The model adds them to
+its target, so its settled residue follows the transistors' line while A0, the capacitors and
+their mismatch keep their own parts. The fit leaves about 11 uV rms at tt, so the error is indeed
+linear in the residue with one step a code. The agree bench's run at tt
+(``signoff sim signoff/cromdac.toml agree --corner tt``, extracted core) found:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Line
+     - Gain
+     - Step a code
+     - Offset
+   * - Transistors
+     - -0.117 %
+     - -0.51 mV
+     - +0.50 mV
+   * - Model's own equations
+     - -0.110 %
+     - 0.00 mV
+     - 0.00 mV
+
+The gain is the finite loop gain that the model already has. The step comes from the comparators'
+kickback. Both comparators fire when p1e falls, and their input pairs kick the input pins by
+about 8.8 mV differential in the direction of their decisions, 50 to 100 ps after p1e starts to
+fall (settle deck at tt, pins read 11.65 ns into each cycle). The top-plate switches are not yet
+fully open then, so a few percent of the kick is sampled. It has one sign for D = +1, the other
+for D = -1, and cancels for D = 0, where the two comparators decide opposite ways. The offset is
+consistent in sign and size with the extraction's unequal coupling of ph1e to the summing nodes
+(0.28 fF to sump, 0.14 fF to sumn), which moves about 0.7 mV of charge-equivalent output when
+ph1e falls by 1.2 V. Without the static terms the model's settled level after the full-scale
+down step would be about 1.0 mV off, and the up step, where step and offset nearly cancel,
+0.05 mV.
+
 The comparators decide on the input at the falling edge of p1e: dh is set above trip_hi and dl
 above trip_lo, and the code is +1 for dh, -1 for neither and 0 otherwise. In test mode the force
 lines pass through a latch that is open during p1. With fen asserted, fup alone forces +1, fdn
@@ -44,7 +86,7 @@ Settling
 --------
 
 When p2 rises, the error e0 is the OTA output minus its target. The OTA output starts at
-reset_out (0 V by default, the level that p1's reset leaves). We use the three regions of Mar,
+reset_out, the level that p1's reset leaves (the benches write 0 V). We use the three regions of Mar,
 "Data Converters", section 4.7, with tau = 1 / (2 pi unity_hz) and SR = slew_rise when the output
 must rise and slew_fall when it must fall:
 
@@ -109,39 +151,44 @@ clean input.
 Parameters
 ----------
 
-A parameter file holds one ``name value`` line for each value, in SI units. A value that is left
-out keeps its nominal default. A missing file, an unknown name or a line that is not a name and a
-number stops the run with ``$fatal``. ``model/params.py`` writes the files and leaves a ``.trace`` file
-beside each, with the source of every value. ``model/decks.py`` runs the block decks at the
-bench's corner.
+A parameter file holds one ``name value`` line for each value, in SI units, and may hold comment
+lines that start with ``#``. A missing file, a missing or repeated name, an unknown name or a line
+that is not a name and a number stops the run with ``$fatal``. ``model/params.py`` writes the
+files and leaves a ``.trace`` file beside each, with the source of every value.
+``model/decks.py`` runs the block decks at the bench's corner.
+
+The product's typical file is ``model/stage_tt.txt``, which the controller's testbench reads.
+``make model-params`` writes it from the adc bench's run at tt on the extracted core, with the
+source of every value in its header. It is generated and committed, so a change to a block deck
+or to the core should be followed by that target.
 
 .. list-table::
    :header-rows: 1
 
    * - Name
-     - Default
+     - tt value (``model/stage_tt.txt``)
      - Source
    * - a0
-     - 5623 (75 dB)
+     - 2182 (66.8 dB)
      - loop deck, abs((oap - oan) / (sumn - sump)) at its lowest frequency
    * - unity_hz, pole2_hz
-     - 281.25 MHz, 600 MHz
+     - 248.9 MHz, 768.6 MHz
      - loop deck, the two-pole loop with the same crossing and phase margin
    * - slew_rise, slew_fall
-     - 0.6 V/ns each
+     - 1.48 and 1.50 V/ns
      - step deck, steepest rise and fall of voutp - voutn in the first 5 ns of its up and down step
    * - tail_gain, tail_tau
-     - 0 (no tail)
+     - 0.0061, 2.42 ns
      - step deck, exponential fit to the copy 7 to 15 ns into the long p2, over the longest
        stretch in which it approaches its end value from one side, mean of both steps, referred
        to the OTA output. A step with no decaying tail there adds none, and the bench prints how
        many steps were fitted (``tail_steps``).
    * - copy_tau
-     - 0.5 ns
+     - 0.174 ns
      - step deck, the next stage's capacitors against voutp 0.3 to 3 ns into p2, while the output
        still moves fast
    * - unit_c
-     - 62.5 fF
+     - 62.46 fF
      - unit deck (``benches/model_unit.sp``), current of one array unit on a 10 V/us ramp
    * - unit_area
      - 40.96 um2
@@ -150,28 +197,32 @@ bench's corner.
      - 4, 2, 2
      - netlist, the cap_cmim units of the core array (or of the mdac schematic)
    * - cp_p, cp_n
-     - 70 fF
+     - 100.1 and 96.3 fF
      - netlist wiring on sump or sumn, plus the share that the loop deck's feedback factor leaves
        for the OTA input and the switches (Cf / beta - Cf - Cs - mean wiring)
    * - vcmi
-     - 0.4 V
+     - 0.327 V
      - loop deck, the summing-node level of its switched transient
    * - temp_c
      - 27
      - the corner
    * - trip_hi, trip_lo
-     - +-0.125 V
-     - trip deck (adc bench only)
+     - +-0.122 V
+     - trip deck in the adc bench. The agree bench runs no trip deck and writes the ladder's
+       nominal taps, +-0.125 V, since none of its inputs lies within 0.3 V of a threshold.
    * - mismatch, noise
      - 1
      - the bench: both on in the adc bench, both off in the agree bench
    * - reset_out
      - 0 V
-     - not set by any bench
+     - the benches, since the p1 reset clears the differential output (row p1_reset)
+   * - static_gain, static_step, static_offset
+     - -0.008 %, -0.51 mV, +0.50 mV
+     - step deck, the transistors' settled line minus the model's own, as under Residue
 
 The step deck (``benches/model_step.sp``) runs the whole stage through conversions of 0 V and
--0.5 V, then one of +0.5 V (the up step) and one of -0.5 V (the down step), each of the last two
-with p2 twice as long.
+-0.5 V, then one of +0.5 V (the up step) and one of -0.5 V (the down step), then the six settled
+points (+-0.05, +-0.2 and +-0.45 V), each of the last eight with p2 twice as long.
 
 The modelled converter
 ----------------------
@@ -230,6 +281,14 @@ transistor run draws none. The figure ``agree.diff_mv`` is the larger of the two
 differences between the model's and the transistors' settling error, and the specification allows
 0.5 mV.
 
+Settling errors are differences, so a model with the wrong settled level can still agree on them.
+The second figure, ``agree.level_mv``, is the larger of the two steps' differences between the
+model's and the transistors' residue after the long p2, and the project row
+model_settled_level holds it within 0.5 mV. The static terms come from the step deck's settled
+points, none of them at full scale, so the row judges them on levels that they were not fitted
+to. At tt the agree run gave 0.015 mV, where the static terms at zero would leave about 1.0 mV on
+the down step.
+
 The ``signoff run signoff/cromdac.toml`` of ``.ci/run`` on a clean clone of 39a85a4 (extracted
 core) gave these figures, and at the same corners the converter's SNDR and SFDR below:
 
@@ -283,8 +342,11 @@ What the model leaves out
 - A physical slow tail. The tail is one exponential fitted over a window of the step deck, so it
   describes that deck's steps and is only an estimate for other step sizes.
 - Differences between stages. Stages 2 to 6 copy stage 1, and the flash and the adder are ideal.
-- The first few hundred picoseconds of p2. On the transistors the OTA output first moves about
-  0.1 V the wrong way through clock feedthrough and the copy starts to follow some 0.2 ns after p2
-  rises, while the model moves from the rising edge (``model/plot_agree.py`` on the agree run at
-  ff_cold). By 4 ns both are within a few millivolts of each other, and the figure judged at the
-  end of p2 does not see the difference.
+- The non-overlap gap and the first few hundred picoseconds of p2. On the transistors the wrong-way
+  start begins when p1 falls, 0.6 ns before p2 rises: the output short opens while Cf is not yet
+  across the OTA, so the OTA runs open loop and its differential output drifts away from the
+  coming residue, by about 60 mV at tt when p2 rises (settle deck of the agree run at tt, -62 mV
+  before the up step and +61 mV before the down step). p2 then closes the loop and the copy starts
+  to follow. The model holds the reset level through the gap and moves from the rising edge of p2.
+  By 4 ns both are within a few millivolts of each other, and the figure judged at the end of p2
+  does not see the difference.

@@ -11,7 +11,7 @@
 `timescale 1ns / 1ps
 
 module cromdac_stage #(
-    parameter string PARAMS = "",   // parameter file, "name value" lines; "" keeps the defaults
+    parameter string PARAMS = "",   // parameter file, "name value" lines
     parameter integer SEED = 1,     // mismatch and noise draws
     parameter real STEP_NS = 0.1    // time step of the settling during p2
 ) (
@@ -23,28 +23,26 @@ module cromdac_stage #(
     output real  tp, tn
 );
 
-  // Defaults are the plan's nominal values, so a testbench can run the stage without a file
-  real a0 = 5623.0;            // 75 dB
-  real unity_hz = 281.25e6;    // loop unity gain, 180 MHz / 0.64
-  real pole2_hz = 600e6;
-  real slew_rise = 0.6e9;      // V/s, differential
-  real slew_fall = 0.6e9;
-  real unit_c = 62.5e-15;
-  real unit_area = 40.96;      // um2
-  real cf_p_units = 4, csa_p_units = 2, csb_p_units = 2;
-  real cf_n_units = 4, csa_n_units = 2, csb_n_units = 2;
-  real cp_p = 70e-15;          // summing node to ground besides the array, OTA input included
-  real cp_n = 70e-15;
-  real copy_tau = 0.5e-9;      // next stage's sampling switch and capacitors
-  real tail_gain = 0.0;        // slow recovery: share of the step still missing, and its time constant
-  real tail_tau = 0.0;
-  real trip_hi = 0.125;
-  real trip_lo = -0.125;
-  real vcmi = 0.4;
-  real reset_out = 0.0;        // differential OTA output that p1 leaves
-  real temp_c = 27.0;
-  real mismatch = 1.0;         // 0 takes every unit at its nominal value
-  real noise = 1.0;            // 0 leaves out the sampled kT/C noise
+  // Every value comes from the parameter file; none has a default
+  real a0, unity_hz, pole2_hz;
+  real slew_rise, slew_fall;   // V/s, differential
+  real unit_c, unit_area;      // F, um2
+  real cf_p_units, csa_p_units, csb_p_units;
+  real cf_n_units, csa_n_units, csb_n_units;
+  real cp_p, cp_n;             // summing node to ground besides the array, OTA input included
+  real copy_tau;               // next stage's sampling switch and capacitors
+  real tail_gain, tail_tau;    // slow recovery: share of the step still missing, and its time constant
+  real trip_hi, trip_lo;
+  real vcmi;
+  real reset_out;              // differential OTA output that p1 leaves
+  real temp_c;
+  real mismatch;               // 0 takes every unit at its nominal value
+  real noise;                  // 0 leaves out the sampled kT/C noise
+  // settled residue beyond the charge equations: per volt of residue, per code step, offset (V)
+  real static_gain, static_step, static_offset;
+
+  localparam integer NAMES = 28;
+  bit given [0:NAMES - 1];
 
   localparam real BOLTZMANN = 1.380649e-23;
   localparam real PI = 3.14159265358979;
@@ -76,13 +74,7 @@ module cromdac_stage #(
   integer fd;
 
   initial begin
-    if (PARAMS != "") begin
-      fd = $fopen(PARAMS, "r");
-      if (fd == 0) $fatal(1, "cromdac_stage: cannot open %s", PARAMS);
-      while ($fscanf(fd, "%s %f\n", name, value) == 2) set_parameter(name, value);
-      if (!$feof(fd)) $fatal(1, "cromdac_stage: %s holds a line that is not 'name value'", PARAMS);
-      $fclose(fd);
-    end
+    read_parameters();
     draw_seed = SEED;
     cf_p = capacitor(cf_p_units);
     csa_p = capacitor(csa_p_units);
@@ -108,33 +100,97 @@ module cromdac_stage #(
     publish();
   end
 
+  // One "name value" a line; blank lines and lines starting with # are skipped
+  task automatic read_parameters();
+    string line;
+    integer count;
+    if (PARAMS == "") $fatal(1, "cromdac_stage: no parameter file (PARAMS)");
+    fd = $fopen(PARAMS, "r");
+    if (fd == 0) $fatal(1, "cromdac_stage: cannot open %s", PARAMS);
+    while ($fgets(line, fd)) begin
+      if (line.len() > 0 && line[0] != "#" && line != "\n") begin
+        count = $sscanf(line, "%s %f", name, value);
+        if (count != 2) $fatal(1, "cromdac_stage: %s holds a line that is not 'name value': %s", PARAMS, line);
+        set_parameter(name, value);
+      end
+    end
+    $fclose(fd);
+    for (int k = 0; k < NAMES; k++)
+      if (!given[k]) $fatal(1, "cromdac_stage: %s has no value for %s", PARAMS, name_of(k));
+  endtask
+
+  function automatic string name_of(input integer index);
+    case (index)
+      0: return "a0";
+      1: return "unity_hz";
+      2: return "pole2_hz";
+      3: return "slew_rise";
+      4: return "slew_fall";
+      5: return "unit_c";
+      6: return "unit_area";
+      7: return "cf_p_units";
+      8: return "csa_p_units";
+      9: return "csb_p_units";
+      10: return "cf_n_units";
+      11: return "csa_n_units";
+      12: return "csb_n_units";
+      13: return "cp_p";
+      14: return "cp_n";
+      15: return "copy_tau";
+      16: return "tail_gain";
+      17: return "tail_tau";
+      18: return "trip_hi";
+      19: return "trip_lo";
+      20: return "vcmi";
+      21: return "reset_out";
+      22: return "temp_c";
+      23: return "mismatch";
+      24: return "noise";
+      25: return "static_gain";
+      26: return "static_step";
+      27: return "static_offset";
+      default: return "";
+    endcase
+  endfunction
+
   task automatic set_parameter(input string key, input real number);
-    if (key == "a0") a0 = number;
-    else if (key == "unity_hz") unity_hz = number;
-    else if (key == "pole2_hz") pole2_hz = number;
-    else if (key == "slew_rise") slew_rise = number;
-    else if (key == "slew_fall") slew_fall = number;
-    else if (key == "unit_c") unit_c = number;
-    else if (key == "unit_area") unit_area = number;
-    else if (key == "cf_p_units") cf_p_units = number;
-    else if (key == "csa_p_units") csa_p_units = number;
-    else if (key == "csb_p_units") csb_p_units = number;
-    else if (key == "cf_n_units") cf_n_units = number;
-    else if (key == "csa_n_units") csa_n_units = number;
-    else if (key == "csb_n_units") csb_n_units = number;
-    else if (key == "cp_p") cp_p = number;
-    else if (key == "cp_n") cp_n = number;
-    else if (key == "copy_tau") copy_tau = number;
-    else if (key == "tail_gain") tail_gain = number;
-    else if (key == "tail_tau") tail_tau = number;
-    else if (key == "trip_hi") trip_hi = number;
-    else if (key == "trip_lo") trip_lo = number;
-    else if (key == "vcmi") vcmi = number;
-    else if (key == "reset_out") reset_out = number;
-    else if (key == "temp_c") temp_c = number;
-    else if (key == "mismatch") mismatch = number;
-    else if (key == "noise") noise = number;
-    else $fatal(1, "cromdac_stage: unknown parameter %s", key);
+    integer index;
+    index = -1;
+    for (int k = 0; k < NAMES; k++) if (name_of(k) == key) index = k;
+    if (index < 0) $fatal(1, "cromdac_stage: unknown parameter %s", key);
+    if (given[index]) $fatal(1, "cromdac_stage: %s given twice", key);
+    given[index] = 1'b1;
+    case (index)
+      0: a0 = number;
+      1: unity_hz = number;
+      2: pole2_hz = number;
+      3: slew_rise = number;
+      4: slew_fall = number;
+      5: unit_c = number;
+      6: unit_area = number;
+      7: cf_p_units = number;
+      8: csa_p_units = number;
+      9: csb_p_units = number;
+      10: cf_n_units = number;
+      11: csa_n_units = number;
+      12: csb_n_units = number;
+      13: cp_p = number;
+      14: cp_n = number;
+      15: copy_tau = number;
+      16: tail_gain = number;
+      17: tail_tau = number;
+      18: trip_hi = number;
+      19: trip_lo = number;
+      20: vcmi = number;
+      21: reset_out = number;
+      22: temp_c = number;
+      23: mismatch = number;
+      24: noise = number;
+      25: static_gain = number;
+      26: static_step = number;
+      27: static_offset = number;
+      default: $fatal(1, "cromdac_stage: no slot for %s", key);
+    endcase
   endtask
 
   function automatic real gaussian();
@@ -295,10 +351,12 @@ module cromdac_stage #(
 
   // amplification
   always @(posedge p2) begin : amplify
-    real rate;
+    real rate, ideal;
     if (force_en) code = (force_up && !force_dn) ? 1 : ((force_dn && !force_up) ? -1 : 0);
     else code = dh ? 1 : (!dl ? -1 : 0);
     target = residue_target(sample_p, sample_n, code);
+    ideal = 2 * (sample_p - sample_n) - code * (vrefp - vrefn);
+    target += static_gain * ideal + static_step * code + static_offset;
     ota_error = ota_out - target;
     copy_error = copy_held - target;
     tail_start = -tail_gain * (target - ota_out);

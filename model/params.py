@@ -14,22 +14,11 @@ except ImportError:
 
 BOLTZMANN = 1.380649e-23
 
-# nominal values of the plan, also the model's defaults
-NOMINAL = {
-    "a0": 10 ** (75 / 20),
-    "unity_hz": 180e6 / 0.64,
-    "pole2_hz": 600e6,
-    "slew_rise": 0.6e9,
-    "slew_fall": 0.6e9,
-    "unit_c": 62.5e-15,
-    "unit_area": 40.96,
-    "cp": 70e-15,
-    "cin": 0.0,
-    "copy_tau": 0.5e-9,
-    "trip_hi": 0.125,
-    "trip_lo": -0.125,
-    "temp_c": 27.0,
-}
+# every value the model needs, in the order of its parameter file
+NAMES = ["a0", "unity_hz", "pole2_hz", "slew_rise", "slew_fall", "unit_c", "unit_area",
+         "cf_p_units", "csa_p_units", "csb_p_units", "cf_n_units", "csa_n_units", "csb_n_units",
+         "cp_p", "cp_n", "copy_tau", "tail_gain", "tail_tau", "trip_hi", "trip_lo", "vcmi",
+         "reset_out", "temp_c", "mismatch", "noise", "static_gain", "static_step", "static_offset"]
 
 # array nets of one side: feedback units and the two halves of Cs
 GROUPS = {"cf": "bf", "csa": "ba", "csb": "bb"}
@@ -190,11 +179,18 @@ def input_capacitance(capacitors, unit_c, beta):
     return cf / beta - cf - cs - wiring
 
 
-def write_file(path, values, sources):
+def write_file(path, values, sources, header="", trace=True):
     """Parameter file: one 'name value' a line, with where each value came from."""
+    missing = [name for name in NAMES if name not in values]
+    if missing:
+        raise MeasureError(f"no value for {', '.join(missing)}")
     with open(path, "w") as handle:
+        for line in header.splitlines():
+            handle.write(f"# {line}".rstrip() + "\n")
         for name, value in values.items():
             handle.write(f"{name} {value:.9g}\n")
+    if not trace:
+        return
     with open(str(path) + ".trace", "w") as handle:
         for name in values:
             handle.write(f"{name}: {sources.get(name, 'default')}\n")
@@ -204,7 +200,7 @@ def read_file(path):
     values = {}
     for number, line in enumerate(open(path), start=1):
         words = line.split()
-        if not words:
+        if not words or words[0].startswith("#"):
             continue
         if len(words) != 2:
             raise MeasureError(f"{path}:{number}: expected 'name value'")
@@ -328,7 +324,33 @@ def step_figures(table, cycles, instants):
     return found
 
 
-def stage_values(capacitors, unit_c, loop, step, vcmi, temp_c, trips=None):
+def static_line(points):
+    """Least-squares line of the settled residue's error over its ideal value and the code.
+
+    Each point is (ideal, code, error) with ideal = 2 Vin - D Vref and error = residue - ideal.
+    The error is taken as gain x ideal + step x code + offset, one line a code with a common
+    slope. Returns the three and the rms of what the line leaves.
+    """
+    if len(points) < 4:
+        raise MeasureError(f"{len(points)} settled points, at least 4 needed")
+    codes = {code for _, code, _ in points}
+    if codes != {-1, 0, 1}:
+        raise MeasureError(f"settled points cover codes {sorted(codes)}, not -1, 0 and +1")
+    ideal = np.array([p[0] for p in points], dtype=float)
+    code = np.array([p[1] for p in points], dtype=float)
+    error = np.array([p[2] for p in points], dtype=float)
+    if not np.all(np.isfinite(ideal)) or not np.all(np.isfinite(error)):
+        raise MeasureError("settled points hold a value that is not a number")
+    if np.ptp(ideal) < 0.1:
+        raise MeasureError("settled points span less than 0.1 V of residue")
+    matrix = np.column_stack([ideal, code, np.ones_like(ideal)])
+    (gain, step, offset), *_ = np.linalg.lstsq(matrix, error, rcond=None)
+    left = error - matrix @ np.array([gain, step, offset])
+    return {"gain": float(gain), "step": float(step), "offset": float(offset),
+            "rms": float(np.sqrt(np.mean(left ** 2)))}
+
+
+def stage_values(capacitors, unit_c, loop, step, vcmi, temp_c, static, trips=None):
     """The parameter file of one stage, and where each value came from."""
     units = capacitors["units"]
     cin = input_capacitance(capacitors, unit_c, loop["beta"])
@@ -339,7 +361,8 @@ def stage_values(capacitors, unit_c, loop, step, vcmi, temp_c, trips=None):
         "unit_c": unit_c, "unit_area": capacitors["unit_area"],
         **{f"{key}_units": count for key, count in units.items()},
         "cp_p": capacitors["wiring_p"] + cin, "cp_n": capacitors["wiring_n"] + cin,
-        "vcmi": vcmi, "temp_c": temp_c,
+        "vcmi": vcmi, "temp_c": temp_c, "reset_out": 0.0,
+        "static_gain": static["gain"], "static_step": static["step"], "static_offset": static["offset"],
     }
     sources = {
         "a0": "loop deck, |(oap - oan) / (sumn - sump)| at its lowest frequency",
@@ -357,6 +380,11 @@ def stage_values(capacitors, unit_c, loop, step, vcmi, temp_c, trips=None):
         "cp_n": "netlist wiring on sumn plus the same share",
         "vcmi": "loop deck, summing-node level of its switched transient",
         "temp_c": "corner",
+        "reset_out": "p1 reset: zero differential output (row p1_reset holds what is left within 5 mV)",
+        "static_gain": f"static points of the step deck, transistors' settled-residue line minus the model's own "
+                       f"({static['points']} points, {1e6 * static['rms']:.1f} uV rms left)",
+        "static_step": "static points of the step deck, as static_gain",
+        "static_offset": "static points of the step deck, as static_gain",
     }
     for key in units:
         sources[f"{key}_units"] = f"netlist, cap_cmim units of the {capacitors['cell']} array"
@@ -364,3 +392,28 @@ def stage_values(capacitors, unit_c, loop, step, vcmi, temp_c, trips=None):
         values.update(trips)
         sources.update(trip_hi="trip deck", trip_lo="trip deck")
     return values, sources
+
+
+def publish(source, target, run):
+    """Copy a bench's parameter file to the product's, with its trace as the header."""
+    values = read_file(source)
+    trace_path = str(source) + ".trace"
+    try:
+        trace = open(trace_path).read().strip()
+    except OSError as error:
+        raise MeasureError(f"cannot read {trace_path}: {error}")
+    header = (f"Stage model parameters, generated by {run}; rerun it rather than edit this file.\n"
+              f"Sources of the values:\n{trace}")
+    write_file(target, values, {}, header=header, trace=False)
+
+
+if __name__ == "__main__":
+    import sys
+    if len(sys.argv) != 5 or sys.argv[1] != "publish":
+        print("usage: python3 -m model.params publish SOURCE TARGET 'RUN'", file=sys.stderr)
+        sys.exit(2)
+    try:
+        publish(*sys.argv[2:])
+    except MeasureError as error:
+        print(f"params: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -10,14 +10,22 @@ CASES = ROOT / "tests" / "cases"
 VREF = 0.5
 UNIT_C = 62.5e-15
 
-# huge gain, a loop far faster than p2, nothing drawn
+# huge gain, a loop far faster than p2, nothing drawn, no static terms
 IDEAL = {"a0": 1e9, "unity_hz": 50e9, "pole2_hz": 500e9, "slew_rise": 1e12, "slew_fall": 1e12,
-         "cp_p": 0.0, "cp_n": 0.0, "copy_tau": 1e-12, "mismatch": 0, "noise": 0}
+         "unit_c": UNIT_C, "unit_area": 40.96,
+         "cf_p_units": 4, "csa_p_units": 2, "csb_p_units": 2, "cf_n_units": 4, "csa_n_units": 2, "csb_n_units": 2,
+         "cp_p": 0.0, "cp_n": 0.0, "copy_tau": 1e-12, "tail_gain": 0.0, "tail_tau": 0.0,
+         "trip_hi": 0.125, "trip_lo": -0.125, "vcmi": 0.4, "reset_out": 0.0, "temp_c": 27.0,
+         "mismatch": 0, "noise": 0, "static_gain": 0.0, "static_step": 0.0, "static_offset": 0.0}
+
+
+def write_values(path, values):
+    path.write_text("".join(f"{name} {value!r}\n" for name, value in values.items()))
 
 
 def run_stage(folder, bench, values):
     """(vin, code, residue) of each conversion that the testbench prints."""
-    params.write_file(folder / f"{bench.removesuffix('_tb')}.txt", values, {})
+    write_values(folder / f"{bench.removesuffix('_tb')}.txt", values)
     rows = []
     for line in icarus.run(bench, [CASES / f"{bench}.sv"], folder):
         words = line.split()
@@ -91,6 +99,48 @@ def test_missing_parameter_file_fails(tmp_path):
     assert "cannot open stage_ideal.txt" in (tmp_path / "stage_ideal_tb.log").read_text()
 
 
+def test_static_terms(tmp_path):
+    gain, step, offset = 0.004, -0.0015, 0.0007
+    rows = run_stage(tmp_path, "stage_ideal_tb",
+                     {**IDEAL, "static_gain": gain, "static_step": step, "static_offset": offset})
+
+    # codes -1, 0 and +1 each shift by their own step, so a swapped sign or a step taken per
+    # volt would miss by a millivolt or more
+    assert {code for _, code, _ in rows} == {-1, 0, 1}
+    for vin, code, residue in rows:
+        ideal = 2 * vin - code * VREF
+        assert residue == pytest.approx(ideal * (1 + gain) + step * code + offset, abs=2e-6), vin
+
+
+@pytest.mark.parametrize("name", ["a0", "static_step", "mismatch"])
+def test_missing_parameter_fails(tmp_path, name):
+    values = {key: value for key, value in IDEAL.items() if key != name}
+    with pytest.raises(MeasureError):
+        run_stage(tmp_path, "stage_ideal_tb", values)
+    assert f"no value for {name}" in (tmp_path / "stage_ideal_tb.log").read_text()
+
+
+def test_repeated_parameter_fails(tmp_path):
+    write_values(tmp_path / "stage_ideal.txt", IDEAL)
+    with open(tmp_path / "stage_ideal.txt", "a") as handle:
+        handle.write("a0 1000\n")
+    with pytest.raises(MeasureError):
+        icarus.run("stage_ideal_tb", [CASES / "stage_ideal_tb.sv"], tmp_path)
+    assert "a0 given twice" in (tmp_path / "stage_ideal_tb.log").read_text()
+
+
+def test_comment_lines_are_skipped(tmp_path):
+    write_values(tmp_path / "stage_ideal.txt", IDEAL)
+    text = (tmp_path / "stage_ideal.txt").read_text()
+    (tmp_path / "stage_ideal.txt").write_text("# written by a test\n\n" + text)
+    lines = icarus.run("stage_ideal_tb", [CASES / "stage_ideal_tb.sv"], tmp_path)
+    assert sum(1 for line in lines if len(line.split()) == 4) == 7
+
+
+def test_product_parameter_file_is_complete():
+    assert set(params.read_file(ROOT / "model" / "stage_tt.txt")) == set(params.NAMES)
+
+
 def test_unknown_parameter_fails(tmp_path):
     with pytest.raises(MeasureError):
         run_stage(tmp_path, "stage_ideal_tb", {**IDEAL, "gain": 3})
@@ -100,7 +150,10 @@ def test_unknown_parameter_fails(tmp_path):
 # A line that the reader cannot parse must stop the run. Otherwise every line after it is
 # dropped and the stage quietly runs on defaults.
 def test_unreadable_parameter_value_fails(tmp_path):
-    (tmp_path / "stage_ideal.txt").write_text("mismatch 0\nnoise 0\na0 fast\nslew_rise 1e3\n")
+    write_values(tmp_path / "stage_ideal.txt", IDEAL)
+    text = (tmp_path / "stage_ideal.txt").read_text().replace("a0 1000000000.0", "a0 fast")
+    assert "a0 fast" in text
+    (tmp_path / "stage_ideal.txt").write_text(text)
     with pytest.raises(MeasureError):
         icarus.run("stage_ideal_tb", [CASES / "stage_ideal_tb.sv"], tmp_path)
 

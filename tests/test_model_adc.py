@@ -76,20 +76,19 @@ def test_ideal_quantiser_reference(sine):
 
 
 def test_nominal_converter_is_near_ideal(tmp_path, sine):
-    # empty parameter files keep the model's nominal values
     record, cycles = sine
-    empty = tmp_path / "nominal.txt"
-    empty.write_text("")
-    codes = adc.convert(tmp_path, record, empty, empty)
+    nominal = CASES / "stage_nominal.txt"
+    codes = adc.convert(tmp_path, record, nominal, nominal)
     assert abs(sndr(codes, cycles) - sndr(ideal_codes(record), cycles)) < 1.0
 
 
 def test_one_cf_unit_short_fails_sndr(tmp_path, sine):
     record, cycles = sine
+    nominal = CASES / "stage_nominal.txt"
     fault = tmp_path / "fault.txt"
-    fault.write_text("cf_p_units 3\ncf_n_units 4\n")
-    nominal = tmp_path / "nominal.txt"
-    nominal.write_text("")
+    text = nominal.read_text()
+    assert "cf_p_units 4\n" in text
+    fault.write_text(text.replace("cf_p_units 4\n", "cf_p_units 3\n"))
     assert sndr(adc.convert(tmp_path, record, fault, nominal), cycles) < 47.0
 
 

@@ -65,15 +65,63 @@ def test_missing_netlist_fails(tmp_path):
 
 
 def test_parameter_file_round_trip(tmp_path):
-    values = {"a0": 2182.2717, "unity_hz": 288429915.0, "cf_p_units": 4, "cp_p": 9.87104749e-14,
-              "trip_lo": -0.121999999}
+    values = params.read_file(CASES / "adc_tt.txt")
     path = tmp_path / "stage.txt"
-    params.write_file(path, values, {"a0": "loop deck"})
+    params.write_file(path, values, {"a0": "loop deck"}, header="made by a test\n\nsecond line")
     assert params.read_file(path) == pytest.approx(values, rel=1e-9)
+    assert path.read_text().splitlines()[:3] == ["# made by a test", "#", "# second line"]
     trace = (tmp_path / "stage.txt.trace").read_text().splitlines()
-    assert trace[0] == "a0: loop deck"
-    assert trace[1] == "unity_hz: default"
+    assert trace[list(values).index("a0")] == "a0: loop deck"
+    assert "unity_hz: default" in trace
     assert len(trace) == len(values)
+
+
+def test_incomplete_parameter_set_is_not_written(tmp_path):
+    values = params.read_file(CASES / "adc_tt.txt")
+    del values["static_step"]
+    with pytest.raises(MeasureError, match="static_step"):
+        params.write_file(tmp_path / "stage.txt", values, {})
+    assert not (tmp_path / "stage.txt").exists()
+
+
+# error = 0.2 % of the ideal residue + 0.6 mV per code step - 0.45 mV, at points like the step deck's
+LINE = {"gain": 0.002, "step": 0.0006, "offset": -0.00045}
+POINTS = [(0.1, 0), (-0.1, 0), (-0.1, 1), (0.4, 1), (0.1, -1), (-0.4, -1)]
+
+
+def line_points(line, points=POINTS):
+    return [(ideal, code, line["gain"] * ideal + line["step"] * code + line["offset"]) for ideal, code in points]
+
+
+def test_static_line_known_answer():
+    found = params.static_line(line_points(LINE))
+    assert found["gain"] == pytest.approx(LINE["gain"], abs=1e-9)
+    assert found["step"] == pytest.approx(LINE["step"], abs=1e-9)
+    assert found["offset"] == pytest.approx(LINE["offset"], abs=1e-9)
+    assert found["rms"] < 1e-9
+
+
+def test_static_line_sign_of_the_step():
+    found = params.static_line(line_points({**LINE, "step": -LINE["step"]}))
+    assert found["step"] == pytest.approx(-0.0006, abs=1e-9)
+    assert found["gain"] == pytest.approx(0.002, abs=1e-9)
+
+
+def test_static_line_rms_of_a_bent_point():
+    points = line_points(LINE)
+    points[3] = (points[3][0], points[3][1], points[3][2] + 0.0006)
+    assert params.static_line(points)["rms"] > 1e-4
+
+
+@pytest.mark.parametrize("points", [
+    line_points(LINE)[:3],
+    [point for point in line_points(LINE) if point[1] != -1],
+    [(0.1, 0, 0.0), (0.12, 1, 0.0), (0.11, -1, 0.0), (0.1, 0, 0.0)],
+    [(0.1, 0, float("nan"))] + line_points(LINE)[1:],
+], ids=["too_few", "code_missing", "narrow", "not_a_number"])
+def test_static_line_bad_points_fail(points):
+    with pytest.raises(MeasureError):
+        params.static_line(points)
 
 
 @pytest.mark.parametrize("text", ["a0 2000\nunity_hz\n", "a0 2000 3000\n", "a0 fast\n"],

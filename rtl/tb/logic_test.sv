@@ -42,7 +42,7 @@ module logic_test;
       .tm_en, .tsel1, .tsel0, .fen, .fup, .fdn
   );
 
-  cromdac_stage stage (.*);
+  cromdac_stage #(.PARAMS("stage_tt.txt")) stage (.*);
 
   // phases
   int cycle = 0;
