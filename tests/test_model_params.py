@@ -258,3 +258,21 @@ def test_tail_that_crosses_late_is_fitted_before_the_crossing():
     part = params.tail_part(time, np.r_[np.full(200, 1e-4), np.full(600, -2e-6)], "up")
     assert len(part[0]) == 600
     assert np.all(part[1] < 0)
+
+
+def test_static_terms_subtract_the_model_line(tmp_path):
+    from tests.test_model import IDEAL
+
+    # settled points as the step deck gives them, with a known transistor line; an ideal model
+    # has no line of its own, so the terms must come out as that line, sign for sign
+    rows = []
+    for vin in decks.STATIC_INPUTS:
+        code = 1 if vin > 0.125 else (-1 if vin < -0.125 else 0)
+        ideal = 2 * vin - code * 0.5
+        error = LINE["gain"] * ideal + LINE["step"] * code + LINE["offset"]
+        rows.append((ideal, code, error, 0.6 + vin / 2, 0.6 - vin / 2, 0.85, 0.35))
+    terms = decks.static_terms(tmp_path / "static_model", IDEAL, rows)
+    assert terms["gain"] == pytest.approx(LINE["gain"], abs=2e-6)
+    assert terms["step"] == pytest.approx(LINE["step"], abs=2e-6)
+    assert terms["offset"] == pytest.approx(LINE["offset"], abs=2e-6)
+    assert terms["points"] == len(decks.STATIC_INPUTS)
