@@ -6,7 +6,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= $(PYTHON)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-LEAVES := bias ota cmfb mdac comp ladder logic tmux tbuf
+LEAVES := bias ota cmfb mdac comp ladder logic tmux tbuf boot
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(LEAVES)) build/xschem/core.spice
 CONFIGS := $(sort $(wildcard signoff/*.toml))
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))

@@ -13,7 +13,9 @@
 .subckt nextstage vdd vss vinp vinn vrefp vrefn vcm p1 p1e p2
 xbias vdd vss vss vcmi vbn vbnc vbp vbpc vcmb tbn tbp bias
 xmdac vdd vss vinp vinn vrefp vrefn vcmi sump sumn vcmc vcmc
-+ ph1 ph1n ph1e ph1en ph2 ph2n vss vdd vss vdd vss vdd vss vdd mdac
++ ph1 ph1n ph1e ph1en ph2 ph2n vss vdd vss vdd vss vdd vss vdd bsp bsn mdac
+xbootp vdd vss vinp ph1 ph1n bsp boot
+xbootn vdd vss vinn ph1 ph1n bsn boot
 vcmsense vcm vcmc 0
 vladder vrefp ladp 0
 xladder ladp vrefn th tl vss ladder

@@ -9,6 +9,7 @@
 .include build/xschem/ladder.spice
 .include build/xschem/comp.spice
 .include build/xschem/tmux.spice
+.include build/xschem/boot.spice
 
 * The phase sources start in the p2 state, so the operating point and the p2 .noise see p2.
 * A short transient from the same sources gives the levels of the bench-only DC paths.
@@ -58,7 +59,9 @@ rtm low tm_en 50 noisy=0
 * stage in p2 with its loads
 xbias vdd 0 tm_en vcmi vbn vbnc vbp vbpc vcmb tbn tbp bias
 xcore vdd 0 vinp vinn vrefp vrefn vcmi vcm vcmb vbn vbnc vbp vbpc sump sumn voutp voutn voutp voutn
-+ cmc cmc ph1 ph1n ph1e ph1en ph2 ph2n ap ap_n an an_n bp bp_n bn bn_n core
++ cmc cmc ph1 ph1n ph1e ph1en ph2 ph2n ap ap_n an an_n bp bp_n bn bn_n bsp bsn core
+xbootp vdd 0 vinp ph1 ph1n bsp boot
+xbootn vdd 0 vinn ph1 ph1n bsn boot
 xtmux vdd 0 voutp voutn vrefp vrefn vcm tm_en low low bufp bufn tmux
 xnext vdd 0 voutp voutn vrefp vrefn vcm ph2 p2e ph1 nextstage
 cw_voutp voutp 0 20f

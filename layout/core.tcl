@@ -336,21 +336,21 @@ box values 0 0 0 0
 set shared_nets {b2 cmc b1 vinn vinp bbn a2 bbp ban a1 bap bfn vcmb bfp voutn vcm voutp}
 set pswitch_top [channel pswitch 0 [concat {vdd vrefp ap_n an_n bp_n bn_n ph1n ph2n} $shared_nets]]
 set switch_bottom [expr {$pswitch_top + 9.0}]
-set switch_top [channel switch $switch_bottom [concat {vrefn ap an bp bn ph1 ph2 vss} $shared_nets]]
+set switch_top [channel switch $switch_bottom [concat {vrefn ap an bp bn bsp bsn ph1 ph2 vss} $shared_nets]]
 
 set nmos_switches {
-    {vinp ph1 bfp vss 5 0.13 4}
-    {vinp ph1 bap vss 5 0.13 2}
-    {vinp ph1 bbp vss 5 0.13 2}
+    {vinp bsp bfp vss 5 0.13 4}
+    {vinp bsp bap vss 5 0.13 2}
+    {vinp bsp bbp vss 5 0.13 2}
     {voutp ph2 bfp vss 5 0.13 12}
     {bap an vrefn vss 6 0.13 2}
     {bbp bn vrefn vss 6 0.13 2}
     {bbn bp vrefn vss 6 0.13 2}
     {ban ap vrefn vss 6 0.13 2}
     {voutn ph2 bfn vss 5 0.13 12}
-    {vinn ph1 bbn vss 5 0.13 2}
-    {vinn ph1 ban vss 5 0.13 2}
-    {vinn ph1 bfn vss 5 0.13 4}
+    {vinn bsn bbn vss 5 0.13 2}
+    {vinn bsn ban vss 5 0.13 2}
+    {vinn bsn bfn vss 5 0.13 4}
     {a1 ph2 vcm vss 0.5 0.13 1}
     {a2 ph2 vcm vss 0.5 0.13 1}
     {b1 ph2 vcmb vss 0.5 0.13 1}
@@ -696,7 +696,7 @@ foreach {residue ota channel} {voutn outn otap cmc cmi otan voutp outp otap} {
 # no device in the mdac either, so it is a lone stub.
 set ports {
     pswitch {vdd vrefp ap_n an_n bp_n bn_n ph1n ph2n}
-    switch {vinp vinn vcm vcmb vrefn ap an bp bn ph1 ph2 vss}
+    switch {vinp vinn vcm vcmb vrefn ap an bp bn bsp bsn ph1 ph2 vss}
     otap {sump sumn vbp vbpc}
     otan {vbn vbnc ph1e vcmi}
 }

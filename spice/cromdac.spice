@@ -8,7 +8,11 @@ xbias vdd vss tm_en vcmi vbn vbnc vbp vbpc vcmb tbn tbp bias
 
 * drawn core: amplifier, common-mode feedback, capacitor array and switches
 xcore vdd vss vinp vinn vrefp vrefn vcmi vcm vcmb vbn vbnc vbp vbpc sump sumn voutp voutn
-+ voutp voutn cmc cmc ph1 ph1n ph1e ph1en ph2 ph2n ap ap_n an an_n bp bp_n bn bn_n core
++ voutp voutn cmc cmc ph1 ph1n ph1e ph1en ph2 ph2n ap ap_n an an_n bp bp_n bn bn_n bsp bsn core
+
+* bootstrapped gates of the input switches, one driver a side
+xbootp vdd vss vinp ph1 ph1n bsp boot
+xbootn vdd vss vinn ph1 ph1n bsn boot
 
 * sub-ADC
 xladder vrefp vrefn th tl vss ladder
@@ -49,4 +53,6 @@ cw_bn bn vss 8f
 cw_bnn bn_n vss 8f
 cw_bufp bufp vss 10f
 cw_bufn bufn vss 10f
+cw_bsp bsp vss 15f
+cw_bsn bsn vss 15f
 .ends cromdac

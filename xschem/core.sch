@@ -41,6 +41,8 @@ C {ipin.sym} -400 160 0 0 {name=p32 lab=bp}
 C {ipin.sym} -400 180 0 0 {name=p33 lab=bp_n}
 C {ipin.sym} -400 200 0 0 {name=p34 lab=bn}
 C {ipin.sym} -400 220 0 0 {name=p35 lab=bn_n}
+C {ipin.sym} -400 240 0 0 {name=p36 lab=bsp}
+C {ipin.sym} -400 260 0 0 {name=p37 lab=bsn}
 C {ota.sym} 0 0 0 0 {name=xota embed=true}
 [
 v {xschem version=3.4.6 file_version=1.2}
@@ -178,8 +180,8 @@ G {}
 V {}
 S {}
 E {}
-B 4 -60 -20 60 500 {}
-T {@symname} -40 510 0 0 0.25 0.25 {}
+B 4 -60 -20 60 540 {}
+T {@symname} -40 550 0 0 0.25 0.25 {}
 T {@name} -40 -40 0 0 0.25 0.25 {}
 L 7 -80 0 -60 0 {}
 B 5 -82.5 -2.5 -77.5 2.5 {name=vdd dir=inout}
@@ -256,6 +258,12 @@ T {bn} -55 454 0 0 0.15 0.15 {}
 L 7 -80 480 -60 480 {}
 B 5 -82.5 477.5 -77.5 482.5 {name=bn_n dir=in}
 T {bn_n} -55 474 0 0 0.15 0.15 {}
+L 7 -80 500 -60 500 {}
+B 5 -82.5 497.5 -77.5 502.5 {name=bsp dir=in}
+T {bsp} -55 494 0 0 0.15 0.15 {}
+L 7 -80 520 -60 520 {}
+B 5 -82.5 517.5 -77.5 522.5 {name=bsn dir=in}
+T {bsn} -55 514 0 0 0.15 0.15 {}
 ]
 C {lab_pin.sym} 1320 0 0 0 {name=l25 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1320 20 0 0 {name=l26 sig_type=std_logic lab=vss}
@@ -282,3 +290,5 @@ C {lab_pin.sym} 1320 420 0 0 {name=l46 sig_type=std_logic lab=bp}
 C {lab_pin.sym} 1320 440 0 0 {name=l47 sig_type=std_logic lab=bp_n}
 C {lab_pin.sym} 1320 460 0 0 {name=l48 sig_type=std_logic lab=bn}
 C {lab_pin.sym} 1320 480 0 0 {name=l49 sig_type=std_logic lab=bn_n}
+C {lab_pin.sym} 1320 500 0 0 {name=l49b sig_type=std_logic lab=bsp}
+C {lab_pin.sym} 1320 520 0 0 {name=l49c sig_type=std_logic lab=bsn}

@@ -29,6 +29,8 @@ C {ipin.sym} -400 20 0 0 {name=p_bp lab=bp}
 C {ipin.sym} -400 40 0 0 {name=p_bp_n lab=bp_n}
 C {ipin.sym} -400 60 0 0 {name=p_bn lab=bn}
 C {ipin.sym} -400 80 0 0 {name=p_bn_n lab=bn_n}
+C {ipin.sym} -400 100 0 0 {name=p_bsp lab=bsp}
+C {ipin.sym} -400 120 0 0 {name=p_bsn lab=bsn}
 T {unit capacitor 6.4 x 6.4 um cap_cmim, 62.5 fF at 1.5 fF/um2 plus fringe} -400 -520 0 0 0.4 0.4 {}
 T {positive side} 0 -120 0 0 0.5 0.5 {}
 C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=Cfp0 model=cap_cmim w=6.4u l=6.4u m=1 spiceprefix=X}
@@ -57,10 +59,10 @@ C {lab_pin.sym} 1260 -30 0 0 {name=l55 lab=sump}
 C {lab_pin.sym} 1260 30 0 0 {name=l56 lab=bbp}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=Minfpn l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 270 0 0 {name=l58 lab=vinp}
-C {lab_pin.sym} -20 300 0 0 {name=l59 lab=ph1}
+C {lab_pin.sym} -20 300 0 0 {name=l59 lab=bsp}
 C {lab_pin.sym} 20 330 0 0 {name=l60 lab=bfp}
 C {lab_pin.sym} 20 300 0 0 {name=l61 lab=vss}
-T {ph1 input switch, 2.7 kohm at 0.6 V ss_cold: tau 0.7 ns on Cf} 90 250 0 0 0.25 0.25 {}
+T {input switch, gate bootstrapped about 0.8 vdd above the input: 55 to 65 ohm with the pmos at ss_cold} 90 250 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 500 0 0 {name=Minfpp l=0.13u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 530 0 0 {name=l64 lab=vinp}
 C {lab_pin.sym} -20 500 0 0 {name=l65 lab=ph1n}
@@ -68,7 +70,7 @@ C {lab_pin.sym} 20 470 0 0 {name=l66 lab=bfp}
 C {lab_pin.sym} 20 500 0 0 {name=l67 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 300 0 0 {name=Minapn l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 270 0 0 {name=l69 lab=vinp}
-C {lab_pin.sym} 680 300 0 0 {name=l70 lab=ph1}
+C {lab_pin.sym} 680 300 0 0 {name=l70 lab=bsp}
 C {lab_pin.sym} 720 330 0 0 {name=l71 lab=bap}
 C {lab_pin.sym} 720 300 0 0 {name=l72 lab=vss}
 T {half-size switch for a 125 fF half} 790 250 0 0 0.25 0.25 {}
@@ -79,7 +81,7 @@ C {lab_pin.sym} 720 470 0 0 {name=l77 lab=bap}
 C {lab_pin.sym} 720 500 0 0 {name=l78 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 300 0 0 {name=Minbpn l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1120 270 0 0 {name=l80 lab=vinp}
-C {lab_pin.sym} 1080 300 0 0 {name=l81 lab=ph1}
+C {lab_pin.sym} 1080 300 0 0 {name=l81 lab=bsp}
 C {lab_pin.sym} 1120 330 0 0 {name=l82 lab=bbp}
 C {lab_pin.sym} 1120 300 0 0 {name=l83 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 500 0 0 {name=Minbpp l=0.13u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -169,10 +171,10 @@ C {lab_pin.sym} 1260 1370 0 0 {name=l167 lab=sumn}
 C {lab_pin.sym} 1260 1430 0 0 {name=l168 lab=bbn}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1700 0 0 {name=Minfnn l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1670 0 0 {name=l170 lab=vinn}
-C {lab_pin.sym} -20 1700 0 0 {name=l171 lab=ph1}
+C {lab_pin.sym} -20 1700 0 0 {name=l171 lab=bsn}
 C {lab_pin.sym} 20 1730 0 0 {name=l172 lab=bfn}
 C {lab_pin.sym} 20 1700 0 0 {name=l173 lab=vss}
-T {ph1 input switch, 2.7 kohm at 0.6 V ss_cold: tau 0.7 ns on Cf} 90 1650 0 0 0.25 0.25 {}
+T {input switch, gate bootstrapped about 0.8 vdd above the input: 55 to 65 ohm with the pmos at ss_cold} 90 1650 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1900 0 0 {name=Minfnp l=0.13u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1930 0 0 {name=l176 lab=vinn}
 C {lab_pin.sym} -20 1900 0 0 {name=l177 lab=ph1n}
@@ -180,7 +182,7 @@ C {lab_pin.sym} 20 1870 0 0 {name=l178 lab=bfn}
 C {lab_pin.sym} 20 1900 0 0 {name=l179 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 1700 0 0 {name=Minann l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 1670 0 0 {name=l181 lab=vinn}
-C {lab_pin.sym} 680 1700 0 0 {name=l182 lab=ph1}
+C {lab_pin.sym} 680 1700 0 0 {name=l182 lab=bsn}
 C {lab_pin.sym} 720 1730 0 0 {name=l183 lab=ban}
 C {lab_pin.sym} 720 1700 0 0 {name=l184 lab=vss}
 T {half-size switch for a 125 fF half} 790 1650 0 0 0.25 0.25 {}
@@ -191,7 +193,7 @@ C {lab_pin.sym} 720 1870 0 0 {name=l189 lab=ban}
 C {lab_pin.sym} 720 1900 0 0 {name=l190 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 1700 0 0 {name=Minbnn l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1120 1670 0 0 {name=l192 lab=vinn}
-C {lab_pin.sym} 1080 1700 0 0 {name=l193 lab=ph1}
+C {lab_pin.sym} 1080 1700 0 0 {name=l193 lab=bsn}
 C {lab_pin.sym} 1120 1730 0 0 {name=l194 lab=bbn}
 C {lab_pin.sym} 1120 1700 0 0 {name=l195 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 1900 0 0 {name=Minbnp l=0.13u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
