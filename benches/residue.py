@@ -48,7 +48,8 @@ def level(value, supply):
     return share >= UNDECIDED[1]
 
 
-def conversions(table, cycles):
+def conversions(table, cycles, delay_ns=0.0, inputs=("v(vinp)", "v(vinn)")):
+    """Judged conversions, with Vin read from inputs at delay_ns after p1e falls."""
     supply = float(np.max(column(table, "v(vsup)")))
     if supply <= 0:
         raise MeasureError("supply column is not positive")
@@ -56,7 +57,8 @@ def conversions(table, cycles):
     for cycle, times in zip(cycles, sequence.instants(cycles)):
         if not cycle.role:
             continue
-        vin = at(table, "v(vinp)", times.sample) - at(table, "v(vinn)", times.sample)
+        sample = times.sample + delay_ns
+        vin = at(table, inputs[0], sample) - at(table, inputs[1], sample)
         vref = at(table, "v(vrefp)", times.judge) - at(table, "v(vrefn)", times.judge)
         high = level(at(table, "v(dh)", times.judge), supply)
         low = level(at(table, "v(dl)", times.judge), supply)
@@ -72,8 +74,8 @@ def conversions(table, cycles):
         else:
             codes = [1 if high else (-1 if not low else 0)]
         error = max(abs(residue - (2 * vin - code * vref)) for code in codes)
-        out.append({"role": cycle.role, "vin": vin, "vref": vref, "code": codes[0],
-                    "residue": residue, "error": error, "bad": bad})
+        out.append({"role": cycle.role, "vin": vin, "vref": vref, "code": codes[0], "codes": codes,
+                    "sample_ns": times.sample, "residue": residue, "error": error, "bad": bad})
     return out
 
 
