@@ -79,31 +79,26 @@ USAGE = """usage: nyquist.py                    figures of $SIGNOFF_DIR/nyquist.
 
 def run_figures(folder):
     """Figures that a run's post script printed, or the reason why there are none."""
-    logs = [os.path.join(folder, name) for name in ("post.log", "run.log")]
+    if not os.path.isdir(folder):
+        return None, "no run folder"
+    try:
+        with open(os.path.join(folder, "post.log")) as handle:
+            lines = [line.strip() for line in handle if line.strip()]
+    except OSError:
+        return None, "no post.log, the simulation gave no table (see run.log)"
     figures = {}
-    for path in logs:
-        try:
-            with open(path) as handle:
-                for line in handle:
-                    name, equals, value = line.strip().partition(" = ")
-                    if equals and name in ("res_err_mv", "bad_codes", "delay_ps"):
-                        figures[name] = float(value)
-        except (OSError, ValueError):
-            continue
-    if len(figures) == 3:
-        return figures, ""
-    reason = "no run folder" if not os.path.isdir(folder) else "no figures"
-    for path in logs:
-        try:
-            with open(path) as handle:
-                lines = [line.strip() for line in handle if line.strip()]
-        except OSError:
-            continue
-        failures = [line for line in lines if line.startswith("nyquist:") or "rror" in line]
-        if failures:
-            reason = failures[-1]
-            break
-    return None, reason
+    for line in lines:
+        if line.startswith("nyquist:"):
+            return None, line
+        name, equals, value = line.partition(" = ")
+        if equals and name in ("res_err_mv", "bad_codes", "delay_ps"):
+            try:
+                figures[name] = float(value)
+            except ValueError:
+                return None, f"unreadable figure: {line}"
+    if len(figures) != 3:
+        return None, "figures missing from post.log"
+    return figures, ""
 
 
 def report(runs, command):
