@@ -131,13 +131,12 @@ def report(runs, command):
         "ss_cold and ff_cold. ``make nyquist`` runs the four locked corners and the crossings of",
         "``crossings/cromdac.toml`` (the crossings' ss_cold is the locked one). Every figure below",
         "comes from transistors, with ota, cmfb and mdac from the drawn core's C-only extraction and",
-        "the other leaves from their schematics.",
+        "the other leaves from their schematics. ``python3 benches/nyquist.py plot TABLE PNG`` draws",
+        "one run's input, outputs, copy residue and output common mode from its ``nyquist.dat``.",
         "",
-        f"{sum(met)} of {len(runs)} runs meet both rows.",
-        "",
-        "The record was made by::",
-        "",
-        f"   {command}",
+        f"{sum(met)} of {len(runs)} runs meet both rows. A run that gave no figure is listed with",
+        "the reason, and the causes of the misses are in doc/failures/. The record below was made by",
+        f"``{command}``, whose commands are in the Makefile.",
         "",
         ".. list-table::",
         "   :header-rows: 1",
@@ -163,13 +162,11 @@ def report_main(argv):
         print(USAGE, file=sys.stderr)
         return 2
     runs = []
-    commands = []
     for spec in argv[1:]:
         out, equals, corners = spec.partition("=")
         if not equals or not corners:
             print(f"nyquist: {spec}: expected OUT=CORNER,CORNER", file=sys.stderr)
             return 2
-        commands.append(f"signoff sim CONFIG nyquist --corner {corners} -j 2 --out {out}")
         for corner in corners.split(","):
             figures, reason = run_figures(os.path.join(out, "spec", "nyquist", corner))
             runs.append((corner, figures, reason))

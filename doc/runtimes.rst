@@ -26,6 +26,11 @@ which the Cf-short fault's five adc runs on the rebuilt core are the longest.
      - 5
      - 3.3 min (371 ns, 12 conversions)
      - 3 min, missed
+   * - nyquist
+     - 3 (tt, ss_cold, ff_cold), not yet in a CI run
+     - 5.2 min (600 ns, 24 conversions), 310 s of CPU time in one ``signoff sim`` at tt with one
+       other run beside it
+     - 3 min, missed
    * - agree
      - 5
      - 5.1 min (the settle deck, the loop, step and unit decks, and the model in Icarus)

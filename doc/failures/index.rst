@@ -43,6 +43,8 @@ controller's flow.
      - Model parameter decks failing at ss_cold, ff_cold and under the Cf fault
    * - ``nulling_length_ff_hot_high.rst``
      - Phase margin short at ff, wcs, 1.26 V, 105 C on the extracted core
+   * - ``nyquist_input_switch.rst``
+     - Input switches too slow at mid-rail for a moving input when slow and cold
    * - ``ota_folding_current.rst``
      - OTA gain-bandwidth lost at the folding node
    * - ``ota_hot_low_supply_gain.rst``

@@ -114,6 +114,7 @@ the pending list, signoff/pending, which CI prints.
 | `make test` | the test command: netlists the leaves, draws the core, runs the tests and `signoff run` on every configuration in signoff/ |
 | `make layout`, `make layout-png` | draws the core into build/layout/core.gds, and renders doc/layout.png from it |
 | `make crossings` | each block's shortest bench at the crossing corners of crossings/cromdac.toml (outside CI, results in doc/crossings.rst) |
+| `make nyquist` | the nyquist bench (a -1 dBFS sine at 17.5 MHz) at the four locked corners and the crossings, two ngspice runs at a time (outside CI, results in doc/nyquist.rst) |
 | `make testgain-mismatch` | testgain over 30 fixed-seed mismatch samples at tt (outside CI, results in doc/testgain_mismatch.rst) |
 | `make linearity` | DNL and INL of the modelled converter from a long sine histogram, with stage 1 from the tt decks (outside CI, doc/linearity.rst) |
 | `make prelayout` | the core's benches on its schematics with estimated wire loads, for the datasheet's layout-cost table (outside CI) |
