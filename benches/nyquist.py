@@ -73,7 +73,7 @@ def nyquist_figures(table):
 
 LIMIT_MV = 3.9
 USAGE = """usage: nyquist.py                    figures of $SIGNOFF_DIR/nyquist.dat
-       nyquist.py report DOC OUT=CORNER,CORNER ...
+       nyquist.py report DOC SOURCE OUT=CORNER,CORNER ...
        nyquist.py plot TABLE PNG"""
 
 
@@ -101,7 +101,7 @@ def run_figures(folder):
     return figures, ""
 
 
-def report(runs, command):
+def report(runs, source):
     """doc/nyquist.rst from [(corner, figures or None, reason)], and whether every run met the rows."""
     met = [figures is not None and figures["res_err_mv"] <= LIMIT_MV and figures["bad_codes"] == 0
            for _, figures, _ in runs]
@@ -121,22 +121,23 @@ def report(runs, command):
         "against 2 Vin - D Vref. Vin is read at the sine's source, ahead of the 50 ohm, at p1e",
         "falling plus one delay that a least-squares fit over the run chooses. A pure delay of the",
         "sampling network is then no error, while a gain error stays visible because for a sine it",
-        "lies in quadrature with a delay. The fit searches +/-5 ns and the run fails when the best",
-        f"delay lies outside {DELAY_RANGE_PS[0]:.0f} to {DELAY_RANGE_PS[1]:.0f} ps, so that a broken",
-        "stage cannot hide behind a large delay. D comes from dh and dl, Vref from the reference",
-        "pins during p2, and ``nyquist.bad_codes`` counts decisions outside the trip windows for Vin",
-        "at the fitted instant.",
+        "lies in quadrature with a delay. The fit searches +/-5 ns, and the run fails when the best",
+        f"delay lies outside {DELAY_RANGE_PS[0]:.0f} to {DELAY_RANGE_PS[1]:.0f} ps, so that a broken stage cannot hide",
+        "behind a large delay. D comes from dh and dl, Vref from the reference pins during p2, and",
+        "``nyquist.bad_codes`` counts decisions outside the trip windows for Vin at the fitted",
+        "instant.",
         "",
         "CI holds ``nyquist.res_err_mv`` to at most 3.9 mV and ``nyquist.bad_codes`` to zero at tt,",
         "ss_cold and ff_cold. ``make nyquist`` runs the four locked corners and the crossings of",
-        "``crossings/cromdac.toml`` (the crossings' ss_cold is the locked one). Every figure below",
+        "``crossings/cromdac.toml``, which ``crossings/README.md`` lists (its ss_cold is the locked",
+        "one and runs once). Every figure below",
         "comes from transistors, with ota, cmfb and mdac from the drawn core's C-only extraction and",
         "the other leaves from their schematics. ``python3 benches/nyquist.py plot TABLE PNG`` draws",
         "one run's input, outputs, copy residue and output common mode from its ``nyquist.dat``.",
         "",
-        f"{sum(met)} of {len(runs)} runs meet both rows. A run that gave no figure is listed with",
-        "the reason, and the causes of the misses are in doc/failures/. The record below was made by",
-        f"``{command}``, whose commands are in the Makefile.",
+        f"{sum(met)} of {len(runs)} runs meet both rows. A run that gave no figure is listed with the",
+        "reason, and the causes of the misses are in doc/failures/. The runs below were made by",
+        f"``make nyquist`` on {source}, whose commands are in the Makefile.",
         "",
         ".. list-table::",
         "   :header-rows: 1",
@@ -158,11 +159,11 @@ def report(runs, command):
 
 
 def report_main(argv):
-    if len(argv) < 2:
+    if len(argv) < 3:
         print(USAGE, file=sys.stderr)
         return 2
     runs = []
-    for spec in argv[1:]:
+    for spec in argv[2:]:
         out, equals, corners = spec.partition("=")
         if not equals or not corners:
             print(f"nyquist: {spec}: expected OUT=CORNER,CORNER", file=sys.stderr)
@@ -170,7 +171,7 @@ def report_main(argv):
         for corner in corners.split(","):
             figures, reason = run_figures(os.path.join(out, "spec", "nyquist", corner))
             runs.append((corner, figures, reason))
-    text, passed = report(runs, "make nyquist")
+    text, passed = report(runs, argv[1])
     with open(argv[0], "w") as handle:
         handle.write(text)
     for corner, figures, reason in runs:

@@ -168,17 +168,17 @@ def test_report_lists_every_run_and_fails_on_a_miss(tmp_path):
     make_run(out, "tt", "res_err_mv = 1.5\nbad_codes = 0\ndelay_ps = 42\n")
     make_run(out, "ss_cold", "res_err_mv = 4.2\nbad_codes = 0\ndelay_ps = 60\n")
     doc = tmp_path / "nyquist.rst"
-    assert nyquist.main(["report", str(doc), f"{out}=tt,ss_cold"]) == 1
+    assert nyquist.main(["report", str(doc), "commit 0123abc", f"{out}=tt,ss_cold"]) == 1
     text = doc.read_text()
     assert "1 of 2 runs meet both rows" in text
-    assert "4.20" in text and "1.50" in text
+    assert "4.20" in text and "1.50" in text and "commit 0123abc" in text
 
 
 def test_report_passes_when_every_run_meets_the_rows(tmp_path):
     out = tmp_path / "locked"
     make_run(out, "tt", "res_err_mv = 1.5\nbad_codes = 0\ndelay_ps = 42\n")
     make_run(out, "ff_cold", "res_err_mv = 2.5\nbad_codes = 0\ndelay_ps = 30\n")
-    assert nyquist.main(["report", str(tmp_path / "nyquist.rst"), f"{out}=tt,ff_cold"]) == 0
+    assert nyquist.main(["report", str(tmp_path / "nyquist.rst"), "commit 0123abc", f"{out}=tt,ff_cold"]) == 0
 
 
 @pytest.mark.parametrize("text", ["res_err_mv = 1.5\nbad_codes = 1\ndelay_ps = 42\n",
@@ -188,7 +188,7 @@ def test_report_fails_on_bad_codes_or_no_figures(tmp_path, text):
     out = tmp_path / "crossings"
     make_run(out, "ff_hot_low", text)
     doc = tmp_path / "nyquist.rst"
-    assert nyquist.main(["report", str(doc), f"{out}=ff_hot_low"]) == 1
+    assert nyquist.main(["report", str(doc), "commit 0123abc", f"{out}=ff_hot_low"]) == 1
     assert "0 of 1 runs" in doc.read_text()
 
 
@@ -196,5 +196,10 @@ def test_report_missing_run_fails(tmp_path):
     out = tmp_path / "locked"
     make_run(out, "tt", "res_err_mv = 1.5\nbad_codes = 0\ndelay_ps = 42\n")
     doc = tmp_path / "nyquist.rst"
-    assert nyquist.main(["report", str(doc), f"{out}=tt,ss_hot"]) == 1
+    assert nyquist.main(["report", str(doc), "commit 0123abc", f"{out}=tt,ss_hot"]) == 1
     assert "no run folder" in doc.read_text()
+
+
+def test_report_usage(tmp_path):
+    assert nyquist.main(["report", str(tmp_path / "nyquist.rst"), "commit 0123abc"]) == 2
+    assert nyquist.main(["report", str(tmp_path / "nyquist.rst"), "commit 0123abc", "build/nyquist/locked"]) == 2
