@@ -4,12 +4,16 @@ Input switches too slow at mid-rail when slow and cold
 The nyquist bench drives a -1 dBFS sine at 17.5 MHz and judges each residue against the input at
 one fitted sampling instant (doc/nyquist.rst). At ss_cold the stage misses the nyquist_function
 row with 47.3 mV of residue error against 3.9 mV, and the fitted delay is -532 ps, against
--172 ps at tt and -120 ps at ff_cold (``signoff sim signoff/cromdac.toml nyquist --corner
-ss_cold``, this branch, extracted core). The two largest errors, -46.3 and +47.3 mV, fall on the
-two samples nearest zero (+/-44 mV of input), where the sine moves fastest (49 mV/ns) and both
-input sides sit near 0.6 V. The errors follow the slope of the sine and change sign with it. No
+-172 ps at tt and -120 ps at ff_cold. The two largest errors, -46.3 and +47.3 mV, fall on the two
+samples nearest zero (+/-44 mV of input), where the sine moves fastest (49 mV/ns) and both input
+sides sit near 0.6 V. The errors follow the slope of the sine and change sign with it. No
 decision falls outside the trip windows. With a static input the same stage meets the function
 row at that corner.
+
+The record of ``make nyquist`` (commit 9063ad1, extracted core) shows the same pattern wherever
+the transistors are slow and the supply is low: 44.2 mV at ss_bcs_cold_low, 6.8 mV at ss_hot,
+6.1 mV at ss_bcs_hot_low and 4.3 mV at ss_bcs_cold_high (1.26 V, -40 C). Every fast corner and
+ss_bcs_hot_high meet the row.
 
 Cause
 -----
@@ -25,26 +29,32 @@ wiring) gives these on-resistances:
    * - Input side
      - tt, 1.2 V, 27 C
      - ss, 1.14 V, -40 C
+     - ss, 1.14 V, 105 C
      - ff, 1.26 V, -40 C
    * - 0.35 V
      - 68 ohm
      - 113 ohm
+     - 105 ohm
      - 49 ohm
    * - 0.50 V
      - 142 ohm
      - 465 ohm
+     - 263 ohm
      - 86 ohm
    * - 0.60 V
      - 259 ohm
      - 2275 ohm
+     - 528 ohm
      - 134 ohm
    * - 0.70 V
      - 337 ohm
      - 750 ohm
+     - 485 ohm
      - 189 ohm
    * - 0.85 V
      - 206 ohm
      - 258 ohm
+     - 255 ohm
      - 158 ohm
 
 Into 250 fF, the mid-rail value at ss_cold is a time constant of 0.57 ns, while near the peaks
