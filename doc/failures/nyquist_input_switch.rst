@@ -85,6 +85,14 @@ which share the input as their source. In the same scratch deck a 20 um NMOS wit
 1.14 V above its source gives 35 to 41 ohm from 0.35 to 0.85 V at ss_cold. That moves the lag
 by about 1.5 ps over the swing, which is about 0.15 mV of residue error at the zero crossings.
 
+To check the cause on the whole stage we reran the nyquist decks of the record at tt and ss_cold
+with one scratch change to the extracted core's netlist: every NMOS finger of the input switches
+had its gate driven by a behavioural source at the input plus the supply while ph1 is high, and
+every PMOS finger was held off. This is an ideal bootstrap, a diagnosis and no circuit. The
+residue error fell from 47.3 to 1.58 mV at ss_cold (fitted delay -135 ps) and from 2.68 to
+2.10 mV at tt (-87 ps). What remains is the static error. A fit of offset, gain and a step per
+code leaves under 0.1 mV at both corners, so the whole dynamic part came from the input switches.
+
 Wider transmission gates are no way out. Bringing the mid-rail lag within 20 ps of the lag at
 the sides would take about 28 times the present width, and the junction capacitance and charge
 injection of such switches would be comparable with the 250 fF plates. The specification lists a
