@@ -2,6 +2,7 @@
 """Residue of the nyquist bench against the input at one fitted sampling instant."""
 import os
 import sys
+import textwrap
 
 import numpy as np
 
@@ -16,17 +17,17 @@ from benches.table import MeasureError, column
 INPUTS = ("v(vinp_src)", "v(vinn_src)")
 
 # The sampled value lags the source by the input network's RC (50 ohm and the switches into
-# 500 fF a side), offset by the phase buffers' delay. A lag beyond 1 ns would no longer settle a
-# full-scale step within p1 to 1e-5, so it is taken as a broken stage, and so is a lead beyond
-# 500 ps. The fit searches a much wider span so that such a stage shows up outside the range
-# instead of at its edge.
+# 500 fF a side) less the phase buffers' delay, 0.1 to 0.6 ns over the corners. A lag beyond 1 ns
+# or a lead beyond 500 ps is taken as a broken stage, such as a residue that follows another
+# edge or another conversion. The fit searches a much wider span so that such a stage shows up
+# outside the range instead of at its edge.
 DELAY_RANGE_PS = (-1000.0, 500.0)
 SEARCH_PS = 5000.0
 MIN_DECIDED = 12
 
 
 def squared_errors(table, fitted, delays_ps):
-    """Sum over the fitted conversions of (residue - 2 Vin - D Vref)^2, for each delay."""
+    """Sum over the fitted conversions of (residue - (2 Vin - D Vref))^2, for each delay."""
     time = column(table, "time")
     vin = column(table, INPUTS[0]) - column(table, INPUTS[1])
     samples = np.array([r["sample_ns"] for r in fitted])[:, None] + 1e-3 * delays_ps[None, :]
@@ -105,40 +106,39 @@ def report(runs, source):
     """doc/nyquist.rst from [(corner, figures or None, reason)], and whether every run met the rows."""
     met = [figures is not None and figures["res_err_mv"] <= LIMIT_MV and figures["bad_codes"] == 0
            for _, figures, _ in runs]
-    lines = [
-        "Sine input near Nyquist",
-        "=======================",
-        "",
-        "The stage bench changes its input between conversions, so the input stands still while it",
-        "is sampled. The nyquist bench drives a -1 dBFS differential sine (0.4456 V peak, 0.6 V",
-        "common mode) at 17.5 MHz through the same 50 ohm sources, with the stage bench's phases,",
-        "references, warm-up and next-stage copy (``benches/stage_fixture.spice``). The sine makes",
-        "7 cycles in the 16 judged conversions, so the samples fall at 16 distinct phases, a quarter",
-        "step off the zero crossings, and every code is visited. The input moves by up to 49 mV/ns",
-        "at the sampling edge.",
-        "",
-        "Each residue, the differential voltage on the copy's capacitors when p2e falls, is judged",
-        "against 2 Vin - D Vref. Vin is read at the sine's source, ahead of the 50 ohm, at p1e",
-        "falling plus one delay that a least-squares fit over the run chooses. A pure delay of the",
-        "sampling network is then no error, while a gain error stays visible because for a sine it",
-        "lies in quadrature with a delay. The fit searches +/-5 ns, and the run fails when the best",
-        f"delay lies outside {DELAY_RANGE_PS[0]:.0f} to {DELAY_RANGE_PS[1]:.0f} ps, so that a broken stage cannot hide",
-        "behind a large delay. D comes from dh and dl, Vref from the reference pins during p2, and",
-        "``nyquist.bad_codes`` counts decisions outside the trip windows for Vin at the fitted",
-        "instant.",
-        "",
-        "CI holds ``nyquist.res_err_mv`` to at most 3.9 mV and ``nyquist.bad_codes`` to zero at tt,",
-        "ss_cold and ff_cold. ``make nyquist`` runs the four locked corners and the crossings of",
-        "``crossings/cromdac.toml``, which ``crossings/README.md`` lists (its ss_cold is the locked",
-        "one and runs once). Every figure below",
-        "comes from transistors, with ota, cmfb and mdac from the drawn core's C-only extraction and",
-        "the other leaves from their schematics. ``python3 benches/nyquist.py plot TABLE PNG`` draws",
-        "one run's input, outputs, copy residue and output common mode from its ``nyquist.dat``.",
-        "",
-        f"{sum(met)} of {len(runs)} runs meet both rows. A run that gave no figure is listed with the",
-        "reason, and the causes of the misses are in doc/failures/. The runs below were made by",
+    paragraphs = [
+        "The stage bench changes its input between conversions, so the input stands still while it is "
+        "sampled. The nyquist bench drives a -1 dBFS differential sine (0.4456 V peak, 0.6 V common mode) "
+        "at 17.5 MHz through the same 50 ohm sources, with the stage bench's phases, references, warm-up "
+        "and next-stage copy (``benches/stage_fixture.spice``). The sine makes 7 cycles in the 16 judged "
+        "conversions, so the samples fall at 16 distinct phases, a quarter step off the zero crossings, "
+        "and every code is visited. The input moves by up to 49 mV/ns at the sampling edge.",
+
+        "Each residue, the differential voltage on the copy's capacitors when p2e falls, is judged "
+        "against 2 Vin - D Vref. Vin is read at the sine's source, ahead of the 50 ohm, at p1e falling "
+        "plus one delay that a least-squares fit over the run chooses. A pure delay of the sampling "
+        "network is then no error, while a gain error stays visible because for a sine it lies in "
+        "quadrature with a delay. The fit searches +/-5 ns, and the run fails when the best delay lies "
+        f"outside {DELAY_RANGE_PS[0]:.0f} to {DELAY_RANGE_PS[1]:.0f} ps, so that a broken stage cannot "
+        "hide behind a large delay. D comes from dh and dl, Vref from the reference pins during p2, and "
+        "``nyquist.bad_codes`` counts decisions outside the trip windows for Vin at the fitted instant.",
+
+        "CI holds ``nyquist.res_err_mv`` to at most 3.9 mV and ``nyquist.bad_codes`` to zero at tt, "
+        "ss_cold and ff_cold. ``make nyquist`` runs the four locked corners and the crossings of "
+        "``crossings/cromdac.toml``, which ``crossings/README.md`` lists (its ss_cold is the locked one "
+        "and runs once). Every figure below comes from transistors, with ota, cmfb and mdac from the "
+        "drawn core's C-only extraction and the other leaves from their schematics. The plot mode of "
+        "``benches/nyquist.py`` draws one run's input, outputs, copy residue and output common mode "
+        "from its ``nyquist.dat``.",
+
+        f"{sum(met)} of {len(runs)} runs meet both rows. A run that gave no figure is listed with the "
+        "reason, and the causes of the misses are in doc/failures/. The runs below were made by "
         f"``make nyquist`` on {source}, whose commands are in the Makefile.",
-        "",
+    ]
+    lines = ["Sine input near Nyquist", "=======================", ""]
+    for paragraph in paragraphs:
+        lines += textwrap.wrap(paragraph, 96, break_on_hyphens=False) + [""]
+    lines += [
         ".. list-table::",
         "   :header-rows: 1",
         "",

@@ -169,7 +169,7 @@ def test_report_lists_every_run_and_fails_on_a_miss(tmp_path):
     make_run(out, "ss_cold", "res_err_mv = 4.2\nbad_codes = 0\ndelay_ps = 60\n")
     doc = tmp_path / "nyquist.rst"
     assert nyquist.main(["report", str(doc), "commit 0123abc", f"{out}=tt,ss_cold"]) == 1
-    text = doc.read_text()
+    text = " ".join(doc.read_text().split())
     assert "1 of 2 runs meet both rows" in text
     assert "4.20" in text and "1.50" in text and "commit 0123abc" in text
 
