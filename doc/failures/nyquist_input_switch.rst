@@ -8,7 +8,7 @@ row with 47.3 mV of residue error against 3.9 mV, and the fitted delay is -532 p
 samples nearest zero (+/-44 mV of input), where the sine moves fastest (49 mV/ns) and both input
 sides sit near 0.6 V. The errors follow the slope of the sine and change sign with it. No
 decision falls outside the trip windows. With a static input the same stage gives 1.39 mV at
-ss_cold (``signoff sim signoff/cromdac.toml stage --corner ss_cold``, same commit as the record).
+ss_cold (``signoff sim signoff/cromdac.toml stage --corner ss_cold``, this branch, extracted core).
 
 The record of ``make nyquist`` (commit 9063ad1, extracted core) shows the same pattern wherever
 the transistors are slow and the supply is low: 44.2 mV at ss_bcs_cold_low, 6.8 mV at ss_hot,
