@@ -85,7 +85,12 @@ rsample_on high sample_on 50 noisy=0
 rsample_off low sample_off 50 noisy=0
 xsample vdd 0 sample_inp sample_inn vrefp vrefn vcmi sample_sump sample_sumn vcm vcm
 + sample_on sample_off sample_on sample_off sample_off sample_on
-+ sample_off sample_on sample_off sample_on sample_off sample_on sample_off sample_on mdac
++ sample_off sample_on sample_off sample_on sample_off sample_on sample_off sample_on
++ sample_boot sample_boot mdac
+* The boot cells hold the input switches' gates about 0.82 vdd above the input in p1 (boot.sch at
+* tt, ss_cold, ff_cold and ss_hot); .noise has no charge on a boot capacitor, so a source stands in.
+vsample_boot sample_boot_src 0 {0.6 + 0.82*vdd}
+rsample_boot sample_boot_src sample_boot 50 noisy=0
 cw_sample_sump sample_sump 0 8f
 cw_sample_sumn sample_sumn 0 8f
 

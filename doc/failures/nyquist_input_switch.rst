@@ -78,23 +78,41 @@ static errors that the stage bench shows too) leaves 1.2 mV that follows the slo
 Fix
 ---
 
-Not made here, since the switches lie inside the drawn core. A bootstrapped NMOS input switch
-holds the gate at the source plus the supply, so its resistance no longer depends on the signal.
-One bootstrap circuit a side can drive the gates of that side's three bottom-plate switches,
-which share the input as their source. In the same scratch deck a 20 um NMOS with its gate
-1.14 V above its source gives 35 to 41 ohm from 0.35 to 0.85 V at ss_cold. That moves the lag
-by about 1.5 ps over the swing, which is about 0.15 mV of residue error at the zero crossings.
+Each side now has a bootstrap driver, the boot leaf (``xschem/boot.sch``), which drives the gates
+of that side's three nmos input switches through the core ports bsp and bsn. While ph1 is low its
+486 fF capacitor charges to vdd; while ph1 is high the capacitor sits between the input and the
+switch gates, so the gates ride about 0.82 vdd above the input. Mon's gate follows the bottom of
+the capacitor, and the gate pull-down has a cascode, so no device sees more than vdd across its
+oxide. The pmos halves of the transmission gates stay on ph1n.
 
-To check the cause on the whole stage we reran the nyquist decks of the record at tt and ss_cold
-with one scratch change to the extracted core's netlist: every NMOS finger of the input switches
-had its gate driven by a behavioural source at the input plus the supply while ph1 is high, and
-every PMOS finger was held off. This is an ideal bootstrap, a diagnosis and no circuit. The
-residue error fell from 47.3 to 1.58 mV at ss_cold (fitted delay -135 ps) and from 2.68 to
-2.10 mV at tt (-87 ps). What remains is the static error. A fit of offset, gain and a step per
-code leaves under 0.1 mV at both corners, so the whole dynamic part came from the input switches.
+A scratch deck of the driver with the three switches and their capacitors gave these on-resistances
+of the 20 um switch with its pmos, from 0.35 to 0.85 V of input:
 
-Wider transmission gates are no way out. Bringing the mid-rail lag within 20 ps of the lag at
-the sides would take about 28 times the present width, and the junction capacitance and charge
-injection of such switches would be comparable with the 250 fF plates. The specification lists a
-bootstrapped input switch as later work. It changes mdac.sch and layout/core.tcl together, and
-the settle, loop, noise, stage and nyquist benches must be rerun.
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Gate above the input
+     - On-resistance
+   * - tt, 1.2 V, 27 C
+     - 0.96 to 1.00 V
+     - 46 to 49 ohm
+   * - ss, 1.14 V, -40 C
+     - 0.92 to 0.96 V
+     - 56 to 65 ohm
+   * - ss, 1.14 V, 105 C
+     - 0.92 to 0.96 V
+     - 62 to 67 ohm
+   * - ff, 1.26 V, -40 C
+     - 1.01 to 1.05 V
+     - 36 to 39 ohm
+
+The first driver kept Mon's gate on the top plate through a pmos gated by the switch gate. When ph1
+fell, that node floated below ground, Mon stayed on, and the gate pull-down drained the capacitor,
+so the gates reached only 0.6 V above the input at tt and the switches were worse than before. A
+pmos from vdd on ph1 now holds Mon's gate at vdd while ph1 is low.
+
+The nyquist bench with the driver (``signoff sim signoff/cromdac.toml nyquist``, extracted core)
+gave 1.93 mV at tt, 1.50 mV at ss_cold and 2.20 mV at ff_cold, with fitted delays of -97, -152 and
+-83 ps, and no bad code. The stage bench at ss_cold gave 1.55 mV, the core stays DRC clean and LVS
+matched, and its phase margin row holds (``signoff run signoff/core.toml``).
