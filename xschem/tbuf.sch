@@ -127,13 +127,13 @@ C {lab_pin.sym} 770 -30 0 1 {name=lM4_20_-30 sig_type=std_logic lab=tp}
 C {lab_pin.sym} 730 0 0 0 {name=lM4_-20_0 sig_type=std_logic lab=in}
 C {lab_pin.sym} 770 30 0 1 {name=lM4_20_30 sig_type=std_logic lab=b2}
 C {lab_pin.sym} 770 0 0 1 {name=lM4_20_0 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=M5 l=1u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=M5 l=1u w=64u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 370 0 1 {name=lM5_20_-30 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 400 0 0 {name=lM5_-20_0 sig_type=std_logic lab=x1}
 C {lab_pin.sym} 20 430 0 1 {name=lM5_20_30 sig_type=std_logic lab=a1}
 C {lab_pin.sym} 20 400 0 1 {name=lM5_20_0 sig_type=std_logic lab=vdd}
 T {low-voltage cascode mirror, 30 to 50 uA} -60 445 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 250 400 0 0 {name=M6 l=1u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 250 400 0 0 {name=M6 l=1u w=64u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 270 370 0 1 {name=lM6_20_-30 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 230 400 0 0 {name=lM6_-20_0 sig_type=std_logic lab=x1}
 C {lab_pin.sym} 270 430 0 1 {name=lM6_20_30 sig_type=std_logic lab=a2}
@@ -177,12 +177,12 @@ C {lab_pin.sym} 530 400 0 0 {name=lMBP1_-20_0 sig_type=std_logic lab=nb}
 C {lab_pin.sym} 570 430 0 1 {name=lMBP1_20_30 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 570 400 0 1 {name=lMBP1_20_0 sig_type=std_logic lab=vss}
 T {1 unit} 490 445 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 550 550 0 0 {name=MBP2 l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 550 550 0 0 {name=MBP2 l=1u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 570 520 0 1 {name=lMBP2_20_-30 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 530 550 0 0 {name=lMBP2_-20_0 sig_type=std_logic lab=vcp}
 C {lab_pin.sym} 570 580 0 1 {name=lMBP2_20_30 sig_type=std_logic lab=vcp}
 C {lab_pin.sym} 570 550 0 1 {name=lMBP2_20_0 sig_type=std_logic lab=vdd}
-T {vcp = vdd - 0.83 V} 490 595 0 0 0.2 0.2 {}
+T {vcp = vdd - 0.79 V at tt, so M6 and M8 both stay saturated at ff, 1.14 V, 105 C} 490 595 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 400 0 0 {name=MBN1 l=2u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 370 0 1 {name=lMBN1_20_-30 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 780 400 0 0 {name=lMBN1_-20_0 sig_type=std_logic lab=pb}
