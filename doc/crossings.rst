@@ -165,7 +165,7 @@ Test buffer: tbuf
 -----------------
 
 ``signoff sim crossings/cromdac.toml tbuf --corner ss_cold,ff_hot_low,ss_bcs_hot_low,ss_bcs_cold_low,ff_wcs_hot_low,ff_wcs_cold_low,ss_bcs_hot_high,ss_bcs_cold_high,ff_wcs_hot_high,ff_wcs_cold_high -j 2 --out build/crossings/tbuf``
-(schematics)
+(schematics, this branch with M5 and M6 at 64 um and MBP2 at 1.5 um)
 
 .. list-table::
    :header-rows: 1
@@ -173,56 +173,172 @@ Test buffer: tbuf
    * - Corner
      - tbuf.pm_deg
      - tbuf.dc_gain_db
+     - tbuf.dc_gain_db before the change
      - tbuf.offset_mv
    * - ss_cold
-     - 87.1
-     - 81.1
-     - 0.09
-   * - ff_hot_low
+     - 85.1
      - 82.3
+     - 81.1
+     - -0.15
+   * - ff_hot_low
+     - 74.8
+     - 73.3
      - 61.1
-     - 0.60
+     - -1.36
    * - ss_bcs_hot_low
-     - 81.3
+     - 79.3
+     - 73.8
      - 70.8
-     - 0.40
+     - -0.41
    * - ss_bcs_cold_low
-     - 77.3
+     - 74.6
+     - 81.0
      - 79.6
-     - 0.11
+     - -0.18
    * - ff_wcs_hot_low
-     - 93.9
+     - 88.5
+     - 76.6
      - 66.4
-     - 0.37
+     - -0.98
    * - ff_wcs_cold_low
-     - 87.9
+     - 85.1
+     - 83.5
      - 82.1
-     - 0.06
+     - -0.16
    * - ss_bcs_hot_high
+     - 79.3
      - 82.8
      - 78.1
-     - 0.23
+     - -0.38
    * - ss_bcs_cold_high
-     - 77.3
+     - 74.2
+     - 86.7
      - 85.4
-     - 0.09
+     - -0.16
    * - ff_wcs_hot_high
-     - 94.8
+     - 88.6
+     - 81.6
      - 69.7
-     - 0.47
+     - -1.10
    * - ff_wcs_cold_high
-     - 89.0
+     - 85.8
+     - 89.3
      - 87.9
-     - 0.06
+     - -0.15
 
-The phase margin holds everywhere. The buffer's loop gain misses its 70 dB budget at three fast,
-hot crossings: 61.1 dB at ff_hot_low, 66.4 dB at ff_wcs_hot_low and 69.7 dB at ff_wcs_hot_high.
-These are unmet (``crossing-tbuf-gain`` in ``signoff/pending``). The test-gain row is judged at
-1.2 V and 27 C, so no row sees them, but a test run at a hot, low supply would read the gain about
-0.1% low.
+The loop gain is the lowest of the three buffers in the deck (inputs at 0.4, 0.6 and 0.8 V), and
+at every crossing that is the one at 0.8 V, where the NMOS pair works alone and the output PMOS
+MO has the least room. Every crossing now meets the 70 dB budget and the 60 degree margin. The
+same bench at the corners of ``signoff/cromdac.toml`` gives 83.9 dB at tt, 77.7 at ss_hot, 82.3
+at ss_cold, 87.8 at ff_cold and 73.8 at ss_bcs_hot, with phase margins from 71.7 degrees
+(ff_cold) to 90.4 degrees (ss_hot).
 
-We tried single-device changes on a scratch copy of ``xschem/tbuf.sch``, each run with
-``signoff sim crossings/cromdac.toml tbuf`` (schematic) at ff_hot_low and ss_cold. None was kept.
+Three rows keep the fast, hot crossings in CI. ``buffer_loop_gain_ff_hot_low`` in
+``signoff/cromdac.toml`` runs at ff_cold moved to 1.14 V and 105 C, which is ff_hot_low.
+The two crossings with wcs passives cannot be reached that way, because a row's ``at`` moves
+supply and temperature but not the passive corner, and a corner added to ``signoff/cromdac.toml``
+would run every row of the stage there too. They are the two corners of ``signoff/tbuf_wcs.toml``,
+a small configuration with the bias and buffer leaves and the tbuf bench alone, whose rows
+``buffer_loop_gain_wcs_hot`` and ``buffer_phase_margin_wcs_hot`` cost two 2 s runs. The row
+``buffer_loop_gain`` holds the same 70 dB at every corner of ``signoff/cromdac.toml``, from the
+runs that the phase margin row already makes.
+
+The offset of the buffer changed sign with the new sizes, and it is largest at ff_hot_low
+(-1.30 mV at 0.4 V, -1.36 mV at 0.6 V and -1.57 mV at 0.8 V, against +0.58, +0.60 and
++0.77 mV before). The tester takes each pair's offset out through the calibration positions, so
+only the change across the range matters, and that stayed near 0.2 to 0.3 mV.
+
+Why the gain was low
+~~~~~~~~~~~~~~~~~~~~
+
+The folded cascode's output side is the top source M6 (gate x1) under the cascode M8 (gate vcp),
+and it ends at out1, which sits one Vsg of MO below the supply. M6 and M8 therefore share
+Vsg(MO), about 0.53 V at ff_hot_low whatever the supply, and the diode MBP2 that makes vcp
+decides the split: M6 gets Vsg(MBP2) - Vsg(M8) and M8 the rest. With M6 at 16 um and MBP2 at
+1 um, M6 needed too much and M8 was left with 0.196 V against 0.252 V of saturation at
+ff_hot_low. Lengthening single devices could not help (the table below), since none of them
+was the limit.
+
+We made the top sources M5 and M6 four times wider (64 um, 16 fingers, still 1 um long), which
+lowers their saturation voltage, and widened MBP2 to 1.5 um, which moves vcp up and hands the
+room that M6 no longer needs to M8. At ff_hot_low M6 now has 0.257 V against 0.198 V of
+saturation and M8 0.276 V against 0.246 V (operating point of a scratch deck with the same
+buffer, schematic). What limits the gain there now is MO itself (gm/gds about 24 with 0.34 V
+across it) and the NMOS sink M10, which keeps only 15 mV above saturation. The wider mirror also
+has four times the area, which helps its matching (``failures/tbuf_offset_slope.rst`` names it
+as the second source of the buffer's gain error over mismatch).
+
+The changes below were each run on a scratch copy of the buffer's netlist with the tbuf bench at
+the four corners of ``signoff/cromdac.toml`` and the nine crossings above that it does not have
+(schematic). Widths are those of M5 and M6 (1 um long) and MBP2.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - ff_hot_low (dB)
+     - ss_bcs_hot_low (dB)
+     - Lowest gain of the 13 corners (dB)
+     - Lowest phase margin (deg, ff_cold)
+   * - none: M5, M6 16 um, MBP2 1 um
+     - 61.1
+     - 70.8
+     - 61.1
+     - 76.1
+   * - M5, M6 48 um, MBP2 2 um
+     - 73.1
+     - 71.3
+     - 71.3
+     - 73.0
+   * - M5, M6 48 um, MBP2 1.7 um
+     - 73.4
+     - 72.8
+     - 72.8
+     - 73.2
+   * - M5, M6 48 um, MBP2 1.5 um
+     - 72.7
+     - 73.4
+     - 72.7
+     - 73.2
+   * - M5, M6 48 um, MBP2 1.2 um
+     - 69.1
+     - 73.6
+     - 69.1
+     - 72.6
+   * - M5, M6 48 um, MBP2 1.5 um, MBN2 0.7 um (vcn up)
+     - 72.5
+     - 66.4
+     - 66.4
+     - 73.3
+   * - M5, M6 48 um, MBP2 1.5 um, cascodes M7, M8 96 um
+     - 73.3
+     - 74.7
+     - 73.3
+     - 68.7
+   * - M5, M6 96 um at 2 um long, MBP2 1.5 um
+     - 73.7
+     - 73.8
+     - 73.7
+     - 59.5
+   * - M5, M6 48 um, MBP2 1.5 um, MO 140 um at 0.7 um long
+     - 73.7
+     - 75.3
+     - 73.7
+     - 69.5
+   * - M5, M6 64 um, MBP2 1.8 um
+     - 74.3
+     - 73.1
+     - 73.1
+     - 72.0
+   * - M5, M6 64 um, MBP2 1.5 um (kept)
+     - 73.3
+     - 73.8
+     - 73.3
+     - 71.7
+
+Before the cause was known, single devices were lengthened on a scratch copy of
+``xschem/tbuf.sch``, each run with ``signoff sim crossings/cromdac.toml tbuf`` (schematic) at
+ff_hot_low and ss_cold, with M5 and M6 at 16 um and MBP2 at 1 um. None was kept.
 
 .. list-table::
    :header-rows: 1
@@ -231,7 +347,7 @@ We tried single-device changes on a scratch copy of ``xschem/tbuf.sch``, each ru
      - dc_gain_db at ff_hot_low
      - pm_deg at ff_hot_low
      - dc_gain_db at ss_cold
-   * - none (the product)
+   * - none
      - 61.1
      - 82.3
      - 81.1
@@ -243,11 +359,11 @@ We tried single-device changes on a scratch copy of ``xschem/tbuf.sch``, each ru
      - 55.6
      - 87.9
      - 83.2
-   * - top PMOS sources M7, M8 4 um long
+   * - PMOS cascodes M7, M8 4 um long
      - 60.9
      - 62.5
      - 82.5
-   * - PMOS cascodes M5, M6 2 um long
+   * - top PMOS sources M5, M6 2 um long
      - 62.2
      - 74.4
      - 81.7
@@ -259,11 +375,6 @@ We tried single-device changes on a scratch copy of ``xschem/tbuf.sch``, each ru
      - 61.3
      - 74.8
      - 82.5
-
-No output resistance that we lengthened gave more than 1.3 dB, so the loss at the fast, hot
-crossings does not sit in one device's output resistance, and its cause is not found yet. The
-measurement is taken with the buffer's input at 0.8 V, where the input pairs hand over and the
-output PMOS has the least headroom. That is where we would look next.
 
 Logic: select
 -------------

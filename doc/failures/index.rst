@@ -79,6 +79,8 @@ controller's flow.
      - Test buffer loop gain short of 70 dB
    * - ``tbuf_offset_slope.rst``
      - Test-buffer offset moving across the residue range
+   * - ``tbuf_output_stack.rst``
+     - Test buffer out of gain when fast and hot
    * - ``tbuf_probe_port.rst``
      - No place for a loop probe in the test buffer
    * - ``testgain_cpu.rst``

@@ -72,9 +72,9 @@ Four planted faults are caught in the same run: the capacitor array miswired (LV
 `signoff/core.toml`), the nulling resistors shorted (phase margin, in both configurations), one
 Cf unit left as a dummy (sndr, through the capacitor units that the model reads from the
 extraction) and the controller's force lines swapped (logic_bench). The stretch row ota_dc_gain
-is missed, and signoff/pending lists it with the other open items: the test buffer's loop gain
-at three crossings, the CPU time of the whole-stage transients, the output common mode under
-mismatch, and one 'tool:' row on how signoff labels the source of a figure.
+is missed, and signoff/pending lists it with the other open items: the CPU time of the
+whole-stage transients, the output common mode under mismatch, and one 'tool:' row on how
+signoff labels the source of a figure.
 
 Beyond the locked corners, `make crossings` runs each block's shortest bench at the crossings
 of the ranges (doc/crossings.rst), `make testgain-mismatch` records testgain over 30 mismatch
