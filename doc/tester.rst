@@ -208,10 +208,15 @@ Readings file
 -------------
 
 ``python3 -m tester READINGS.csv`` runs the gain procedure and the trip-point procedure on one
-file of tester readings and prints whatever figures the file holds. Each row is one reading, and
-its ``kind`` column says which. Cells that a kind does not use must be empty, so that a row that
-has slipped a column fails instead of being misread. The columns may come in any order. Voltages
-are in volts, and ``vin`` is always the differential input.
+file of tester readings, prints whatever figures the file holds, and judges the trip points
+against the specification. From the project's root the package is found as it is. From any other
+folder, run the package folder itself, for example ``python3 ~/cromdac/tester readings.csv``,
+which puts the project on Python's path before it starts. ``--help`` prints the usage.
+
+Each row is one reading, and its ``kind`` column says which. Cells that a kind does not use must
+be empty, so that a row that has slipped a column fails instead of being misread. The columns may
+come in any order. Voltages are in volts, and ``vin`` is always the differential input. The file
+is UTF-8 (a byte-order mark, as spreadsheets write it, is accepted) and comma separated.
 
 .. list-table::
    :header-rows: 1
@@ -254,12 +259,76 @@ and goes on with more conversions and the rest of the ramp (``tests/cases/readin
    trip_high_mv = 130.0
    trip_low_mv = -118.0
    flips = 0
+   trip_high_mv: pass (130.0 against 65 to 185)
+   trip_low_mv: pass (-118.0 against -185 to -65)
+   PASS
 
-A file with only decisions prints the last three lines, and one with only calibration and
-conversion readings the first five. A missing file, a header that does not name exactly the eight
-columns, a value that is not a number, or readings that cannot give a figure (calibration without
-conversions, one residue sign only, a ramp without a transition) print one line starting with
-``tester:`` and exit with 1.
+A file with only decisions gives the trip points and their verdict, and one with only calibration
+and conversion readings the first five lines and ``PASS``.
+
+Verdict
+~~~~~~~
+
+The part passes when each trip point lies in the specification's window, 65 to 185 mV for dh and
+-185 to -65 mV for dl. The command then exits with 0, and with 1 when a trip point lies outside
+(the verdict line reads ``FAIL``).
+
+The gain has no pass or fail of its own. The specification's gain row says that the gain read at
+the pins lies within 0.2 % of the gain inside the stage, with 10 pF on each pin, the 1 MHz test
+clock, 1.2 V and 27 C. That is a limit on the test path, which the testgain bench holds
+(``testgain.err_pct``). The specification sets no window on the gain itself, and a tester cannot
+see the gain inside the stage. A window of 0.2 % about 2 would reject working parts: sample 2 of
+the mismatch record reads 1.9954 at the pins (``doc/testgain_mismatch.rst``). So the command
+holds the gain and the DAC step only to the bounds below, and the readings should be taken under
+the conditions above for the gain to stand for the stage's own within 0.2 %.
+
+Setup mistakes
+~~~~~~~~~~~~~~
+
+Readings that no working stage gives are refused before any verdict, with one line that starts
+with ``tester:`` and names the likely mistake, and the command exits with 1. These bounds are
+wide, so that process and mismatch never reach them. The 30 mismatch samples of testgain read
+gains from 1.995 to 2.003 and DAC steps from 497 to 500 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Bound
+     - Likely mistake named
+   * - every pin reading
+     - -0.1 to 1.36 V (the supply with 0.1 V to spare)
+     - pins in millivolts
+   * - every vin
+     - within +/-1.36 V
+     - vin in millivolts (conversions or decisions)
+   * - calibration levels
+     - each pin within 20 mV of the level that its position puts on it
+     - tp and tn swapped, or positions 01 and 11 exchanged; a position read at another
+       position's level
+   * - gain
+     - 1.9 to 2.1
+     - negative with a negative DAC step: tp and tn swapped in the conversions; negative with a
+       positive DAC step: the sign of vin flipped; near 0.002 or 2000: millivolts
+   * - DAC step
+     - 450 to 550 mV (Vref is 500 mV)
+     - negative: the code's sign flipped (fup and fdn exchanged)
+   * - decisions
+     - rising with vin, never dh high with dl low
+     - the sign of vin flipped or a decision read inverted; dh and dl swapped
+   * - trip points
+     - 0 to +250 mV for dh, -250 to 0 mV for dl (the redundancy that the back end corrects)
+     - vin not the differential input in volts, or a comparator that does not work
+
+Without these, the readings of a stage of gain 1.997 with vin in millivolts gave a gain of 0.002,
+decisions in millivolts a trip point of 130,000 mV, and swapped pins or a flipped vin a gain of
+-1.997, each with exit 0. ``tests/cases/tester_*.csv`` holds one file for each mistake, and
+``tests/test_tester_readings.py`` checks that the message names it.
+
+A missing file, a UTF-16 file, a header that lacks, repeats or adds a column (the message names
+which), a value that is not a number, or readings that cannot give a figure (calibration without
+conversions, one residue sign only, a ramp without a transition) fail the same way. A wrong
+option or a missing file name prints the usage and exits with 2.
 
 Spectrum
 --------
