@@ -54,8 +54,17 @@ $(PYDEPS):
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest matplotlib
 	@touch $@
 
-sim: netlist $(PYDEPS)
-	signoff sim signoff/cromdac.toml stage --corner tt
+# One whole-stage transient at tt, 1.2 V and 27 C (with --at, signoff runs that point alone and
+# not every row's), then its figures, its time and the source of each cell's netlist. signoff's
+# own labels call every figure 'on the schematic', so the sources come from the run's netlists.
+SIM_OUT := build/sim
+sim: netlist layout $(PYDEPS)
+	@rm -rf $(SIM_OUT); mkdir -p $(SIM_OUT); start=$$(date +%s); \
+	echo "signoff sim signoff/cromdac.toml stage --corner tt --at vdd=1.2 --at temp=27 (about 5 minutes)"; \
+	signoff sim signoff/cromdac.toml stage --corner tt --at vdd=1.2 --at temp=27 --out $(SIM_OUT)/run \
+	  > $(SIM_OUT)/sim.log 2>&1; status=$$?; \
+	if [ $$status -ne 0 ]; then tail -20 $(SIM_OUT)/sim.log; exit $$status; fi; \
+	$(PYTHON) benches/sim_summary.py $(SIM_OUT)/sim.log $(SIM_OUT)/run $$(( $$(date +%s) - start ))
 
 pytest: $(PYDEPS)
 	$(PYTHON) -m pytest -q tests

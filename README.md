@@ -93,7 +93,7 @@ doc/model.rst and the test-mode controller in doc/controller.rst.
 | model/ | the real-number SystemVerilog model of the stage (cromdac_stage.sv), the modelled converter (six stages, 2-bit flash, correction adder), and the Python that reads its parameters from the netlist and the block decks |
 | rtl/ | the test-mode controller (cromdac_controller.sv) and its testbench and reset test (rtl/tb/) |
 | flow/ | flow.py, which takes the controller through the stock OpenROAD flow and times it with OpenSTA, with its ORFS configuration and SDC |
-| signoff/ | the sign-off configurations (cromdac.toml for the stage, core.toml for the drawn core), the locked limits (a copy, never edited) and the pending list |
+| signoff/ | the sign-off configurations (cromdac.toml for the stage, core.toml for the drawn core, tbuf_wcs.toml for the test buffer at the fast, hot corners with wcs passives), the locked limits (a copy, never edited) and the pending list |
 | crossings/, prelayout/ | the configurations that `make crossings` (crossing corners) and `make prelayout` (core from its schematics) run outside CI |
 | tester/ | the tester's procedures: gain and DAC step from forced-code readings, trip points from read-back decisions, SNDR and SFDR from a coherent FFT, DNL and INL from a histogram, and a command line for a readings file |
 | tests/ | tests of the measurement scripts, the model and the tester, their inputs (tests/cases/) and the planted faults (tests/faults/) |
@@ -110,7 +110,7 @@ the pending list, signoff/pending, which CI prints.
 
 | command | what it does |
 |---|---|
-| `make sim` | netlists the leaves and runs the whole-stage transient at the typical corner, printing its figures |
+| `make sim` | netlists the leaves, draws the core, and runs one whole-stage transient at tt, 1.2 V and 27 C (about 5 minutes), printing its figures, its time and which cells came from the core's extraction and which from schematics |
 | `make test` | the test command: netlists the leaves, draws the core, runs the tests and `signoff run` on every configuration in signoff/ |
 | `make layout`, `make layout-png` | draws the core into build/layout/core.gds, and renders doc/layout.png from it |
 | `make crossings` | each block's shortest bench at the crossing corners of crossings/cromdac.toml (outside CI, results in doc/crossings.rst) |
@@ -118,7 +118,7 @@ the pending list, signoff/pending, which CI prints.
 | `make linearity` | DNL and INL of the modelled converter from a long sine histogram, with stage 1 from the tt decks (outside CI, doc/linearity.rst) |
 | `make prelayout` | the core's benches on its schematics with estimated wire loads, for the datasheet's layout-cost table (outside CI) |
 | `make figures` | the datasheet's plots and doc/figures/runs.csv from runs of their own (outside CI) |
-| `python3 -m tester READINGS.csv` | gain, DAC step and trip points from a tester's readings file |
+| `python3 -m tester READINGS.csv` | gain, DAC step and trip points from a tester's readings file, with a pass or fail against the specification's trip windows (doc/tester.rst); from another folder, `python3 PATH/TO/cromdac/tester READINGS.csv` |
 | `signoff sim signoff/cromdac.toml BENCH --corner tt` | one bench at one corner while designing |
 
 CI (`.ci/run`) installs what the checks use, runs `make test` and prints signoff/pending. The
