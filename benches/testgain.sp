@@ -75,9 +75,11 @@ cdl dl 0 10f
 * point holds cmc at the replica level and both outputs at vcm. Holding cmc alone left the outputs
 * up to 170 mV off under mismatch, still drifting during the readings. The first operating point
 * gives the replica level and needs the hints, without which ngspice fell back to a transient
-* operating point that can leave the comparators and latches anywhere.
+* operating point that can leave the comparators and latches anywhere. The pins are hinted at the
+* levels of position 01, which the buffers see at time zero: without them mismatch sample 27 found
+* no operating point at all once the buffer's top sources were widened.
 .param cmc_start=0.5
-.nodeset v(xdut.cmc)={cmc_start} v(voutp)=0.6 v(voutn)=0.6
+.nodeset v(xdut.cmc)={cmc_start} v(voutp)=0.6 v(voutn)=0.6 v(tp)=0.85 v(tn)=0.35
 .ic v(xdut.cmc)={cmc_start} v(voutp)=0.6 v(voutn)=0.6
 
 .save v(xdut.vcmb) v(p1e) v(p2e) v(tsel1) v(tsel0) v(fen) v(fup) v(fdn) v(vinp) v(vinn) v(tp) v(tn) v(voutp) v(voutn)
