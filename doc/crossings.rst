@@ -165,7 +165,7 @@ Test buffer: tbuf
 -----------------
 
 ``signoff sim crossings/cromdac.toml tbuf --corner ss_cold,ff_hot_low,ss_bcs_hot_low,ss_bcs_cold_low,ff_wcs_hot_low,ff_wcs_cold_low,ss_bcs_hot_high,ss_bcs_cold_high,ff_wcs_hot_high,ff_wcs_cold_high -j 2 --out build/crossings/tbuf``
-(schematics, this branch with M5 and M6 at 64 um and MBP2 at 1.5 um)
+(schematics, at fffdcb6, with M5 and M6 at 64 um and MBP2 at 1.5 um)
 
 .. list-table::
    :header-rows: 1
@@ -228,10 +228,11 @@ Test buffer: tbuf
 
 The loop gain is the lowest of the three buffers in the deck (inputs at 0.4, 0.6 and 0.8 V), and
 at every crossing that is the one at 0.8 V, where the NMOS pair works alone and the output PMOS
-MO has the least room. Every crossing now meets the 70 dB budget and the 60 degree margin. The
-same bench at the corners of ``signoff/cromdac.toml`` gives 83.9 dB at tt, 77.7 at ss_hot, 82.3
-at ss_cold, 87.8 at ff_cold and 73.8 at ss_bcs_hot, with phase margins from 71.7 degrees
-(ff_cold) to 90.4 degrees (ss_hot).
+MO has the least room. Every crossing now meets the 70 dB budget and the 60 degree margin. At
+the corners of ``signoff/cromdac.toml`` (``signoff sim signoff/cromdac.toml tbuf --samples 0``,
+schematic, same commit) the loop gain is 83.9 dB at tt, 77.7 at ss_hot, 82.3 at ss_cold, 87.8 at
+ff_cold and 73.8 at ss_bcs_hot, with phase margins from 71.7 degrees (ff_cold) to 90.4 degrees
+(ss_hot). One run takes 2 s at tt (2.3 s of CPU).
 
 Three rows keep the fast, hot crossings in CI. ``buffer_loop_gain_ff_hot_low`` in
 ``signoff/cromdac.toml`` runs at ff_cold moved to 1.14 V and 105 C, which is ff_hot_low.

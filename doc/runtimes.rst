@@ -48,7 +48,7 @@ which the Cf-short fault's five adc runs on the rebuilt core are the longest.
      - 25 s
      - 30 s
    * - tbuf
-     - 5
+     - 6, and 2 in ``signoff/tbuf_wcs.toml``
      - 2 s
      - 30 s
    * - startup

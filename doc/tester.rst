@@ -156,9 +156,10 @@ Results
 The testgain bench runs the three positions for 600 ns each during two comparator-decided
 cycles, then four forced conversions (+1 and -1 at Vin of 0.45 and 0.5 V), and compares the
 procedure's gain with the gain fitted the same way on the residue nodes. The figures come from
-the ``signoff run signoff/cromdac.toml`` of ``.ci/run`` on a clean clone of 39a85a4, with the
-OTA, CMFB and MDAC from the drawn core's extraction and the test path (mux and buffers) from its
-schematics, at 1.2 V and 27 C.
+``signoff sim signoff/cromdac.toml testgain --corner tt,ss_hot,ff_cold --samples 0`` at 150f65a
+(test buffer with 64 um top sources), with the OTA, CMFB and MDAC from the drawn core's
+extraction and the test path (mux and buffers) from its schematics, at 1.2 V and 27 C. Before the
+buffer change, the CI run of 39a85a4 gave 0.028, 0.026 and 0.029 %.
 
 .. list-table::
    :header-rows: 1
@@ -168,17 +169,17 @@ schematics, at 1.2 V and 27 C.
      - Internal gain
      - DAC step at the pins
    * - tt
-     - 0.028 %
+     - -0.013 %
      - 1.9976
-     - 498.3 mV
+     - 497.9 mV
    * - ss_hot
-     - 0.026 %
+     - -0.007 %
      - 1.9980
-     - 498.5 mV
+     - 498.2 mV
    * - ff_cold
-     - 0.029 %
+     - -0.015 %
      - 1.9968
-     - 498.0 mV
+     - 497.6 mV
 
 A run takes about 2.1 minutes at tt on the extracted core (``doc/runtimes.rst``). Both operating
 points of the deck converge by gmin stepping at the three corners, without ngspice's transient

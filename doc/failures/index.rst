@@ -87,6 +87,8 @@ controller's flow.
      - Testgain transient over its CPU budget
    * - ``testgain_handover_mismatch.rst``
      - Test-gain reading lost in the hand-over window under mismatch
+   * - ``testgain_op_pins.rst``
+     - Testgain operating point lost in one mismatch sample
    * - ``testgain_operating_point.rst``
      - No operating point for the stage at the slow corner
    * - ``testgain_transient_op.rst``
