@@ -279,7 +279,7 @@ the pins lies within 0.2 % of the gain inside the stage, with 10 pF on each pin,
 clock, 1.2 V and 27 C. That is a limit on the test path, which the testgain bench holds
 (``testgain.err_pct``). The specification sets no window on the gain itself, and a tester cannot
 see the gain inside the stage. A window of 0.2 % about 2 would reject working parts: sample 2 of
-the mismatch record reads 1.9954 at the pins (``doc/testgain_mismatch.rst``). So the command
+the mismatch record reads 1.9945 at the pins, 0.28 % under 2 (``doc/testgain_mismatch.rst``). So the command
 holds the gain and the DAC step only to the bounds below, and the readings should be taken under
 the conditions above for the gain to stand for the stage's own within 0.2 %.
 
@@ -289,7 +289,7 @@ Setup mistakes
 Readings that no working stage gives are refused before any verdict, with one line that starts
 with ``tester:`` and names the likely mistake, and the command exits with 1. These bounds are
 wide, so that process and mismatch never reach them. The 30 mismatch samples of testgain read
-gains from 1.995 to 2.003 and DAC steps from 497 to 500 mV.
+gains from 1.9945 to 2.0019 and DAC steps from 496.7 to 499.7 mV.
 
 .. list-table::
    :header-rows: 1
