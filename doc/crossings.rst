@@ -257,19 +257,20 @@ and it ends at out1, which sits one Vsg of MO below the supply. M6 and M8 theref
 Vsg(MO), about 0.53 V at ff_hot_low whatever the supply, and the diode MBP2 that makes vcp
 decides the split: M6 gets Vsg(MBP2) - Vsg(M8) and M8 the rest. With M6 at 16 um and MBP2 at
 1 um, M6 needed 0.307 V and took 0.337 V, which left M8 0.196 V against 0.252 V of saturation at
-ff_hot_low (operating point of a scratch deck of the buffer alone, schematic). Lengthening single devices could not help (the table below), since none of them
-was the limit.
+ff_hot_low (operating point of a scratch deck of the buffer alone, schematic). Lengthening
+single devices could not help (the last table below), since none of them was the limit.
 
 We made the top sources M5 and M6 four times wider (64 um, 16 fingers, still 1 um long), which
 lowers their saturation voltage, and widened MBP2 to 1.5 um, which moves vcp up and hands the
 room that M6 no longer needs to M8. At ff_hot_low M6 now has 0.257 V against 0.198 V of
-saturation and M8 0.276 V against 0.246 V (same deck). What limits the gain there now is MO itself (gm/gds about 24 with 0.34 V
-across it) and the NMOS sink M10, which keeps only 15 mV above saturation. The wider mirror also
+saturation and M8 0.276 V against 0.246 V (same deck). What limits the gain there now is MO
+itself (gm/gds about 24 with 0.34 V across it) and the NMOS sink M10, which keeps only 15 mV
+above saturation. The wider mirror also
 has four times the area, which helps its matching (``failures/tbuf_offset_slope.rst`` names it
 as the second source of the buffer's gain error over mismatch).
 
 The changes below were each run on a scratch copy of the buffer's netlist with the tbuf bench at
-the four corners of ``signoff/cromdac.toml`` and the nine crossings above that it does not have
+the four locked corners (tt, ss_hot, ss_cold and ff_cold) and the nine other crossings above
 (schematic). Widths are those of M5 and M6 (1 um long) and MBP2.
 
 .. list-table::
