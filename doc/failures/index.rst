@@ -81,12 +81,16 @@ controller's flow.
      - Test buffer loop gain short of 70 dB
    * - ``tbuf_offset_slope.rst``
      - Test-buffer offset moving across the residue range
+   * - ``tbuf_output_stack.rst``
+     - Test buffer out of gain when fast and hot
    * - ``tbuf_probe_port.rst``
      - No place for a loop probe in the test buffer
    * - ``testgain_cpu.rst``
      - Testgain transient over its CPU budget
    * - ``testgain_handover_mismatch.rst``
      - Test-gain reading lost in the hand-over window under mismatch
+   * - ``testgain_op_pins.rst``
+     - Testgain operating point lost in one mismatch sample
    * - ``testgain_operating_point.rst``
      - No operating point for the stage at the slow corner
    * - ``testgain_transient_op.rst``
