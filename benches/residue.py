@@ -4,7 +4,9 @@
 Reads the wrdata table that the deck leaves in $SIGNOFF_DIR (BENCH.dat) and
 the schedule of benches/sequence.py, and prints the bench's figures.
 """
+import glob
 import os
+import re
 import sys
 
 import numpy as np
@@ -20,6 +22,9 @@ except ImportError:
 BOTTOM_WEIGHTS = {"bf": 0.5, "ba": 0.25, "bb": 0.25}
 TRIP_WINDOW = (0.065, 0.185)
 UNDECIDED = (0.3, 0.7)
+
+# conversions whose ideal residue reaches 90% of the +/-0.5 V range count as full scale
+FULL_SCALE_V = 0.45
 
 
 def read_table(path):
@@ -99,6 +104,18 @@ def output_common_mode(table, time_ns):
     return (at(table, "v(voutp)", time_ns) + at(table, "v(voutn)", time_ns)) / 2
 
 
+def full_scale_common_mode(table, results, judged):
+    """Output common mode against VCM at the end of p2, furthest from VCM over full-scale residues."""
+    offsets = []
+    for result, times in zip(results, judged):
+        ideal = 2 * result["vin"] - result["code"] * result["vref"]
+        if abs(ideal) >= FULL_SCALE_V:
+            offsets.append(output_common_mode(table, times.judge) - at(table, "v(vcm_src)", times.judge))
+    if not offsets:
+        raise MeasureError("no judged conversion with a full-scale residue")
+    return max(offsets, key=abs)
+
+
 def reset_residue(table, times):
     """Largest differential output left at the end of p1, when the reset should have cleared it."""
     ends = [t.start + sequence.P1_FALL_NS - sequence.EDGE_NS for t in times]
@@ -118,7 +135,7 @@ def stage_figures(table):
         "bad_codes": sum(r["bad"] for r in results),
         "power_mw": power_mw(table, judged[0].start, judged[-1].end),
         "ocm_drift_mv": 1e3 * drift,
-        "ocm_mv": 1e3 * (output_common_mode(table, judged[-1].judge) - at(table, "v(vcm_src)", judged[-1].judge)),
+        "ocm_mv": 1e3 * full_scale_common_mode(table, results, judged),
         "reset_mv": 1e3 * reset_residue(table, judged),
     }
 
@@ -136,10 +153,91 @@ def settle_figures(table):
             "final_err_mv": 1e3 * final}
 
 
+# the stage rows' limits, for the mismatch record
+RES_ERR_LIMIT_MV = 3.9
+OCM_LIMIT_MV = 20.0
+RECORD_COLUMNS = [("res_err_mv", "res_err_mv (mV)", "{:.3f}"), ("bad_codes", "bad_codes", "{:.0f}"),
+                  ("ocm_mv", "ocm_mv (mV)", "{:.2f}"), ("ocm_drift_mv", "ocm_drift_mv (mV)", "{:.2f}"),
+                  ("reset_mv", "reset_mv (mV)", "{:.3f}"), ("power_mw", "power_mw (mW)", "{:.4f}")]
+
+
+def sample_figures(out):
+    """{sample number: figures} from the post logs of a stage mismatch run, None where a run gave none."""
+    folders = glob.glob(os.path.join(out, "spec", "stage", "*_sample_*"))
+    if not folders:
+        raise MeasureError(f"no mismatch samples under {out}")
+    samples = {}
+    for folder in folders:
+        number = int(re.search(r"_sample_(\d+)$", folder).group(1))
+        figures = {}
+        try:
+            with open(os.path.join(folder, "post.log")) as handle:
+                for line in handle:
+                    name, equals, value = line.partition(" = ")
+                    if equals:
+                        figures[name.strip()] = float(value)
+        except (OSError, ValueError):
+            figures = {}
+        complete = all(name in figures for name, _, _ in RECORD_COLUMNS)
+        samples[number] = figures if complete else None
+    return dict(sorted(samples.items()))
+
+
+def sample_passes(figures):
+    return (figures is not None and figures["res_err_mv"] <= RES_ERR_LIMIT_MV
+            and figures["bad_codes"] == 0 and abs(figures["ocm_mv"]) <= OCM_LIMIT_MV)
+
+
+def report(samples, command):
+    """The stage's mismatch record in reStructuredText, and whether every sample meets the rows."""
+    passing = sum(sample_passes(figures) for figures in samples.values())
+    lines = [
+        "Whole stage over mismatch",
+        "=========================",
+        "",
+        f"The stage bench over {len(samples)} fixed-seed mismatch samples at ss_bcs_hot (ss, bcs passives,",
+        "1.14 V, 105 C), on the drawn core's C-only extraction and the other leaves' schematics.",
+        "Sample N uses seed N. A sample passes when its residue error is at most",
+        f"{RES_ERR_LIMIT_MV} mV, it has no bad code and its output common mode at the end of p2 at a",
+        f"full-scale residue (ocm_mv) lies within +/-{OCM_LIMIT_MV:g} mV of VCM. A run that gave no figures",
+        "is listed with no value and counts as failed.",
+        "",
+        f"{passing} of {len(samples)} samples pass.",
+    ]
+    for name in ("res_err_mv", "ocm_mv"):
+        values = [figures[name] for figures in samples.values() if figures is not None]
+        if len(values) > 1:
+            lines.append(f"``stage.{name}``: mean {np.mean(values):.2f} mV, standard deviation "
+                         f"{np.std(values, ddof=1):.2f} mV, from {min(values):.2f} to {max(values):.2f} mV.")
+    lines += ["", "The record was made by::", "", f"   {command}", "",
+              ".. list-table::", "   :header-rows: 1", "", "   * - Sample"]
+    lines += [f"     - {title}" for _, title, _ in RECORD_COLUMNS] + ["     - Pass"]
+    for number, figures in samples.items():
+        lines.append(f"   * - {number}")
+        if figures is None:
+            lines += ["     - no value"] + ["     -"] * (len(RECORD_COLUMNS) - 1) + ["     - no"]
+            continue
+        lines += [f"     - {form.format(figures[name])}" for name, _, form in RECORD_COLUMNS]
+        lines.append("     - yes" if sample_passes(figures) else "     - no")
+    return "\n".join(lines) + "\n", passing == len(samples)
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
+    if argv[:1] == ["report"]:
+        if len(argv) != 4:
+            print("usage: residue.py report OUT DOC COMMAND", file=sys.stderr)
+            return 2
+        try:
+            text, passed = report(sample_figures(argv[1]), argv[3])
+        except MeasureError as error:
+            print(f"residue: {error}", file=sys.stderr)
+            return 1
+        with open(argv[2], "w") as handle:
+            handle.write(text)
+        return 0 if passed else 1
     if len(argv) != 1 or argv[0] not in ("stage", "settle"):
-        print("usage: residue.py stage|settle", file=sys.stderr)
+        print("usage: residue.py stage|settle|report", file=sys.stderr)
         return 2
     bench = argv[0]
     folder = os.environ.get("SIGNOFF_DIR", ".")

@@ -12,8 +12,9 @@ COLUMNS = ["v(vinp)", "v(vinn)", "v(vrefp)", "v(vrefn)", "v(dh)", "v(dl)",
            "v(voutp)", "v(voutn)", "i(v.xnext.vladder)", "i(v.xnext.vcmsense)"]
 
 
-def ideal_table(cycles, errors=None, plate_errors=None, residues=None, flip_high=()):
+def ideal_table(cycles, errors=None, plate_errors=None, residues=None, flip_high=(), common=None):
     """Signals of a perfect stage, with optional errors (V) on chosen cycles."""
+    common = common or {}
     errors = errors or {}
     plate_errors = plate_errors or {}
     residues = residues or {}
@@ -44,8 +45,8 @@ def ideal_table(cycles, errors=None, plate_errors=None, residues=None, flip_high
         table["v(vinn)"][inside] = 0.6 - cycle.vin / 2
         table["v(dh)"][inside] = 1.2 if high else 0.0
         table["v(dl)"][inside] = 1.2 if low else 0.0
-        table["v(voutp)"][inside] = 0.6 + value / 2
-        table["v(voutn)"][inside] = 0.6 - value / 2
+        table["v(voutp)"][inside] = 0.6 + common.get(k, 0.0) + value / 2
+        table["v(voutn)"][inside] = 0.6 + common.get(k, 0.0) - value / 2
         for plate in ("bf", "ba", "bb"):
             extra = plate_errors.get((k, plate), 0.0)
             table[f"v(xnext.xmdac.{plate}p)"][inside] = 0.6 + value / 2 + extra
@@ -241,3 +242,99 @@ def test_reset_residue_seen_at_the_end_of_p1():
     table["v(voutp)"][reset] = 0.6 - 0.0125
     table["v(voutn)"][reset] = 0.6 + 0.0125
     assert residue.stage_figures(table)["reset_mv"] == pytest.approx(25.0, abs=0.01)
+
+
+# judged conversions: 0 is vin +0.5 (residue +0.5), 1 is -0.5, 3 is vin 0 (residue 0),
+# 8 is +0.49 (residue +0.48), 15 is -0.5 and the last
+def test_common_mode_at_full_scale():
+    k = judged_index(sequence.STAGE, 1)
+    figures = residue.stage_figures(ideal_table(sequence.STAGE, common={k: -0.012}))
+    assert figures["ocm_mv"] == pytest.approx(-12.0, abs=0.01)
+
+
+def test_common_mode_ignores_small_residues():
+    k = judged_index(sequence.STAGE, 3)
+    figures = residue.stage_figures(ideal_table(sequence.STAGE, common={k: 0.03}))
+    assert figures["ocm_mv"] == pytest.approx(0.0, abs=0.01)
+
+
+def test_common_mode_furthest_in_both_orders():
+    first, other = judged_index(sequence.STAGE, 0), judged_index(sequence.STAGE, 8)
+    a = residue.stage_figures(ideal_table(sequence.STAGE, common={first: 0.008, other: -0.015}))
+    b = residue.stage_figures(ideal_table(sequence.STAGE, common={first: -0.015, other: 0.008}))
+    assert a["ocm_mv"] == pytest.approx(-15.0, abs=0.01)
+    assert b["ocm_mv"] == pytest.approx(-15.0, abs=0.01)
+
+
+def test_common_mode_taken_at_the_end_of_p2():
+    # an offset that appears only after p2e falls must not count
+    table = ideal_table(sequence.STAGE)
+    k = judged_index(sequence.STAGE, 15)
+    span = sequence.instants(sequence.STAGE)[k]
+    late = table["time"] > (span.judge + 0.2) * 1e-9
+    table["v(voutp)"][late] += 0.05
+    table["v(voutn)"][late] += 0.05
+    assert residue.stage_figures(table)["ocm_mv"] == pytest.approx(0.0, abs=0.01)
+
+
+def test_common_mode_without_full_scale_residue_fails():
+    cycles = [sequence.Cycle(v.vin if abs(v.vin) < 0.45 else 0.0, role=v.role) for v in sequence.STAGE]
+    with pytest.raises(residue.MeasureError):
+        residue.stage_figures(ideal_table(cycles))
+
+
+STAGE_FIGURES = "res_err_mv = {err}\nbad_codes = {bad}\npower_mw = 1.9\nocm_drift_mv = 0.4\nocm_mv = {ocm}\nreset_mv = 0.4\n"
+
+
+def stage_sample(root, name, text):
+    folder = root / "spec" / "stage" / name
+    folder.mkdir(parents=True)
+    (folder / "post.log").write_text(text)
+
+
+def test_record_judges_every_sample(tmp_path):
+    stage_sample(tmp_path, "ss_bcs_hot", STAGE_FIGURES.format(err=1.0, bad=0, ocm=-5))
+    stage_sample(tmp_path, "ss_bcs_hot_sample_1", STAGE_FIGURES.format(err=2.0, bad=0, ocm=-19.5))
+    stage_sample(tmp_path, "ss_bcs_hot_sample_2", STAGE_FIGURES.format(err=2.0, bad=0, ocm=20.5))
+    stage_sample(tmp_path, "ss_bcs_hot_sample_3", STAGE_FIGURES.format(err=4.0, bad=0, ocm=0))
+    stage_sample(tmp_path, "ss_bcs_hot_sample_4", STAGE_FIGURES.format(err=1.0, bad=1, ocm=0))
+    stage_sample(tmp_path, "ss_bcs_hot_sample_10", STAGE_FIGURES.format(err=3.9, bad=0, ocm=-20))
+    samples = residue.sample_figures(str(tmp_path))
+    assert list(samples) == [1, 2, 3, 4, 10]
+    text, passed = residue.report(samples, "make stage-mismatch")
+    assert not passed
+    assert "2 of 5 samples pass." in text
+    assert "make stage-mismatch" in text
+
+
+def test_record_passes_when_all_pass(tmp_path):
+    for number in (1, 2):
+        stage_sample(tmp_path, f"ss_bcs_hot_sample_{number}", STAGE_FIGURES.format(err=1.5, bad=0, ocm=-12))
+    text, passed = residue.report(residue.sample_figures(str(tmp_path)), "command")
+    assert passed
+    assert "2 of 2 samples pass." in text
+
+
+@pytest.mark.parametrize("text", ["", "res_err_mv = 1.0\n", "res_err_mv = 1.0\nbad_codes = x\n"])
+def test_record_counts_a_sample_without_figures_as_failed(tmp_path, text):
+    stage_sample(tmp_path, "ss_bcs_hot_sample_1", STAGE_FIGURES.format(err=1.5, bad=0, ocm=-12))
+    stage_sample(tmp_path, "ss_bcs_hot_sample_2", text)
+    samples = residue.sample_figures(str(tmp_path))
+    assert samples[2] is None
+    report, passed = residue.report(samples, "command")
+    assert not passed
+    assert "1 of 2 samples pass." in report
+    assert "no value" in report
+
+
+def test_record_without_samples_fails(tmp_path):
+    stage_sample(tmp_path, "ss_bcs_hot", STAGE_FIGURES.format(err=1.0, bad=0, ocm=-5))
+    assert residue.main(["report", str(tmp_path), str(tmp_path / "out.rst"), "command"]) == 1
+    assert not (tmp_path / "out.rst").exists()
+
+
+def test_record_cli_writes_and_fails_on_a_failed_sample(tmp_path):
+    stage_sample(tmp_path, "ss_bcs_hot_sample_1", STAGE_FIGURES.format(err=1.5, bad=0, ocm=-25))
+    out = tmp_path / "out.rst"
+    assert residue.main(["report", str(tmp_path), str(out), "command"]) == 1
+    assert "0 of 1 samples pass." in out.read_text()

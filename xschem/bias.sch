@@ -116,54 +116,54 @@ C {lab_pin.sym} 1280 620 0 1 {name=l64 sig_type=std_logic lab=vbpc}
 C {lab_pin.sym} 1320 590 0 0 {name=l65 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1320 620 0 0 {name=l66 sig_type=std_logic lab=vdd}
 T {vbpc diode at the PMOS cascode's L, so the top sources keep 0.2 to 0.3 V and the cascode stays saturated at ff, 1.14 V, 105 C} 1340 660 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 620 0 0 {name=Mrt l=0.3u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 620 0 0 {name=Mrt l=0.3u w=24u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 650 0 0 {name=l67 sig_type=std_logic lab=rs}
 C {lab_pin.sym} 1580 620 0 1 {name=l68 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1620 590 0 0 {name=l69 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1620 620 0 0 {name=l70 sig_type=std_logic lab=vdd}
-T {replica of one tenth of an OTA half: tail finger} 1640 660 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 880 0 0 {name=Mri l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {replica of one OTA half, device for device: tail, 10 of the OTA's 20 fingers} 1640 660 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 880 0 0 {name=Mri l=0.13u w=40u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 910 0 0 {name=l71 sig_type=std_logic lab=rf}
 C {lab_pin.sym} 80 880 0 1 {name=l72 sig_type=std_logic lab=vcmi}
 C {lab_pin.sym} 120 850 0 0 {name=l73 sig_type=std_logic lab=rs}
 C {lab_pin.sym} 120 880 0 0 {name=l74 sig_type=std_logic lab=rs}
-T {replica input finger at vcmi} 140 920 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 880 0 0 {name=Mrn l=0.5u w=3.08u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {replica input, as M1} 140 920 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 880 0 0 {name=Mrn l=0.5u w=30.8u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 850 0 0 {name=l75 sig_type=std_logic lab=rf}
 C {lab_pin.sym} 380 880 0 1 {name=l76 sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 420 910 0 0 {name=l77 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 880 0 0 {name=l78 sig_type=std_logic lab=vss}
-T {replica sink finger} 440 920 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 880 0 0 {name=Mrnc l=0.3u w=2.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {replica sink, as Mn1} 440 920 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 880 0 0 {name=Mrnc l=0.3u w=24u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 850 0 0 {name=l79 sig_type=std_logic lab=rx}
 C {lab_pin.sym} 680 880 0 1 {name=l80 sig_type=std_logic lab=vbnc}
 C {lab_pin.sym} 720 910 0 0 {name=l81 sig_type=std_logic lab=rf}
 C {lab_pin.sym} 720 880 0 0 {name=l82 sig_type=std_logic lab=vss}
-T {replica NMOS cascode finger} 740 920 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 880 0 0 {name=Mrpc l=0.3u w=7.2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {replica NMOS cascode, as Mnc1} 740 920 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 880 0 0 {name=Mrpc l=0.3u w=72u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 910 0 0 {name=l83 sig_type=std_logic lab=rx}
 C {lab_pin.sym} 980 880 0 1 {name=l84 sig_type=std_logic lab=vbpc}
 C {lab_pin.sym} 1020 850 0 0 {name=l85 sig_type=std_logic lab=rt}
 C {lab_pin.sym} 1020 880 0 0 {name=l86 sig_type=std_logic lab=vdd}
-T {replica PMOS cascode, two fingers} 1040 920 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 880 0 0 {name=Mrp l=0.2u w=2.88u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {replica PMOS cascode, as Mpc1} 1040 920 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 880 0 0 {name=Mrp l=0.2u w=28.8u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 910 0 0 {name=l87 sig_type=std_logic lab=rt}
 C {lab_pin.sym} 1280 880 0 1 {name=l88 sig_type=std_logic lab=rx}
 C {lab_pin.sym} 1320 850 0 0 {name=l89 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1320 880 0 0 {name=l90 sig_type=std_logic lab=vdd}
-T {replica top-source finger: rx equals the OTA's first-stage common mode} 1340 920 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 880 0 0 {name=Mr2 l=0.2u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {replica top sources, as Mp1a and Mp1b together: rx equals the OTA's first-stage common mode} 1340 920 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 880 0 0 {name=Mr2 l=0.2u w=67.2u ng=28 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 910 0 0 {name=l91 sig_type=std_logic lab=vcmb}
 C {lab_pin.sym} 1580 880 0 1 {name=l92 sig_type=std_logic lab=rx}
 C {lab_pin.sym} 1620 850 0 0 {name=l93 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1620 880 0 0 {name=l94 sig_type=std_logic lab=vdd}
-T {one finger of the OTA second stage} 1640 920 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 1140 0 0 {name=Mrl l=0.8u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {replica second stage, as M2p} 1640 920 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 1140 0 0 {name=Mrl l=0.8u w=29u ng=29 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 1110 0 0 {name=l95 sig_type=std_logic lab=vcmb}
 C {lab_pin.sym} 80 1140 0 1 {name=l96 sig_type=std_logic lab=vcmb}
 C {lab_pin.sym} 120 1170 0 0 {name=l97 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 120 1140 0 0 {name=l98 sig_type=std_logic lab=vss}
-T {one finger of the OTA load: vcmb is the cmc level for a 0.6 V output; L 0.8 um as in the load} 140 1180 0 0 0.15 0.15 {}
+T {replica load, as Ml1 with one finger more: vcmb is the cmc level for a 0.6 V output. The diode sits near 0.52 V against the output's 0.6 V, which leaves vcmb 5 mV above cmc* with 28 fingers; the 29th takes that out (cmstar bench)} 140 1180 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 1140 0 0 {name=Mn3 l=1u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 1110 0 0 {name=l99 sig_type=std_logic lab=vcmi}
 C {lab_pin.sym} 380 1140 0 1 {name=l100 sig_type=std_logic lab=nc}
