@@ -159,3 +159,14 @@ figures: netlist layout $(FIGURES_DEPS)
 .PHONY: linearity
 linearity: netlist $(PYDEPS)
 	$(PYTHON) model/linearity.py
+
+# The stage over fixed-seed mismatch samples at ss_bcs_hot, two ngspice runs at a time (about
+# two hours for 30); the record is written even when samples fail, and the target then fails
+STAGE_MISMATCH_JOBS ?= 2
+STAGE_MISMATCH_SAMPLES ?= 30
+STAGE_MISMATCH := signoff sim signoff/cromdac.toml stage --corner ss_bcs_hot --at vdd=1.14 --at temp=105 --samples $(STAGE_MISMATCH_SAMPLES) -j $(STAGE_MISMATCH_JOBS) --out build/signoff/stage-mismatch
+
+.PHONY: stage-mismatch
+stage-mismatch: netlist layout $(PYDEPS)
+	-$(STAGE_MISMATCH)
+	$(PYTHON) benches/residue.py report build/signoff/stage-mismatch doc/stage_mismatch.rst "make stage-mismatch ($(STAGE_MISMATCH))"

@@ -31,52 +31,62 @@ xbias vdd 0 tm_en vcmi vbn vbnc vbp vbpc vcmb tbn tbp bias
 xcore vdd 0 vinp vinn vrefp vrefn vcmi vcm vcmb vbn vbnc vbp vbpc sump sumn voutp voutn
 + voutp voutn cmc cmc ph1 ph1n ph1e ph1en ph2 ph2n ap ap_n an an_n bp bp_n bn bn_n core
 
-* Bench-only DC feedback in place of the capacitors: the summing nodes sit at vcmi, and
-* ten times their outputs' error closes the differential loop around the OTA, so that a
-* mismatch sample keeps its outputs apart by v(vres), within a tenth of its input offset,
-* instead of at the rails.
-vres vres 0 0
-bsump sump 0 v = v(vcmi) + 5 * (v(voutp) - v(voutn) - v(vres))
-bsumn sumn 0 v = v(vcmi) - 5 * (v(voutp) - v(voutn) - v(vres))
+* Bench-only DC feedback in place of the capacitors: the summing nodes sit at vcmi, and ten
+* times the differential output closes the loop around the OTA, so that a mismatch sample
+* keeps its outputs together, within a tenth of its input offset, instead of at the rails.
+bsump sump 0 v = v(vcmi) + 5 * (v(voutp) - v(voutn))
+bsumn sumn 0 v = v(vcmi) - 5 * (v(voutp) - v(voutn))
 
-* Bench-only common-mode loop: cmc moves from vcmb with 1000 times the output common mode's
-* error, bounded to 0.3 V either way so that the operating point search stays near the rails'
-* inside. Its residual error is the OTA's cmc* - vcmb over 1000 times the second stage's gain.
-bcmc cmc 0 v = v(vcmb) + 0.3 * tanh(1e3 * ((v(voutp) + v(voutn)) / 2 - v(vcm)) / 0.3)
+* cmc sits at vcmb plus a trim that the search below sets. A bench-only loop in the circuit
+* would find it in one operating point, but together with the differential loop it keeps the
+* search from converging on some mismatch samples at ss_cold.
+vtrim trim 0 0
+bcmc cmc 0 v = v(vcmb) + v(trim)
 
-.option reltol=1e-5
-.nodeset v(voutp)=0.6 v(voutn)=0.6 v(sump)=0.34 v(sumn)=0.34
+* Bench-only 1 Tohm from every node to ground: the p1 equaliser's inner nodes float in p2.
+.option reltol=1e-5 rshunt=1e12
 .save v(voutp) v(voutn) v(vcm) v(vcmb) v(cmc)
 
 .control
-rusage time
-foreach residue 0 0.5
-  alter vres dc = $residue
+* Newton search on the trim until the output common mode is VCM. The slope comes from a 1 mV
+* step, and the scalars travel as variables, since every operating point starts a new plot.
+op
+let error = (v(voutp) + v(voutn)) / 2 - v(vcm)
+set error = "$&error"
+alter vtrim dc = 0.001
+op
+let slope = ((v(voutp) + v(voutn)) / 2 - v(vcm) - $error) / 0.001
+set slope = "$&slope"
+if $slope > -1
+  echo "cmstar: common-mode gain $slope, not a working second stage"
+  quit 1
+end
+set trim = 0
+repeat 3
+  let trimmed = $trim - $error / $slope
+  set trim = "$&trimmed"
+  alter vtrim dc = $trim
   op
   let error = (v(voutp) + v(voutn)) / 2 - v(vcm)
-  let swing = v(voutp) - v(voutn) - $residue
-  let step = v(cmc) - v(vcmb)
-  if abs(error) > 0.1e-3
-    echo "cmstar: output common mode $&error V from VCM"
-    quit 1
-  end
-  if abs(swing) > 2e-3
-    echo "cmstar: differential output $&swing V from its target"
-    quit 1
-  end
-  if abs(step) > 0.25
-    echo "cmstar: cmc $&step V from vcmb, at the bench loop's bound"
-    quit 1
-  end
-  let offset = 1000 * step
-  if $residue = 0
-    echo "offset_mv = $&offset"
-    let vcmb_mv = 1000 * v(vcmb)
-    echo "vcmb_mv = $&vcmb_mv"
-  else
-    echo "full_scale_offset_mv = $&offset"
-  end
+  set error = "$&error"
 end
-rusage time
+let swing = v(voutp) - v(voutn)
+let step = v(cmc) - v(vcmb)
+if abs($error) > 20e-6
+  echo "cmstar: search ended $error V from VCM"
+  quit 1
+end
+if abs(swing) > 2e-3
+  echo "cmstar: differential output $&swing V at zero residue"
+  quit 1
+end
+if abs(step) > 0.25
+  echo "cmstar: cmc $&step V from vcmb"
+  quit 1
+end
+let offset = 1000 * step
+echo "offset_mv = $&offset"
+let vcmb_mv = 1000 * v(vcmb)
+echo "vcmb_mv = $&vcmb_mv"
 .endc
 .end
