@@ -59,6 +59,10 @@ which the Cf-short fault's five adc runs on the rebuilt core are the longest.
      - 120 (30 mismatch samples at four corners)
      - 3 s of ngspice a sample
      - 10 s
+   * - cmstar
+     - 90 (30 mismatch samples at tt, ss_cold and ss_hot), and 90 more for the replica fault
+     - 4.6 s of CPU a sample (``/usr/bin/time`` over 90 runs on this branch, not in the CI run)
+     - 10 s
    * - select
      - 5
      - 15 s

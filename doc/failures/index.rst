@@ -13,6 +13,10 @@ controller's flow.
      - Failure
    * - ``cmfb_start.rst``
      - Common mode still settling during the judged conversions
+   * - ``cm_reference_mismatch.rst``
+     - Common-mode reference short of 12 mV at 3 sigma
+   * - ``cmstar_convergence.rst``
+     - cmstar operating point stalled at ss_cold
    * - ``comparator_offset.rst``
      - Comparator offset too close to its budget
    * - ``core_channel_coupling.rst``

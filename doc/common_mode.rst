@@ -1,0 +1,241 @@
+Output common mode
+==================
+
+The OTA's switched-capacitor CMFB (``xschem/cmfb.sch``) refreshes its two 25 fF capacitors to
+VCM - vcmb in p2 and sets them beside the 50 fF sense capacitors in p1. In steady state the sense
+capacitors then hold VCM - vcmb, and the output common mode settles at VCM + (cmc* - vcmb), where
+cmc* is the control voltage that the second stage needs for a 0.6 V output. The loop gain makes
+the output follow that level. It does not reduce the replica's error cmc* - vcmb, which reaches
+the output one for one, so vcmb must be made by a replica that matches the OTA.
+
+At ss_hot the second stage keeps about 85 mV (PMOS) and 82 mV (NMOS) above saturation at a
+full-scale residue, which leaves room for 20 mV of common-mode error. We budget it in two lines:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Line
+     - Figure
+     - Row
+   * - the running stage's own offset at a full-scale residue, nominal
+     - ``stage.ocm_mv``
+     - output_common_mode, output_common_mode_ff_hot_low: within 20 mV
+   * - the replica's error over mismatch
+     - ``cmstar.offset_mv``
+     - cm_reference: mean +/- 3 sigma within 12 mV over 30 samples at tt, ss_cold and ss_hot
+   * - both together over mismatch
+     - ``stage.ocm_mv``
+     - output_common_mode_mismatch: every one of 4 samples at ss_bcs_hot within 20 mV
+
+Replica
+-------
+
+The replica in ``xschem/bias.sch`` is a copy of one OTA half, device for device, with the same
+lengths and finger widths as the devices in ``xschem/ota.sch``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Replica
+     - Copies
+     - Size (W / L, fingers)
+     - Current at tt
+   * - Mrt
+     - half of Mtail
+     - 24 / 0.3 um, 10
+     - 145 uA
+   * - Mri (gate at vcmi)
+     - M1
+     - 40 / 0.13 um, 10
+     - 145 uA
+   * - Mrn
+     - Mn1
+     - 30.8 / 0.5 um, 10
+     - 265 uA
+   * - Mrnc
+     - Mnc1
+     - 24 / 0.3 um, 10
+     - 120 uA
+   * - Mrpc
+     - Mpc1
+     - 72 / 0.3 um, 20
+     - 120 uA
+   * - Mrp (diode through Mrpc, sets rx)
+     - Mp1a and Mp1b together
+     - 28.8 / 0.2 um, 12
+     - 120 uA
+   * - Mr2 (gate at rx)
+     - M2p
+     - 67.2 / 0.2 um, 28
+     - 280 uA
+   * - Mrl (diode, gives vcmb)
+     - Ml1, one finger more
+     - 29 / 0.8 um, 29
+     - 280 uA
+
+rx sits at the OTA's first-stage common mode, Mr2 carries the second stage's current, and Mrl
+turns it into the cmc level. The replica's output node is the diode Mrl at about 0.52 V, not the
+OTA's 0.6 V output, so Mr2 sees 70 to 80 mV more drain voltage than M2p and Mrl less than Ml1.
+With 28 load fingers that left vcmb 4.9 to 5.8 mV above cmc* at tt, ss_hot and ff_cold and 1.6 mV
+at ss_cold. The 29th load finger takes out 8 mV of that, and the nominal error is now within
+2.2 mV at every locked corner (cmstar bench, bias schematic and extracted core, this branch):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - vcmb (mV)
+     - cmc* - vcmb (mV)
+   * - tt
+     - 522.0
+     - -0.92
+   * - ss_hot
+     - 534.8
+     - 0.12
+   * - ss_cold
+     - 574.4
+     - 2.20
+   * - ff_cold
+     - 512.8
+     - -1.48
+
+The replica draws 265 uA in its first stage and 280 uA in its second, against 36 uA in the
+single-finger replica of c57880e. The stage's power at tt, 1.2 V and 27 C went from 1.93 to
+2.68 mW (stage bench, extracted core), and at ss_bcs_hot at 1.2 V and 27 C it is 3.03 mW.
+
+The cmstar bench
+----------------
+
+``benches/cmstar.sp`` holds the stage's core in the p2 state with code 0 and finds cmc* from
+operating points only. Bench-only sources stand in for the capacitors at DC: the summing nodes
+sit at vcmi with ten times the differential output fed back, so that a mismatch sample keeps its
+outputs together, and cmc is held at vcmb plus a trim. Three Newton steps on the trim, with the
+slope from a 1 mV step, put the output common mode within 20 uV of VCM, and the deck prints
+``offset_mv`` (cmc* - vcmb) and ``vcmb_mv``. A run takes 4.6 s of CPU.
+
+Over 30 fixed-seed samples the replica's error is:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Mean (mV)
+     - Sigma (mV)
+     - Mean - 3 sigma (mV)
+     - Mean + 3 sigma (mV)
+   * - tt
+     - -1.23
+     - 4.14
+     - -13.6
+     - 11.2
+   * - ss_cold
+     - 2.12
+     - 3.98
+     - -9.8
+     - 14.1
+   * - ss_hot
+     - -0.17
+     - 4.21
+     - -12.8
+     - 12.4
+
+The row misses by up to 2.1 mV. About 2.5 mV of the 4 mV sigma comes from the OTA's own first
+stage, which moves cmc* itself, and the kit's length mismatch of the short replica devices adds
+1.1 mV whatever their area, so a larger replica gains little (``doc/failures/cm_reference_mismatch.rst``).
+
+Running stage against the static decks
+--------------------------------------
+
+The stage bench judges the output common mode at the end of p2 (p2e falling), the instant at
+which the next stage samples, and ``stage.ocm_mv`` is the value furthest from VCM over the
+conversions with a full-scale residue (ideal residue at least 0.45 V). The static decks (loop,
+noise, cmstar) see the p2 operating point at zero residue. At tt on the extracted core the
+running stage lies further from VCM than the static point:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Output common mode - VCM (mV)
+     - c57880e
+     - This branch
+   * - static, cmc* - vcmb (cmstar)
+     - -6.2
+     - -0.9
+   * - static, full-scale residue (cmstar at 0.5 V differential)
+     - -7.6
+     - -2.4
+   * - end of p1, outputs shorted
+     - -9.7
+     - 6.0
+   * - end of p2, zero residue
+     - -13.9
+     - 2.1
+   * - end of p2, residue -0.5 V
+     - -13.4 to -14.1
+     - 0.8 to 1.9
+   * - end of p2, residue +0.5 V
+     - -19.4 to -19.8
+     - -4.3 to -4.9
+
+The second stage's own current at a full-scale swing moves the static point by only 1.5 mV. The
+rest is dynamic, and it comes from the common-mode transient of p2, seen in the plot below
+(stage bench at tt, extracted core, this branch; conversion 23, residue +0.5 V). When p2 starts,
+the switches kick the common mode by about -50 mV, and while the outputs slew apart it rises
+40 mV above VCM and then falls to -6 mV. It recovers from there with a time constant near 20 ns,
+which is longer than p2, so 7 mV of the transient is left when p2e falls. The recovery is slow
+because in p2 cmc floats: the sense capacitors (2 x 50 fF) drive it against the gates of the
+load devices Ml1 and Ml2 (about 0.4 pF), and cmc moves by only 0.2 of the output common mode
+(1.9 mV of cmc against 9.9 mV of output from the end of p1 to the end of p2 in conversion 23).
+The common-mode loop therefore has about a fifth of its p1 gain in p2. On the core's schematic (stage at tt with the replica of c57880e) the transient is symmetric:
+a residue of either sign ends 2.5 mV below the zero-residue level (-13.0 to -13.7 against
+-10.7 mV). On the extracted core a positive residue ends 6 mV lower still, while a negative one
+does not, so the drawn core's parasitics add a one-sided part.
+
+.. image:: figures/stage_common_mode.png
+
+Two other suspects were measured and ruled out. The replica's vcmb is kicked by 43 mV when the
+CMFB's refresh switches close at the start of p2, but it is back within 0.2 mV of its static
+level (527.1 against 527.3 mV, stage at tt with the replica of c57880e and vcmb written to the
+table) when the refresh capacitors are let go, so the replica's output impedance adds no error.
+The second stage's current at a full-scale swing is the 1.5 mV of the static rows above.
+
+The p1 level itself is not the static one either: -9.7 against -6.2 mV with the replica of
+c57880e and 6.0 against -0.9 mV with this branch's. The CMFB balances the sense capacitors'
+voltage averaged over the conversion mix at the instant p1 begins, so the level that it holds
+depends on the p2 transients of every residue, and the larger replica also loads the OTA's bias
+lines (vbp, vbn, vbnc, vbpc) with ten to twenty times more gate capacitance. Which of the two
+moved the p1 level by the 10 mV that the static offset does not account for was not found.
+
+Results
+-------
+
+``stage.ocm_mv`` on the extracted core, nominal (stage bench, this branch):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - c57880e (mV)
+     - This branch (mV)
+   * - tt
+     - -19.4 (last conversion)
+     - -4.95
+   * - tt, 1.14 V, 105 C
+     - -24.1 (last conversion)
+     - -9.4
+   * - ss_bcs_hot
+     - not run
+     - 8.1
+   * - ff_cold, 1.14 V, 105 C
+     - -30.1
+     - -11.5
+   * - ff, wcs, 1.14 V, 105 C (crossings)
+     - -35.1
+     - CROSSING
+
+Over mismatch (``doc/stage_mismatch.rst``, 4 samples at ss_bcs_hot, ``make stage-mismatch`` with
+``STAGE_MISMATCH_SAMPLES=4``) the output common mode lies from -16.5 to 19.9 mV against 8.1 mV
+nominal, wider than the 4 mV sigma of cmc* - vcmb predicts. The same samples give residue errors
+of 3.3 to 17.4 mV against 2.6 mV nominal, which fails the function row by far, although no code
+is bad. A residue error that large over mismatch points at the OTA's input-referred offset,
+which the MDAC passes to the residue twice over, and which no earlier row ran over mismatch.
