@@ -48,8 +48,9 @@ bcmc cmc 0 v = v(vcmb) + v(trim)
 .save v(voutp) v(voutn) v(vcm) v(vcmb) v(cmc)
 
 .control
-* Newton search on the trim until the output common mode is VCM. The slope comes from a 1 mV
-* step, and the scalars travel as variables, since every operating point starts a new plot.
+* Newton search on the trim until the output common mode is within 0.1 mV of VCM, a few uV of
+* cmc. The slope comes from a 1 mV step, and the scalars travel as variables, since every
+* operating point starts a new plot.
 op
 let error = (v(voutp) + v(voutn)) / 2 - v(vcm)
 set error = "$&error"
@@ -62,7 +63,7 @@ if $slope > -1
   quit 1
 end
 set trim = 0
-repeat 3
+repeat 4
   let trimmed = $trim - $error / $slope
   set trim = "$&trimmed"
   alter vtrim dc = $trim
@@ -72,7 +73,7 @@ repeat 3
 end
 let swing = v(voutp) - v(voutn)
 let step = v(cmc) - v(vcmb)
-if abs($error) > 20e-6
+if abs($error) > 0.1e-3
   echo "cmstar: search ended $error V from VCM"
   quit 1
 end

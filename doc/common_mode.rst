@@ -100,8 +100,9 @@ at ss_cold. The 29th load finger takes out 8 mV of that, and the nominal error i
      - -1.48
 
 The replica draws 265 uA in its first stage and 280 uA in its second, against 36 uA in the
-single-finger replica of c57880e. The stage's power at tt, 1.2 V and 27 C went from 1.93 to
-2.68 mW (stage bench, extracted core), and at ss_bcs_hot at 1.2 V and 27 C it is 3.03 mW.
+single-finger replica of c57880e. At 1.2 V and 27 C the stage's power went from 1.93 to 2.68 mW
+at tt and from 2.36 to 3.28 mW at ff_cold, against the 4.0 mW of the power row (stage bench,
+extracted core).
 
 The cmstar bench
 ----------------
@@ -109,8 +110,9 @@ The cmstar bench
 ``benches/cmstar.sp`` holds the stage's core in the p2 state with code 0 and finds cmc* from
 operating points only. Bench-only sources stand in for the capacitors at DC: the summing nodes
 sit at vcmi with ten times the differential output fed back, so that a mismatch sample keeps its
-outputs together, and cmc is held at vcmb plus a trim. Three Newton steps on the trim, with the
-slope from a 1 mV step, put the output common mode within 20 uV of VCM, and the deck prints
+outputs together, and cmc is held at vcmb plus a trim. Four Newton steps on the trim, with the
+slope from a 1 mV step, put the output common mode within 0.1 mV of VCM (a few uV of cmc), and
+the deck prints
 ``offset_mv`` (cmc* - vcmb) and ``vcmb_mv``. A run takes 4.6 s of CPU.
 
 Over 30 fixed-seed samples the replica's error is:
@@ -231,11 +233,13 @@ Results
      - -11.5
    * - ff, wcs, 1.14 V, 105 C (crossings)
      - -35.1
-     - CROSSING
+     - -16.8
 
 Over mismatch (``doc/stage_mismatch.rst``, 4 samples at ss_bcs_hot, ``make stage-mismatch`` with
 ``STAGE_MISMATCH_SAMPLES=4``) the output common mode lies from -16.5 to 19.9 mV against 8.1 mV
 nominal, wider than the 4 mV sigma of cmc* - vcmb predicts. The same samples give residue errors
 of 3.3 to 17.4 mV against 2.6 mV nominal, which fails the function row by far, although no code
-is bad. A residue error that large over mismatch points at the OTA's input-referred offset,
-which the MDAC passes to the residue twice over, and which no earlier row ran over mismatch.
+is bad. The cause is the OTA's input-referred offset, which the MDAC passes to the residue twice
+over (``doc/failures/stage_mismatch_offset.rst``). The offset also moves the common mode: sample 4,
+with 3.8 mV of input offset, sits at -16.5 mV although its cmc* - vcmb is only 8.6 mV below the
+nominal sample's.

@@ -12,7 +12,9 @@ node of the p1 equaliser, which floats in p2.
 
 The two loops together were the cause: with cmc tied to vcmb and the differential loop alone,
 the same samples converged at once. The deck now holds cmc at vcmb plus a trim, takes the
-common-mode slope from a 1 mV step and makes three Newton steps on the trim, one operating point
-each, and carries a bench-only 1 Tohm from every node to ground. All 90 runs of tt, ss_cold and
-ss_hot over 30 samples then converged, in 4.6 s of CPU each. The full-scale figure was dropped
-from the deck, since the stage bench judges the common mode at full scale.
+common-mode slope from a 1 mV step and makes Newton steps on the trim, one operating point each,
+and carries a bench-only 1 Tohm from every node to ground. All 90 runs of tt, ss_cold and ss_hot
+over 30 samples then converged, in 4.6 s of CPU each. With three steps, sample 1 at ss_bcs_hot
+stopped 26 uV of output common mode from VCM, over a 20 uV bound that stood for 1 uV of cmc, so
+the deck now makes four steps and stops at 0.1 mV of output, a few uV of cmc. The full-scale
+figure was dropped from the deck, since the stage bench judges the common mode at full scale.

@@ -61,6 +61,8 @@ controller's flow.
      - Coherence check failing an ideal quantiser
    * - ``sta_violation_count.rst``
      - OpenSTA crash on the violation counts
+   * - ``stage_mismatch_offset.rst``
+     - Residue error over mismatch at ss_bcs_hot
    * - ``stage_op_ff_cold.rst``
      - Stage operating point lost at ff_cold after the reset resize
    * - ``stage_operating_point.rst``
