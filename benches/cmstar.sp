@@ -48,8 +48,8 @@ bcmc cmc 0 v = v(vcmb) + v(trim)
 .save v(voutp) v(voutn) v(vcm) v(vcmb) v(cmc)
 
 .control
-* Newton search on the trim until the output common mode is within 0.1 mV of VCM, a few uV of
-* cmc. The slope comes from a 1 mV step, and the scalars travel as variables, since every
+* Newton search on the trim until the output common mode is within 10 uV of VCM, and at most
+* 8 steps. The slope comes from a 1 mV step, and the scalars travel as variables, since every
 * operating point starts a new plot.
 op
 let error = (v(voutp) + v(voutn)) / 2 - v(vcm)
@@ -63,7 +63,10 @@ if $slope > -1
   quit 1
 end
 set trim = 0
-repeat 4
+repeat 8
+  if abs($error) < 10e-6
+    break
+  end
   let trimmed = $trim - $error / $slope
   set trim = "$&trimmed"
   alter vtrim dc = $trim

@@ -2,7 +2,8 @@
 """Residue, decisions and power of the stage and settle benches.
 
 Reads the wrdata table that the deck leaves in $SIGNOFF_DIR (BENCH.dat) and
-the schedule of benches/sequence.py, and prints the bench's figures.
+the schedule of benches/sequence.py, and prints the bench's figures. `report`
+writes the record of a stage run over mismatch samples.
 """
 import glob
 import os

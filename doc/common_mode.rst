@@ -110,10 +110,10 @@ The cmstar bench
 ``benches/cmstar.sp`` holds the stage's core in the p2 state with code 0 and finds cmc* from
 operating points only. Bench-only sources stand in for the capacitors at DC: the summing nodes
 sit at vcmi with ten times the differential output fed back, so that a mismatch sample keeps its
-outputs together, and cmc is held at vcmb plus a trim. Four Newton steps on the trim, with the
-slope from a 1 mV step, put the output common mode within 0.1 mV of VCM (a few uV of cmc), and
-the deck prints
-``offset_mv`` (cmc* - vcmb) and ``vcmb_mv``. A run takes 4.6 s of CPU.
+outputs together, and cmc is held at vcmb plus a trim. Newton steps on the trim, with the slope
+from a 1 mV step, put the output common mode within 10 uV of VCM (at most eight steps, and the
+run fails beyond 0.1 mV), and the deck prints
+``offset_mv`` (cmc* - vcmb) and ``vcmb_mv``. A run takes 5.6 s of CPU.
 
 Over 30 fixed-seed samples the replica's error is:
 

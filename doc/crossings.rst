@@ -149,7 +149,11 @@ Every crossing meets the rows function (3.9 mV), bad_codes, p1_reset (5 mV) and 
 (5 mV). The residue error at ff_hot_low, 2.58 mV, is above the 2.5 mV design target, where the
 schematics had given 2.39 mV. The output common mode of the stage run sits 25 to 35 mV under VCM
 at the fast crossings with a low supply (17 to 23 mV on the schematics), while the loop deck's
-operating point puts it within 17 mV. No row holds ``stage.ocm_mv``.
+operating point puts it within 17 mV. These figures are from the single-finger replica of
+c57880e. With the replica of ``doc/common_mode.rst`` the stage run gives -11.5 mV at ff_hot_low
+and -16.8 mV at ff_wcs_hot_low (extracted core), and the rows output_common_mode and
+output_common_mode_ff_hot_low hold ``stage.ocm_mv`` within 20 mV. The other crossings were not
+rerun with that replica.
 
 Comparators and ladder: trip
 ----------------------------

@@ -61,7 +61,7 @@ which the Cf-short fault's five adc runs on the rebuilt core are the longest.
      - 10 s
    * - cmstar
      - 90 (30 mismatch samples at tt, ss_cold and ss_hot), and 90 more for the replica fault
-     - 4.6 s of CPU a sample (``/usr/bin/time`` over 90 runs on this branch, not in the CI run)
+     - 5.6 s of CPU a sample (``/usr/bin/time`` over 90 runs on this branch, not in the CI run)
      - 10 s
    * - select
      - 5
@@ -88,3 +88,10 @@ carries no decode logic, which halved its cost. A print step of 100 ps in place 
 the stage run by a third with residues equal within 10 uV. Loosening reltol to 1e-3 cut it by
 another factor of two but moved residues by up to 300 mV in the warm-up conversions, so it is
 not used.
+
+The replica of ``doc/common_mode.rst`` changed some of these times. Measured with ``/usr/bin/time``
+at tt on a shared machine, one run each: the stage took 308 s of CPU, and the loop and noise
+benches took 54 s and 42 s against 24 s and 26 s for the same decks with the replica of c57880e,
+run one after the other. Why the static decks slowed down was not found. The rows of the stage
+over mismatch add four stage runs at ss_bcs_hot, which took 4.5 to 17 minutes each under load
+(``make stage-mismatch`` with four samples, file times).

@@ -14,7 +14,9 @@ The two loops together were the cause: with cmc tied to vcmb and the differentia
 the same samples converged at once. The deck now holds cmc at vcmb plus a trim, takes the
 common-mode slope from a 1 mV step and makes Newton steps on the trim, one operating point each,
 and carries a bench-only 1 Tohm from every node to ground. All 90 runs of tt, ss_cold and ss_hot
-over 30 samples then converged, in 4.6 s of CPU each. With three steps, sample 1 at ss_bcs_hot
-stopped 26 uV of output common mode from VCM, over a 20 uV bound that stood for 1 uV of cmc, so
-the deck now makes four steps and stops at 0.1 mV of output, a few uV of cmc. The full-scale
+over 30 samples then converged, in 4.6 s of CPU each. With three fixed steps, sample 1 at
+ss_bcs_hot stopped 26 uV of output common mode from VCM, over a 20 uV bound that stood for 1 uV of
+cmc, and the replica-length fault at tt, 21 mV from the nominal point, stopped 0.4 mV off. The
+deck now steps until the output is within 10 uV of VCM, at most eight times, and fails a run
+only beyond 0.1 mV. The full-scale
 figure was dropped from the deck, since the stage bench judges the common mode at full scale.
