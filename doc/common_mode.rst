@@ -113,7 +113,7 @@ sit at vcmi with ten times the differential output fed back, so that a mismatch 
 outputs together, and cmc is held at vcmb plus a trim. Newton steps on the trim, with the slope
 from a 1 mV step, put the output common mode within 10 uV of VCM (at most eight steps, and the
 run fails beyond 0.1 mV), and the deck prints
-``offset_mv`` (cmc* - vcmb) and ``vcmb_mv``. A run takes 5.6 s of CPU.
+``offset_mv`` (cmc* - vcmb) and ``vcmb_mv``. A run takes 3.8 s of CPU.
 
 Over 30 fixed-seed samples the replica's error is:
 
@@ -163,7 +163,7 @@ running stage lies further from VCM than the static point:
    * - static, cmc* - vcmb (cmstar)
      - -6.2
      - -0.9
-   * - static, full-scale residue (cmstar at 0.5 V differential)
+   * - static, full-scale residue (first cmstar deck, 0.5 V differential)
      - -7.6
      - -2.4
    * - end of p1, outputs shorted
@@ -184,13 +184,13 @@ rest is dynamic, and it comes from the common-mode transient of p2, seen in the 
 (stage bench at tt, extracted core, this branch; conversion 23, residue +0.5 V). When p2 starts,
 the switches kick the common mode by about -50 mV, and while the outputs slew apart it rises
 40 mV above VCM and then falls to -6 mV. It recovers from there with a time constant near 20 ns,
-which is longer than p2, so 7 mV of the transient is left when p2e falls. The recovery is slow
-because in p2 cmc floats: the sense capacitors (2 x 50 fF) drive it against the gates of the
-load devices Ml1 and Ml2 (about 0.4 pF), and cmc moves by only 0.2 of the output common mode
-(1.9 mV of cmc against 9.9 mV of output from the end of p1 to the end of p2 in conversion 23).
-The common-mode loop therefore has about a fifth of its p1 gain in p2. On the core's schematic (stage at tt with the replica of c57880e) the transient is symmetric:
-a residue of either sign ends 2.5 mV below the zero-residue level (-13.0 to -13.7 against
--10.7 mV). On the extracted core a positive residue ends 6 mV lower still, while a negative one
+longer than p2, and is still at -4.3 mV when p2e falls, 10 mV under its p1 level. The recovery
+is slow because in p2 cmc floats: the sense capacitors (2 x 50 fF) drive it against the gates of
+the load devices Ml1 and Ml2 (about 0.4 pF), and cmc moves by only 0.2 of the output common mode
+(1.9 mV of cmc against 9.9 mV of output from the end of p1 to the end of p2 in conversion 23), so
+the common-mode loop keeps about a fifth of its gain in p2. On the core's schematic (stage at tt
+with the replica of c57880e) the transient is symmetric: a residue of either sign ends 2.5 mV
+below the zero-residue level (-13.0 to -13.7 against -10.7 mV). On the extracted core a positive residue ends 6 mV lower still, while a negative one
 does not, so the drawn core's parasitics add a one-sided part.
 
 .. image:: figures/stage_common_mode.png
@@ -220,7 +220,7 @@ Results
      - c57880e (mV)
      - This branch (mV)
    * - tt
-     - -19.4 (last conversion)
+     - -19.8 (-19.4 at the last conversion)
      - -4.95
    * - tt, 1.14 V, 105 C
      - -24.1 (last conversion)
@@ -229,10 +229,10 @@ Results
      - not run
      - 8.1
    * - ff_cold, 1.14 V, 105 C
-     - -30.1
+     - -30.1 (last conversion)
      - -11.5
    * - ff, wcs, 1.14 V, 105 C (crossings)
-     - -35.1
+     - -35.1 (last conversion)
      - -16.8
 
 Over mismatch (``doc/stage_mismatch.rst``, 4 samples at ss_bcs_hot, ``make stage-mismatch`` with
@@ -240,6 +240,6 @@ Over mismatch (``doc/stage_mismatch.rst``, 4 samples at ss_bcs_hot, ``make stage
 nominal, wider than the 4 mV sigma of cmc* - vcmb predicts. The same samples give residue errors
 of 3.3 to 17.4 mV against 2.6 mV nominal, which fails the function row by far, although no code
 is bad. The cause is the OTA's input-referred offset, which the MDAC passes to the residue twice
-over (``doc/failures/stage_mismatch_offset.rst``). The offset also moves the common mode: sample 4,
-with 3.8 mV of input offset, sits at -16.5 mV although its cmc* - vcmb is only 8.6 mV below the
-nominal sample's.
+over (``doc/failures/stage_mismatch_offset.rst``). Sample 4 sits at -16.5 mV although its
+cmc* - vcmb is only 8.6 mV below the nominal sample's, so something else moves its common mode by
+another 16 mV. Its 3.8 mV of input offset is the likely cause, which was not checked.

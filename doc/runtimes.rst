@@ -61,7 +61,7 @@ which the Cf-short fault's five adc runs on the rebuilt core are the longest.
      - 10 s
    * - cmstar
      - 90 (30 mismatch samples at tt, ss_cold and ss_hot), and 90 more for the replica fault
-     - 5.6 s of CPU a sample (``/usr/bin/time`` over 90 runs on this branch, not in the CI run)
+     - 3.8 s of CPU a sample (``/usr/bin/time`` over 90 runs on this branch, not in the CI run)
      - 10 s
    * - select
      - 5

@@ -115,6 +115,7 @@ the pending list, signoff/pending, which CI prints.
 | `make layout`, `make layout-png` | draws the core into build/layout/core.gds, and renders doc/layout.png from it |
 | `make crossings` | each block's shortest bench at the crossing corners of crossings/cromdac.toml (outside CI, results in doc/crossings.rst) |
 | `make testgain-mismatch` | testgain over 30 fixed-seed mismatch samples at tt (outside CI, results in doc/testgain_mismatch.rst) |
+| `make stage-mismatch` | the stage over 30 fixed-seed mismatch samples at ss_bcs_hot, about two hours on two cores (outside CI, results in doc/stage_mismatch.rst; `STAGE_MISMATCH_SAMPLES=N` runs fewer) |
 | `make linearity` | DNL and INL of the modelled converter from a long sine histogram, with stage 1 from the tt decks (outside CI, doc/linearity.rst) |
 | `make prelayout` | the core's benches on its schematics with estimated wire loads, for the datasheet's layout-cost table (outside CI) |
 | `make figures` | the datasheet's plots and doc/figures/runs.csv from runs of their own (outside CI) |
