@@ -13,6 +13,10 @@ controller's flow.
      - Failure
    * - ``cmfb_start.rst``
      - Common mode still settling during the judged conversions
+   * - ``cm_reference_mismatch.rst``
+     - Common-mode reference short of 12 mV at 3 sigma
+   * - ``cmstar_convergence.rst``
+     - cmstar operating point stalled at ss_cold
    * - ``comparator_offset.rst``
      - Comparator offset too close to its budget
    * - ``core_channel_coupling.rst``
@@ -59,6 +63,8 @@ controller's flow.
      - Coherence check failing an ideal quantiser
    * - ``sta_violation_count.rst``
      - OpenSTA crash on the violation counts
+   * - ``stage_mismatch_offset.rst``
+     - Residue error over mismatch at ss_bcs_hot
    * - ``stage_op_ff_cold.rst``
      - Stage operating point lost at ff_cold after the reset resize
    * - ``stage_operating_point.rst``
