@@ -181,6 +181,7 @@ model-params: netlist layout $(PYDEPS)
 # The nyquist bench at the four locked corners and the crossings, two ngspice runs at a time
 # (outside CI, several minutes a run). The crossings' ss_cold is the locked one and is not run
 # twice. doc/nyquist.rst is written even when runs fail, and the target then fails.
+NYQUIST_JOBS ?= 2
 NYQUIST_LOCKED := tt,ss_hot,ss_cold,ff_cold
 NYQUIST_SOURCE := commit $(shell git describe --always --dirty 2>/dev/null || echo unknown)
 NYQUIST_CROSSINGS := ff_hot_low,ss_bcs_hot_low,ss_bcs_cold_low,ss_bcs_hot_high,ss_bcs_cold_high,ff_wcs_hot_low,ff_wcs_cold_low,ff_wcs_hot_high,ff_wcs_cold_high
@@ -188,8 +189,8 @@ NYQUIST_CROSSINGS := ff_hot_low,ss_bcs_hot_low,ss_bcs_cold_low,ss_bcs_hot_high,s
 .PHONY: nyquist
 nyquist: netlist layout $(PYDEPS)
 	signoff validate crossings/cromdac.toml
-	-signoff sim signoff/cromdac.toml nyquist --corner $(NYQUIST_LOCKED) -j 2 --out build/nyquist/locked
-	-signoff sim crossings/cromdac.toml nyquist --corner $(NYQUIST_CROSSINGS) -j 2 --out build/nyquist/crossings
+	-signoff sim signoff/cromdac.toml nyquist --corner $(NYQUIST_LOCKED) -j $(NYQUIST_JOBS) --out build/nyquist/locked
+	-signoff sim crossings/cromdac.toml nyquist --corner $(NYQUIST_CROSSINGS) -j $(NYQUIST_JOBS) --out build/nyquist/crossings
 	$(PYTHON) benches/nyquist.py report doc/nyquist.rst "$(NYQUIST_SOURCE)" \
 	  build/nyquist/locked=$(NYQUIST_LOCKED) build/nyquist/crossings=$(NYQUIST_CROSSINGS)
 
