@@ -5,9 +5,11 @@ differential input, resolves it with two StrongARM comparators at plus and minus
 1.5-bit code D of -1, 0 or +1, and amplifies the residue 2 Vin - D Vref with a flip-around
 multiplying DAC and a fully differential two-stage OTA. The comparators' offsets up to 125 mV are
 absorbed by the overlapping-bit correction of the back end, so the precision lies in the OTA and
-in the ratio of Cs to Cf. A test mode routes the residue through a transmission-gate mux and two
-unity-gain buffers to a pair of test pins, and forces the code, so that a production tester can
-read the interstage gain and the comparator trip points.
+in the ratio of Cs to Cf. The input is sampled on the bottom plates through switches whose nmos
+gates a bootstrap driver holds about 0.8 vdd above the input (the boot leaf), so their resistance
+hardly follows the signal at a moving input. A test mode routes the residue through a
+transmission-gate mux and two unity-gain buffers to a pair of test pins, and forces the code, so
+that a production tester can read the interstage gain and the comparator trip points.
 
 ```
  vinp/vinn ──┬──────────────► mdac (Cs halves, Cf, switches) ─ sump/sumn ─► ota ─┬─► voutp/voutn
@@ -86,7 +88,7 @@ doc/model.rst and the test-mode controller in doc/controller.rst.
 
 | folder | contents |
 |---|---|
-| xschem/ | the nine leaf cells as xschem schematics (bias, ota, cmfb, mdac, comp, ladder, logic, tmux, tbuf) and core.sch, which instantiates ota, cmfb and mdac as the drawn core |
+| xschem/ | the ten leaf cells as xschem schematics (bias, ota, cmfb, mdac, comp, ladder, logic, tmux, tbuf, boot) and core.sch, which instantiates ota, cmfb and mdac as the drawn core |
 | layout/ | core.tcl, the Magic script that draws the core with the kit's device generators, and plot.py, which renders doc/layout.png |
 | spice/cromdac.spice | the stage, hand-written SPICE that connects the core and the other leaves, with estimated wire loads |
 | benches/ | ngspice decks, the next-stage copy that loads the residue, the Python post scripts that turn their tables into figures, and the command benches agree, adc and logic |
@@ -117,6 +119,7 @@ the pending list, signoff/pending, which CI prints.
 | `make nyquist` | the nyquist bench (a -1 dBFS sine at 17.5 MHz) at the four locked corners and the crossings, two ngspice runs at a time (outside CI, results in doc/nyquist.rst) |
 | `make testgain-mismatch` | testgain over 30 fixed-seed mismatch samples at tt (outside CI, results in doc/testgain_mismatch.rst) |
 | `make stage-mismatch` | the stage over 30 fixed-seed mismatch samples at ss_bcs_hot, about two hours on two cores (outside CI, results in doc/stage_mismatch.rst; `STAGE_MISMATCH_SAMPLES=N` runs fewer) |
+| `make model-params` | the adc bench's decks at tt, written into model/stage_tt.txt, the model's typical parameter file that the controller's testbench reads (outside CI, the file is committed) |
 | `make linearity` | DNL and INL of the modelled converter from a long sine histogram, with stage 1 from the tt decks (outside CI, doc/linearity.rst) |
 | `make prelayout` | the core's benches on its schematics with estimated wire loads, for the datasheet's layout-cost table (outside CI) |
 | `make figures` | the datasheet's plots and doc/figures/runs.csv from runs of their own (outside CI) |
