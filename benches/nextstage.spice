@@ -29,7 +29,7 @@ xph1n ph1n p1 vdd vss sg13g2_inv_16
 xp1ea p1e_b p1e vdd vss sg13g2_inv_2
 xph1e ph1e p1e_b vdd vss sg13g2_inv_4
 xph1en ph1en p1e vdd vss sg13g2_inv_2
-xclkc clkc p1e vdd vss sg13g2_inv_8
+xclkc clkc ph1e vdd vss sg13g2_inv_8
 xp2a p2_b p2 vdd vss sg13g2_inv_4
 xph2 ph2 p2_b vdd vss sg13g2_inv_16
 xph2n ph2n p2 vdd vss sg13g2_inv_16

@@ -50,6 +50,10 @@ cdl dl 0 10f
 * holds the outputs at VCM and cmc at the replica level, and both are let go at t = 0.
 .param cmc_start=0.5 ocm_start=0.6
 .ic v(xdut.cmc)={cmc_start} v(voutp)={ocm_start} v(voutn)={ocm_start}
+* The boot capacitors hold the charge of the last low ph1, and the decks start in p1 with the
+* input near 0.6 V, so their top plates and the switch gates start 0.82 vdd above it.
+.ic v(xdut.xbootp.top)={0.6+0.82*vdd} v(xdut.xbootp.gate)={0.6+0.82*vdd} v(xdut.xbootp.bot)=0.6
+.ic v(xdut.xbootn.top)={0.6+0.82*vdd} v(xdut.xbootn.gate)={0.6+0.82*vdd} v(xdut.xbootn.bot)=0.6
 
 .save v(vinp) v(vinn) v(vrefp) v(vrefn) v(dh) v(dl) v(voutp) v(voutn)
 .save v(xnext.sump) v(xnext.sumn)

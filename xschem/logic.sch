@@ -55,9 +55,9 @@ C {sg13g2_stdcells/sg13g2_inv_2.sym} 2000 0 0 0 {name=xph1en VDD=vdd VSS=vss pre
 C {lab_pin.sym} 1960 0 0 0 {name=l54 lab=p1e}
 C {lab_pin.sym} 2040 0 0 0 {name=l55 lab=ph1en}
 C {sg13g2_stdcells/sg13g2_inv_8.sym} 2400 0 0 0 {name=xclkc VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 2360 0 0 0 {name=l57 lab=p1e}
+C {lab_pin.sym} 2360 0 0 0 {name=l57 lab=ph1e}
 C {lab_pin.sym} 2440 0 0 0 {name=l58 lab=clkc}
-T {clkc rises as p1e falls, the sampling instant} 2490 -50 0 0 0.25 0.25 {}
+T {clkc rises after ph1e has fallen, so the top plates are open before the comparators kick the input} 2490 -50 0 0 0.25 0.25 {}
 C {sg13g2_stdcells/sg13g2_inv_4.sym} 2800 0 0 0 {name=xp2a VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 2760 0 0 0 {name=l61 lab=p2}
 C {lab_pin.sym} 2840 0 0 0 {name=l62 lab=p2_b}
