@@ -82,9 +82,11 @@ cdl dl 0 10f
 .nodeset v(xdut.cmc)={cmc_start} v(voutp)=0.6 v(voutn)=0.6 v(tp)=0.85 v(tn)=0.35
 .ic v(xdut.cmc)={cmc_start} v(voutp)=0.6 v(voutn)=0.6
 * The boot capacitors hold the charge of the last low ph1, and the decks start in p1 with the
-* input near 0.6 V, so their top plates and the switch gates start 0.82 vdd above it.
-.ic v(xdut.xbootp.top)={0.6+0.82*vdd} v(xdut.xbootp.gate)={0.6+0.82*vdd} v(xdut.xbootp.bot)=0.6
-.ic v(xdut.xbootn.top)={0.6+0.82*vdd} v(xdut.xbootn.gate)={0.6+0.82*vdd} v(xdut.xbootn.bot)=0.6
+* input near 0.6 V, so their top plates and the switch gates start about 0.8 vdd above it. The
+* values are plain numbers, since ngspice refuses an expression on a node two levels down, and
+* the next low ph1 recharges each capacitor to the corner's supply.
+.ic v(xdut.xbootp.top)=1.55 v(xdut.xbootp.gate)=1.55 v(xdut.xbootp.bot)=0.6
+.ic v(xdut.xbootn.top)=1.55 v(xdut.xbootn.gate)=1.55 v(xdut.xbootn.bot)=0.6
 
 .save v(xdut.vcmb) v(p1e) v(p2e) v(tsel1) v(tsel0) v(fen) v(fup) v(fdn) v(vinp) v(vinn) v(tp) v(tn) v(voutp) v(voutn)
 .tran 10n 6u

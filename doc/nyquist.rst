@@ -25,9 +25,9 @@ drawn core's C-only extraction and the other leaves from their schematics. The p
 ``benches/nyquist.py`` draws one run's input, outputs, copy residue and output common mode from
 its ``nyquist.dat``.
 
-8 of 13 runs meet both rows. A run that gave no figure is listed with the reason, and the causes
-of the misses are in doc/failures/. The runs below were made by ``make nyquist`` on commit
-9063ad1, whose commands are in the Makefile.
+13 of 13 runs meet both rows. A run that gave no figure is listed with the reason, and the
+causes of the misses are in doc/failures/. The runs below were made by ``make nyquist`` on
+commit 7a90b2e, whose commands are in the Makefile.
 
 .. list-table::
    :header-rows: 1
@@ -38,67 +38,67 @@ of the misses are in doc/failures/. The runs below were made by ``make nyquist``
      - delay_ps
      - Rows met
    * - tt
-     - 2.68
+     - 2.06
      - 0
-     - -172.5
+     - -96.8
      - yes
    * - ss_hot
-     - 6.84
+     - 2.20
      - 0
-     - -259.6
-     - no
+     - -117.7
+     - yes
    * - ss_cold
-     - 47.26
+     - 1.61
      - 0
-     - -531.6
-     - no
+     - -151.9
+     - yes
    * - ff_cold
-     - 1.76
+     - 2.35
      - 0
-     - -119.9
+     - -83.1
      - yes
    * - ff_hot_low
-     - 2.54
+     - 3.24
      - 0
-     - -118.2
+     - -77.7
      - yes
    * - ss_bcs_hot_low
-     - 6.09
+     - 2.98
      - 0
-     - -187.4
-     - no
+     - -64.7
+     - yes
    * - ss_bcs_cold_low
-     - 44.21
-     - 0
-     - -419.4
-     - no
-   * - ss_bcs_hot_high
      - 2.25
      - 0
-     - -131.6
+     - -82.1
+     - yes
+   * - ss_bcs_hot_high
+     - 2.85
+     - 0
+     - -66.7
      - yes
    * - ss_bcs_cold_high
-     - 4.29
+     - 2.13
      - 0
-     - -205.0
-     - no
+     - -78.7
+     - yes
    * - ff_wcs_hot_low
-     - 2.15
+     - 2.36
      - 0
-     - -172.5
+     - -125.1
      - yes
    * - ff_wcs_cold_low
-     - 3.41
+     - 1.77
      - 0
-     - -219.1
+     - -141.2
      - yes
    * - ff_wcs_hot_high
-     - 1.67
+     - 2.21
      - 0
-     - -154.7
+     - -126.1
      - yes
    * - ff_wcs_cold_high
-     - 1.50
+     - 1.67
      - 0
-     - -181.4
+     - -138.4
      - yes
