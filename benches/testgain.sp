@@ -85,8 +85,8 @@ cdl dl 0 10f
 * input near 0.6 V, so their top plates and the switch gates start about 0.8 vdd above it. The
 * values are plain numbers, since ngspice refuses an expression on a node two levels down, and
 * the next low ph1 recharges each capacitor to the corner's supply.
-.ic v(xdut.xbootp.top)=1.55 v(xdut.xbootp.gate)=1.55 v(xdut.xbootp.bot)=0.6
-.ic v(xdut.xbootn.top)=1.55 v(xdut.xbootn.gate)=1.55 v(xdut.xbootn.bot)=0.6
+.ic v(xdut.xbootp.top)=1.55 v(xdut.bsp)=1.55 v(xdut.xbootp.bot)=0.6
+.ic v(xdut.xbootn.top)=1.55 v(xdut.bsn)=1.55 v(xdut.xbootn.bot)=0.6
 
 .save v(xdut.vcmb) v(p1e) v(p2e) v(tsel1) v(tsel0) v(fen) v(fup) v(fdn) v(vinp) v(vinn) v(tp) v(tn) v(voutp) v(voutn)
 .tran 10n 6u

@@ -17,6 +17,8 @@ controller's flow.
      - Common-mode reference short of 12 mV at 3 sigma
    * - ``cmstar_convergence.rst``
      - cmstar operating point stalled at ss_cold
+   * - ``comparator_kickback_sampled.rst``
+     - Comparator kickback sampled by the MDAC
    * - ``comparator_offset.rst``
      - Comparator offset too close to its budget
    * - ``core_channel_coupling.rst``
