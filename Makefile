@@ -60,8 +60,8 @@ $(PYDEPS):
 SIM_OUT := build/sim
 sim: netlist layout $(PYDEPS)
 	@rm -rf $(SIM_OUT); mkdir -p $(SIM_OUT); start=$$(date +%s); \
-	echo "signoff sim signoff/cromdac.toml stage --corner tt --at vdd=1.2 --at temp=27 (about 5 minutes)"; \
-	signoff sim signoff/cromdac.toml stage --corner tt --at vdd=1.2 --at temp=27 --out $(SIM_OUT)/run \
+	echo "signoff sim signoff/cromdac.toml stage --corner tt --at vdd=1.2 --at temp=27 --samples 0 (about 5 minutes)"; \
+	signoff sim signoff/cromdac.toml stage --corner tt --at vdd=1.2 --at temp=27 --samples 0 --out $(SIM_OUT)/run \
 	  > $(SIM_OUT)/sim.log 2>&1; status=$$?; \
 	if [ $$status -ne 0 ]; then tail -20 $(SIM_OUT)/sim.log; exit $$status; fi; \
 	$(PYTHON) benches/sim_summary.py $(SIM_OUT)/sim.log $(SIM_OUT)/run $$(( $$(date +%s) - start ))
