@@ -8,6 +8,9 @@ capacitors through a flip-around MDAC and a fully differential two-stage OTA. Co
 up to 125 mV are taken up by the back end's overlapping-bit correction. A test mode routes the
 residue or a reference through a transmission-gate mux and two unity-gain buffers to a pair of
 test pins, and forces the code, so that a tester can read the interstage gain and the trip points.
+The bottom-plate input switches have their nmos gates bootstrapped about 0.8 vdd above the input,
+so their resistance (about 46 to 67 ohm for the Cf switch over the input range and corners) hardly
+follows the signal, and a near-Nyquist input is sampled as cleanly as a still one.
 
 .. code-block:: text
 
@@ -18,8 +21,8 @@ test pins, and forces the code, so that a tester can read the interstage gain an
     vrefp/vrefn ─► ladder (th, tl) ─► comp refs        bias (constant gm, start-up, vcmi) ─► all
 
 The OTA, the CMFB and the MDAC with its 16-unit capacitor array are drawn as one cell, ``core``
-(174.6 um by 225.4 um, ``doc/layout.rst``). The bias, comparators, ladder, logic, test mux and
-test buffers are schematics. The test-mode controller (``doc/controller.rst``) is a separate
+(``doc/layout.rst``). The bias, comparators, ladder, logic, test mux, test buffers and the two
+bootstrap drivers are schematics. The test-mode controller (``doc/controller.rst``) is a separate
 synthesised block clocked by p1.
 
 Pins

@@ -47,7 +47,8 @@ own line the same way, and writes the differences as the three parameters. The m
 its target, so its settled residue follows the transistors' line while A0, the capacitors and
 their mismatch keep their own parts. The fit leaves about 11 uV rms at tt, so the error is indeed
 linear in the residue with one step a code. The agree bench's run at tt
-(``signoff sim signoff/cromdac.toml agree --corner tt``, extracted core) found:
+(``signoff sim signoff/cromdac.toml agree --corner tt``, extracted core, with the bootstrapped
+input switches and the comparator clock taken from ph1e) found:
 
 .. list-table::
    :header-rows: 1
@@ -57,25 +58,26 @@ linear in the residue with one step a code. The agree bench's run at tt
      - Step a code
      - Offset
    * - Transistors
-     - -0.117 %
-     - -0.51 mV
-     - +0.50 mV
+     - -0.078 %
+     - -0.27 mV
+     - +0.59 mV
    * - Model's own equations
      - -0.110 %
      - 0.00 mV
      - 0.00 mV
 
-The gain is the finite loop gain that the model already has. The step comes from the comparators'
-kickback. Both comparators fire when p1e falls, and their input pairs kick the input pins by
-about 8.8 mV differential in the direction of their decisions, 50 to 100 ps after p1e starts to
-fall (settle deck at tt, pins read 11.65 ns into each cycle). The top-plate switches are not yet
-fully open then, so a few percent of the kick is sampled. It has one sign for D = +1, the other
-for D = -1, and cancels for D = 0, where the two comparators decide opposite ways. The offset is
-consistent in sign and size with the extraction's unequal coupling of ph1e to the summing nodes
-(0.28 fF to sump, 0.14 fF to sumn), which moves about 0.7 mV of charge-equivalent output when
-ph1e falls by 1.2 V. Without the static terms the model's settled level after the full-scale
-down step would be about 1.0 mV off, and the up step, where step and offset nearly cancel,
-0.05 mV.
+The gain is mostly the finite loop gain that the model already has. The step comes from the
+comparators' kickback. Their input pairs kick the input pins by about 8.8 mV differential in the
+direction of their decisions, and whatever reaches the plates before the top-plate switches are
+open is sampled. It has one sign for D = +1, the other for D = -1, and cancels for D = 0, where
+the two comparators decide opposite ways. With the comparator clock one inverter from p1e, ahead
+of ph1e, the step was -0.51 mV at tt, and with the bootstrapped switches up to -1.42 mV at ff,
+1.14 V, 105 C. The clock now comes from ph1e, which halved the step at tt
+(``doc/failures/comparator_kickback_sampled.rst``). The offset is consistent in sign and size
+with the extraction's unequal coupling of ph1e to the summing nodes (0.28 fF to sump, 0.14 fF to
+sumn), which moves about 0.7 mV of charge-equivalent output when ph1e falls by 1.2 V. Without the
+static terms the model's settled level after the full-scale down step would be about 0.85 mV
+off, where the step and the offset add, and 0.1 mV after the up step, where they nearly cancel.
 
 The comparators decide on the input at the falling edge of p1e: dh is set above trip_hi and dl
 above trip_lo, and the code is +1 for dh, -1 for neither and 0 otherwise. In test mode the force
@@ -286,8 +288,8 @@ The second figure, ``agree.level_mv``, is the larger of the two steps' differenc
 model's and the transistors' residue after the long p2, and the project row
 model_settled_level holds it within 0.5 mV. The static terms come from the step deck's settled
 points, none of them at full scale, so the row judges them on levels that they were not fitted
-to. At tt the agree run gave 0.015 mV, where the static terms at zero would leave about 1.0 mV on
-the down step.
+to. At tt the agree run above gave 0.022 mV, where the static terms at zero would leave about
+0.85 mV on the down step.
 
 The ``signoff run signoff/cromdac.toml`` of ``.ci/run`` on a clean clone of 39a85a4 (extracted
 core) gave these figures, and at the same corners the converter's SNDR and SFDR below:
