@@ -171,22 +171,22 @@ or to the core should be followed by that target.
      - tt value (``model/stage_tt.txt``)
      - Source
    * - a0
-     - 2182 (66.8 dB)
+     - 2175 (66.7 dB)
      - loop deck, abs((oap - oan) / (sumn - sump)) at its lowest frequency
    * - unity_hz, pole2_hz
-     - 248.9 MHz, 768.6 MHz
+     - 248.3 MHz, 841.1 MHz
      - loop deck, the two-pole loop with the same crossing and phase margin
    * - slew_rise, slew_fall
-     - 1.48 and 1.50 V/ns
+     - 1.23 and 1.25 V/ns
      - step deck, steepest rise and fall of voutp - voutn in the first 5 ns of its up and down step
    * - tail_gain, tail_tau
-     - 0.0061, 2.42 ns
+     - 0.0020, 6.68 ns
      - step deck, exponential fit to the copy 7 to 15 ns into the long p2, over the longest
        stretch in which it approaches its end value from one side, mean of both steps, referred
        to the OTA output. A step with no decaying tail there adds none, and the bench prints how
        many steps were fitted (``tail_steps``).
    * - copy_tau
-     - 0.174 ns
+     - 0.105 ns
      - step deck, the next stage's capacitors against voutp 0.3 to 3 ns into p2, while the output
        still moves fast
    * - unit_c
@@ -199,11 +199,11 @@ or to the core should be followed by that target.
      - 4, 2, 2
      - netlist, the cap_cmim units of the core array (or of the mdac schematic)
    * - cp_p, cp_n
-     - 100.1 and 96.3 fF
+     - 100.1 and 96.2 fF
      - netlist wiring on sump or sumn, plus the share that the loop deck's feedback factor leaves
        for the OTA input and the switches (Cf / beta - Cf - Cs - mean wiring)
    * - vcmi
-     - 0.327 V
+     - 0.329 V
      - loop deck, the summing-node level of its switched transient
    * - temp_c
      - 27
@@ -219,7 +219,7 @@ or to the core should be followed by that target.
      - 0 V
      - the benches, since the p1 reset clears the differential output (row p1_reset)
    * - static_gain, static_step, static_offset
-     - -0.008 %, -0.51 mV, +0.50 mV
+     - +0.032 %, -0.27 mV, +0.59 mV
      - step deck, the transistors' settled line minus the model's own, as under Residue
 
 The step deck (``benches/model_step.sp``) runs the whole stage through conversions of 0 V and
