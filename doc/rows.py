@@ -25,6 +25,8 @@ SOURCES = {
     "logic": "RTL, synthesised netlist",
     "flow": "routed controller",
     "spec": "extracted core",
+    "cmstar": "bias schematic and extracted core",
+    "nyquist": "extracted core",
 }
 
 # benches that run on no process corner, where signoff's table names tt

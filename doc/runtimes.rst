@@ -2,14 +2,16 @@ Bench run times
 ===============
 
 Each figure below is the time of one run at the typical corner in the ``make test`` of
-``.ci/run`` on a clean clone of 39a85a4, read from the times at which signoff wrote the run's deck
-and its log (or, for a command bench, its command line and its log). Every core of the 8-core
-build machine was busy with one single-threaded run, so the wall time of a run is close to its
-CPU time, though it can be 20% off either way. Every bench that instantiates ota, cmfb or mdac
-runs on the drawn core's C-only extraction. The whole ``.ci/run`` took 28.3 minutes of wall time
-and 167 CPU minutes: 2.5 minutes for ``signoff/core.toml``, 20.2 minutes for the rows of
-``signoff/cromdac.toml`` (150 CPU minutes of runs) and 5.7 minutes for its planted faults, of
-which the Cf-short fault's five adc runs on the rebuilt core are the longest.
+``.ci/run`` on a clean clone of 23d0eea with an empty HOME, read from the times at which signoff
+wrote the run's deck and its last file. Every core of the 8-core build machine was busy with one
+single-threaded run (and for the first minutes of the spec runs, two more runs outside CI), so
+the wall time of a run is close to its CPU time, though it can be 20% off either way. Every bench
+that instantiates ota, cmfb or mdac runs on the drawn core's C-only extraction. The whole
+``.ci/run`` took 39.6 minutes of wall time and 249 CPU minutes: about 2 minutes for
+``signoff/core.toml``, 28.9 minutes for the rows of ``signoff/cromdac.toml`` and 8.2 minutes for
+its planted faults. The 45-minute limit holds, with less room than before: the stage over four
+mismatch samples at ss_bcs_hot, the nyquist bench at three corners and the longer step deck of
+the model benches are the new cost.
 
 .. list-table::
    :header-rows: 1
@@ -19,54 +21,55 @@ which the Cf-short fault's five adc runs on the rebuilt core are the longest.
      - Time of one run at tt
      - Target
    * - stage
-     - 9 (five corners, three power points, one crossing)
-     - 6.2 min (600 ns, 24 conversions)
+     - 13 (five corners, three power points, one crossing, four mismatch samples at ss_bcs_hot)
+     - 5.5 min (600 ns, 24 conversions)
      - 3 min, missed
    * - settle
      - 5
-     - 3.3 min (371 ns, 12 conversions)
+     - 3.5 min (371 ns, 12 conversions)
      - 3 min, missed
    * - nyquist
-     - 3 (tt, ss_cold, ff_cold), not yet in a CI run
-     - 5.2 min (600 ns, 24 conversions), 310 s of CPU time in one ``signoff sim`` at tt with one
-       other run beside it
+     - 3 (tt, ss_cold, ff_cold)
+     - 5.9 min (600 ns, 24 conversions)
      - 3 min, missed
    * - agree
      - 5
-     - 5.1 min (the settle deck, the loop, step and unit decks, and the model in Icarus)
+     - 6.6 min (the settle deck, the loop, step and unit decks, the model's own settled points and
+       the settle sequence in Icarus)
      -
    * - adc
      - 5, and 5 more for the Cf-short fault
-     - 2.0 min (loop, step, unit and trip decks, and 4096 samples of the modelled converter in
-       Icarus, about 5 s)
+     - 4.1 min (loop, step, unit and trip decks, the model's settled points, and 4096 samples of the
+       modelled converter in Icarus)
      -
    * - testgain
      - 11 (three corners, eight mismatch samples)
-     - 2.1 min (6 us at the 1 MHz test clock)
+     - 2.4 min (6 us at the 1 MHz test clock)
      - 3 min
    * - loop
      - 5, and 4 more in ``signoff/core.toml``
-     - 22 s
-     - 30 s
+     - 38 s
+     - 30 s, missed
    * - noise
      - 5
-     - 25 s
-     - 30 s
+     - 39 s
+     - 30 s, missed
    * - tbuf
-     - 6, and 2 in ``signoff/tbuf_wcs.toml``
+     - 5, and 2 in ``signoff/tbuf_wcs.toml``
      - 2 s
      - 30 s
    * - startup
      - 10
-     - 36 s for the 100 us ramp
+     - 35 s for the 100 us ramp
      -
    * - trip
      - 120 (30 mismatch samples at four corners)
-     - 3 s of ngspice a sample
+     - 3 s a sample
      - 10 s
    * - cmstar
-     - 90 (30 mismatch samples at tt, ss_cold and ss_hot), and 90 more for the replica fault
-     - 3.8 s of CPU a sample (``/usr/bin/time`` over 90 runs on this branch, not in the CI run)
+     - 95 (30 mismatch samples at tt, ss_cold and ss_hot, and the nominal row at five corners),
+       and the nominal row again for the replica fault
+     - 5 s a sample
      - 10 s
    * - select
      - 5
@@ -74,12 +77,15 @@ which the Cf-short fault's five adc runs on the rebuilt core are the longest.
      -
    * - logic
      - 1 (no corner)
-     - 9 s (Verilator lint, the testbench and the reset test in Icarus, Yosys for the netlist)
+     - 10 s (Verilator lint, the testbench and the reset test in Icarus, Yosys for the netlist)
      -
    * - flow
      - 1 (no corner)
-     - 79 s (the stock ORFS flow with two threads, and OpenSTA at two corners)
+     - 73 s (the stock ORFS flow with two threads, and OpenSTA at two corners)
      -
+
+The step deck of the model benches now ends with six settled points after its two steps, so it
+runs about twice as long as before, which the agree and adc times above carry.
 
 The model's step deck first ran with a 20 ps print step, which capped ngspice's time step at
 20 ps and made it take two minutes for 124 ns under full load. With the 100 ps step of the settle
