@@ -25,64 +25,84 @@ The stage runs from one 1.2 V supply (1.14 to 1.26 V) over -40 to 105 C, with re
 ## Results
 
 All figures come from one `signoff run signoff/cromdac.toml`, the `make test` of `.ci/run` on a
-clean clone of 39a85a4 with an empty HOME (28 minutes of wall time on 8 cores, verdict SIGNOFF
-PASS for both configurations). Every row that instantiates ota, cmfb or mdac runs on the drawn
-core's C-only extraction (`layout/core.tcl`, zero DRC errors and an LVS match in
-`signoff/core.toml`), and the other leaves run on their schematics with estimated wire loads.
-The sndr and sfdr rows come from the stage model, with stage 1's parameters from loop, step,
-unit and trip decks on the extracted core at the same corner. "Worst" is the worst of the four
-locked corners (tt, ss_hot, ss_cold, ff_cold) and the project's crossing corner ss_bcs_hot (ss
-transistors, bcs passives, 1.14 V, 105 C). The datasheet, [doc/datasheet.rst](doc/datasheet.rst),
-has every row with its source, the schematic's figures beside the extracted ones, and the curves.
+clean clone of 23d0eea with an empty HOME (39.6 minutes of wall time on 8 cores). Every row that
+instantiates ota, cmfb or mdac runs on the drawn core's C-only extraction (`layout/core.tcl`,
+zero DRC errors and an LVS match in `signoff/core.toml`), and the other leaves run on their
+schematics with estimated wire loads. The sndr and sfdr rows come from the stage model, with
+stage 1's parameters from loop, step, unit and trip decks on the extracted core at the same
+corner. "Worst" is the worst of the four locked corners (tt, ss_hot, ss_cold, ff_cold) and the
+project's crossing corner ss_bcs_hot (ss transistors, bcs passives, 1.14 V, 105 C). Every row of
+the specification is met. The later commits add a nominal row for the replica, the pending rows
+below and documents, and change no circuit or bench. The datasheet,
+[doc/datasheet.rst](doc/datasheet.rst), has every row with its source and the curves.
 
 | row | limit | tt | worst | where |
 |---|---|---|---|---|
-| settling (settle.err_mv) | at most 2.0 mV | 0.05 mV | 0.29 mV | ss_hot |
-| phase_margin (loop.pm_deg) | at least 60 deg | 72.8 deg | 68.8 deg | ff_cold |
+| settling (settle.err_mv) | at most 2.0 mV | 0.05 mV | 0.32 mV | ss_hot |
+| phase_margin (loop.pm_deg) | at least 60 deg | 74.2 deg | 70.4 deg | ff_cold |
 | trip_high (trip.hi_mv), mean +/- 3 sigma of 30 samples, schematic | 65 to 185 mV | 102.8 to 138.0 mV | 101.2 to 141.2 mV | ff_cold, ss_hot |
 | trip_low (trip.lo_mv), mean +/- 3 sigma of 30 samples, schematic | -185 to -65 mV | -139.8 to -104.0 mV | -143.1 to -104.0 mV | ss_hot, tt |
-| noise (noise.vin_uv) at 105 C, estimate from .noise plus kT/C | at most 350 uV | 286 uV | 305 uV | ss_bcs_hot |
-| test_gain (testgain.err_pct) at 1.2 V, 27 C | within 0.2 % | 0.028 % | 0.029 % | ff_cold |
-| power (stage.power_mw) at 1.2 V, 27 C | at most 4.0 mW | 1.93 mW | 2.36 mW | ff_cold |
-| sndr (adc.sndr_db), model | at least 47 dB | 48.59 dB | 48.58 dB | ss_bcs_hot |
-| model_agreement (agree.diff_mv), model against extracted core | at most 0.5 mV | 0.019 mV | 0.021 mV | ss_hot |
-| function_typical, function (stage.res_err_mv) | at most 3.9 mV | 1.62 mV | 2.47 mV | ss_bcs_hot |
+| noise (noise.vin_uv) at 105 C, estimate from .noise plus kT/C | at most 350 uV | 284 uV | 297 uV | ss_bcs_hot |
+| test_gain (testgain.err_pct) at 1.2 V, 27 C | within 0.2 % | -0.019 % | -0.026 % | ff_cold |
+| power (stage.power_mw) at 1.2 V, 27 C | at most 4.0 mW | 2.69 mW | 3.30 mW | ff_cold |
+| sndr (adc.sndr_db), model | at least 47 dB | 48.73 dB | 48.68 dB | ss_hot, ss_bcs_hot |
+| model_agreement (agree.diff_mv), model against extracted core | at most 0.5 mV | 0.18 mV | 0.18 mV | tt |
+| function_typical, function (stage.res_err_mv) | at most 3.9 mV | 1.25 mV | 1.74 mV | ss_bcs_hot |
 | cm_phase_margin (loop.cm_pm_deg) | at least 45 deg | 136 deg | 133 deg | ss_cold |
-| buffer_phase_margin (tbuf.pm_deg), schematic | at least 60 deg | 85.9 deg | 76.1 deg | ff_cold |
+| buffer_phase_margin (tbuf.pm_deg), schematic | at least 60 deg | 83.1 deg | 71.7 deg | ff_cold |
 | bias_startup (startup.iref_ratio), 10 ns and 100 us ramps from the zero-current state | 0.95 to 1.05 | 0.9997 | 0.9996 | ss_cold |
 | logic_bench (logic.failures), RTL around the model | 0 | 0 | | no corner |
 | logic_reset (logic.reset_x), RTL and synthesised netlist | 0 | 0 | | no corner |
 | flow_setup, flow_hold (flow.setup_slack_ns, flow.hold_slack_ns), 5 % derate | at least 0 ns | 9.68 ns, 0.096 ns | | slow, fast |
 | flow_route (flow.violations) | 0 | 0 | | |
-| ota_dc_gain (stretch, loop.dc_gain_db) | at least 72 dB at ss_hot | | 65.0 dB | ss_hot, missed |
-| sfdr (stretch, adc.sfdr_db), model | at least 60 dB | 67.7 dB | 65.1 dB | ss_hot |
+| ota_dc_gain (stretch, loop.dc_gain_db) | at least 72 dB at ss_hot | 66.7 dB | 64.9 dB | ss_hot, missed |
+| sfdr (stretch, adc.sfdr_db), model | at least 60 dB | 65.8 dB | 65.4 dB | ss_cold |
 
-The project adds its own rows, all met in the same run:
+The project's own rows in the same run:
 
 | row | limit | worst | where |
 |---|---|---|---|
-| function_ff_hot_low (stage.res_err_mv at ff, bcs, 1.14 V, 105 C) | at most 3.9 mV | 2.58 mV | ff_cold at 1.14 V, 105 C |
-| bad_codes (stage.bad_codes, decisions outside the trip windows) | 0 | 0 | every corner |
-| p1_reset (stage.reset_mv, differential output left at the end of p1) | at most 5 mV | 1.29 mV | ss_cold |
-| ocm_drift (stage.ocm_drift_mv, output common mode of the last judged conversion against the first) | within 5 mV | 0.61 mV | ss_hot |
-| settled_residue (settle.final_err_mv, the long-phase residue against 2 Vin - D Vref) | at most 3.9 mV | 2.45 mV | ss_bcs_hot |
-| test_gain_mismatch (testgain.err_pct over 8 mismatch samples at tt) | within 0.2 % | 0.073 % | tt, sample 1 |
-| select_overlap, select_missing, select_wrong (one-hot reference selection) | 0 | 0 | every corner |
-| loop_operating_point, noise_operating_point (static output common mode against VCM) | within 20 mV | -12.4 mV | ff_cold, noise deck |
+| function_ff_hot_low (stage.res_err_mv at ff, bcs, 1.14 V, 105 C) | at most 3.9 mV | 1.52 mV | ff_cold at 1.14 V, 105 C |
+| nyquist_function (nyquist.res_err_mv, -1 dBFS sine at 17.5 MHz) | at most 3.9 mV | 1.23 mV | ss_cold |
+| nyquist_bad_codes, bad_codes, bad_codes_mismatch | 0 | 0 | every corner and sample |
+| model_settled_level (agree.level_mv, model against extracted core) | at most 0.5 mV | 0.068 mV | ss_bcs_hot |
+| output_common_mode (stage.ocm_mv at full-scale residues) | within 20 mV | 8.96 mV | ss_cold |
+| output_common_mode_ff_hot_low | within 20 mV | -11.5 mV | ff_cold at 1.14 V, 105 C |
+| buffer_loop_gain, buffer_loop_gain_ff_hot_low (tbuf.dc_gain_db), schematic | at least 70 dB | 73.3 dB | ff_cold at 1.14 V, 105 C |
+| p1_reset (stage.reset_mv) | at most 5 mV | 1.52 mV | ss_cold |
+| ocm_drift (stage.ocm_drift_mv) | within 5 mV | 3.01 mV | ss_cold |
+| settled_residue (settle.final_err_mv) | at most 3.9 mV | 1.73 mV | ss_bcs_hot |
+| test_gain_mismatch (testgain.err_pct over 8 mismatch samples at tt) | within 0.2 % | -0.053 % | tt, sample 4 |
+| select_overlap, select_missing, select_wrong | 0 | 0 | every corner |
+| loop_operating_point, noise_operating_point | within 20 mV | 5.9 mV | ss_bcs_hot |
+| cm_reference (cmstar.offset_mv, mean +/- 3 sigma of 30 samples) | within 12 mV | -14.8 mV | tt, missed |
+| function_mismatch (stage.res_err_mv over 4 samples at ss_bcs_hot) | at most 3.9 mV | 15.5 mV | sample 4, missed |
+| output_common_mode_mismatch (stage.ocm_mv over 4 samples at ss_bcs_hot) | within 20 mV | -22.4 mV | sample 4, missed |
 
-Four planted faults are caught in the same run: the capacitor array miswired (LVS of
-`signoff/core.toml`), the nulling resistors shorted (phase margin, in both configurations), one
-Cf unit left as a dummy (sndr, through the capacitor units that the model reads from the
-extraction) and the controller's force lines swapped (logic_bench). The stretch row ota_dc_gain
-is missed, and signoff/pending lists it with the other open items: the CPU time of the
-whole-stage transients, the output common mode under mismatch, and one 'tool:' row on how
-signoff labels the source of a figure.
+The buffer's loop gain at the fast, hot crossings with wcs passives is held in
+`signoff/tbuf_wcs.toml` (76.6 dB at 1.14 V and 81.6 dB at 1.26 V, `make crossings`). Five planted
+faults are in the configurations: the capacitor array miswired (LVS of `signoff/core.toml`), the
+nulling resistors shorted (phase margin, in both configurations), the controller's force lines
+swapped (logic_bench), a replica device at the wrong length (the nominal replica row, added after
+the run above) and one Cf unit left as a dummy. The last moves sndr to 34.3 to 34.5 dB at four
+corners, but at ss_cold the model's loop fit refuses the faulty core's loop, so signoff does not
+count it as caught; it is a listed miss.
+
+signoff/pending lists what is open: the three mismatch rows above (the OTA's own input offset
+of about 4 mV sigma reaches the residue 2.3 times over, and an offset-cancelling phase is not
+built), the stretch row ota_dc_gain, the run times of the whole-stage transients and the static
+decks, the power-down and half-rate modes, the layout of the other leaves, the datasheet's
+integration lines, the Cf-short fault at ss_cold and one 'tool:' row on how signoff labels the
+source of a figure.
 
 Beyond the locked corners, `make crossings` runs each block's shortest bench at the crossings
-of the ranges (doc/crossings.rst), `make testgain-mismatch` records testgain over 30 mismatch
-samples (doc/testgain_mismatch.rst), `make linearity` gives DNL and INL of the modelled converter
-(doc/linearity.rst), and the layout is described in doc/layout.rst. The model is described in
-doc/model.rst and the test-mode controller in doc/controller.rst.
+of the ranges (doc/crossings.rst), `make nyquist` the near-Nyquist bench at every corner and
+crossing (doc/nyquist.rst), `make testgain-mismatch` records testgain over 30 mismatch samples
+(doc/testgain_mismatch.rst), `make stage-mismatch` the stage over mismatch
+(doc/stage_mismatch.rst), and `make linearity` gives DNL and INL of the modelled converter
+(doc/linearity.rst). The layout is described in doc/layout.rst, the output common mode in
+doc/common_mode.rst, the model in doc/model.rst and the test-mode controller in
+doc/controller.rst.
 
 ## Files
 
