@@ -155,6 +155,62 @@ and -16.8 mV at ff_wcs_hot_low (extracted core), and the rows output_common_mode
 output_common_mode_ff_hot_low hold ``stage.ocm_mv`` within 20 mV. The other crossings were not
 rerun with that replica.
 
+The same command was run again with the matched replica and the bootstrapped input switches, but
+before the comparator clock was moved after ph1e (commit 7a90b2e, extracted core):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - stage.res_err_mv
+     - stage.bad_codes
+     - stage.reset_mv
+     - stage.ocm_drift_mv
+     - stage.ocm_mv
+   * - ss_cold
+     - no figure (transient operating point failed)
+     -
+     -
+     -
+     -
+   * - ff_hot_low
+     - 3.52
+     - 0
+     - 0.19
+     - 1.05
+     - -11.3
+   * - ss_bcs_hot_low
+     - 3.29
+     - 0
+     - 0.44
+     - 0.17
+     - 7.6
+   * - ss_bcs_cold_low
+     - 2.43
+     - 0
+     - 0.80
+     - 2.40
+     - 17.6
+   * - ff_wcs_hot_low
+     - 2.60
+     - 0
+     - 0.18
+     - 1.18
+     - -16.8
+   * - ff_wcs_cold_low
+     - 1.82
+     - 0
+     - 0.50
+     - 0.74
+     - -12.6
+
+The residue errors grew at the hot crossings because the faster input switches passed more of the
+comparators' kickback to the plates (``doc/failures/comparator_kickback_sampled.rst``). The
+operating point at ss_cold failed once the boot capacitors had no starting charge, and the decks
+that start in p1 now give them one. After both changes the stage bench gave 1.52 mV at ff_hot_low
+and 1.30 mV at ss_cold, and the clean-clone CI run of 23d0eea 1.25 to 1.74 mV at the locked
+corners and ss_bcs_hot. The other crossings were not rerun after the comparator clock change.
+
 Comparators and ladder: trip
 ----------------------------
 

@@ -11,6 +11,8 @@ controller's flow.
 
    * - Note
      - Failure
+   * - ``boot_start_charge.rst``
+     - Stage operating point at ss_cold with the bootstrap drivers
    * - ``cmfb_start.rst``
      - Common mode still settling during the judged conversions
    * - ``cm_reference_mismatch.rst``
