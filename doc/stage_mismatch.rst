@@ -8,6 +8,12 @@ Sample N uses seed N. A sample passes when its residue error is at most
 full-scale residue (ocm_mv) lies within +/-20 mV of VCM. A run that gave no figures
 is listed with no value and counts as failed.
 
+This record was made before the bootstrapped input switches and the comparator clock change.
+With them, the four samples of the clean-clone CI run of 23d0eea gave residue errors of 6.3, 8.8,
+8.4 and 15.5 mV and output common modes of 15.7, 3.4, 11.2 and -22.4 mV. Those are not the same
+dies as below, because the mismatch draws follow the netlist's devices and the drivers added
+some. The 30-sample record has not been run.
+
 1 of 4 samples pass.
 ``stage.res_err_mv``: mean 9.10 mV, standard deviation 6.60 mV, from 3.29 to 17.40 mV.
 ``stage.ocm_mv``: mean 5.76 mV, standard deviation 16.08 mV, from -16.46 to 19.87 mV.
