@@ -5,9 +5,7 @@ Reads the wrdata table that the deck leaves in $SIGNOFF_DIR (BENCH.dat) and
 the schedule of benches/sequence.py, and prints the bench's figures. `report`
 writes the record of a stage run over mismatch samples.
 """
-import glob
 import os
-import re
 import sys
 
 import numpy as np
@@ -15,9 +13,11 @@ import numpy as np
 try:
     from benches import sequence
     from benches.table import MeasureError, column, read_columns
+    from benches.table import sample_figures as table_sample_figures
 except ImportError:
     import sequence
     from table import MeasureError, column, read_columns
+    from table import sample_figures as table_sample_figures
 
 # Cf is four units, each Cs half two
 BOTTOM_WEIGHTS = {"bf": 0.5, "ba": 0.25, "bb": 0.25}
@@ -166,24 +166,7 @@ RECORD_COLUMNS = [("res_err_mv", "res_err_mv (mV)", "{:.3f}"), ("bad_codes", "ba
 
 def sample_figures(out):
     """{sample number: figures} from the post logs of a stage mismatch run, None where a run gave none."""
-    folders = glob.glob(os.path.join(out, "spec", "stage", "*_sample_*"))
-    if not folders:
-        raise MeasureError(f"no mismatch samples under {out}")
-    samples = {}
-    for folder in folders:
-        number = int(re.search(r"_sample_(\d+)$", folder).group(1))
-        figures = {}
-        try:
-            with open(os.path.join(folder, "post.log")) as handle:
-                for line in handle:
-                    name, equals, value = line.partition(" = ")
-                    if equals:
-                        figures[name.strip()] = float(value)
-        except (OSError, ValueError):
-            figures = {}
-        complete = all(name in figures for name, _, _ in RECORD_COLUMNS)
-        samples[number] = figures if complete else None
-    return dict(sorted(samples.items()))
+    return table_sample_figures(out, "stage", [name for name, _, _ in RECORD_COLUMNS])
 
 
 def sample_passes(figures):

@@ -1,4 +1,8 @@
 """Tables that the decks write with wrdata (set wr_singlescale, set wr_vecnames)."""
+import glob
+import os
+import re
+
 import numpy as np
 
 
@@ -57,3 +61,25 @@ def column(table, name):
     if name not in table:
         raise MeasureError(f"column {name} missing")
     return table[name]
+
+
+def sample_figures(out, bench, required):
+    """{sample number: figures} from the post logs of a mismatch run of one bench, None where a
+    run gave no figure or lacks one of the required names."""
+    folders = glob.glob(os.path.join(out, "spec", bench, "*_sample_*"))
+    if not folders:
+        raise MeasureError(f"no mismatch samples under {out}")
+    samples = {}
+    for folder in folders:
+        number = int(re.search(r"_sample_(\d+)$", folder).group(1))
+        figures = {}
+        try:
+            with open(os.path.join(folder, "post.log")) as handle:
+                for line in handle:
+                    name, equals, value = line.partition(" = ")
+                    if equals:
+                        figures[name.strip()] = float(value)
+        except (OSError, ValueError):
+            figures = {}
+        samples[number] = figures if all(name in figures for name in required) else None
+    return dict(sorted(samples.items()))

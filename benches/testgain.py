@@ -1,8 +1,6 @@
 #!/usr/bin/env python3
 """Interstage gain at the test pins, by the tester procedure, against the gain inside the stage."""
-import glob
 import os
-import re
 import sys
 
 import numpy as np
@@ -10,6 +8,7 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from benches.table import MeasureError, column, read_columns
+from benches.table import sample_figures as table_sample_figures
 from tester.gain import Conversion, GainError, measure, split_fit
 
 # The reading is taken this long before p2e falls, so the copy's sampling edge never reaches it.
@@ -101,23 +100,7 @@ def gain_error(table):
 
 def sample_figures(out):
     """{sample number: figures} from the post logs of a mismatch run, None where a run gave none."""
-    folders = glob.glob(os.path.join(out, "spec", "testgain", "*_sample_*"))
-    if not folders:
-        raise MeasureError(f"no mismatch samples under {out}")
-    samples = {}
-    for folder in folders:
-        number = int(re.search(r"_sample_(\d+)$", folder).group(1))
-        figures = {}
-        try:
-            with open(os.path.join(folder, "post.log")) as handle:
-                for line in handle:
-                    name, equals, value = line.partition(" = ")
-                    if equals:
-                        figures[name.strip()] = float(value)
-        except (OSError, ValueError):
-            figures = {}
-        samples[number] = figures if "err_pct" in figures else None
-    return dict(sorted(samples.items()))
+    return table_sample_figures(out, "testgain", ["err_pct"])
 
 
 def report(samples, command):
