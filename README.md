@@ -32,8 +32,10 @@ schematics with estimated wire loads. The sndr and sfdr rows come from the stage
 stage 1's parameters from loop, step, unit and trip decks on the extracted core at the same
 corner. "Worst" is the worst of the four locked corners (tt, ss_hot, ss_cold, ff_cold) and the
 project's crossing corner ss_bcs_hot (ss transistors, bcs passives, 1.14 V, 105 C). Every row of
-the specification is met. The later commits add a nominal row for the replica, the pending rows
-below and documents, and change no circuit or bench. The datasheet,
+the specification is met. A second clean-clone run of f1180ff, which adds a nominal row for the
+replica and the pending rows below and changes no circuit or bench, gave the same figures, SIGNOFF
+PASS for signoff/core.toml and signoff/tbuf_wcs.toml and SIGNOFF OPEN for signoff/cromdac.toml
+(three mismatch rows and one fault, all in signoff/pending), in 38.4 minutes. The datasheet,
 [doc/datasheet.rst](doc/datasheet.rst), has every row with its source and the curves.
 
 | row | limit | tt | worst | where |
