@@ -13,11 +13,11 @@ import numpy as np
 try:
     from benches import sequence
     from benches.table import MeasureError, column, read_columns
-    from benches.table import sample_figures as table_sample_figures
+    from benches.table import sample_figures as table_sample_figures, write_record
 except ImportError:
     import sequence
     from table import MeasureError, column, read_columns
-    from table import sample_figures as table_sample_figures
+    from table import sample_figures as table_sample_figures, write_record
 
 # Cf is four units, each Cs half two
 BOTTOM_WEIGHTS = {"bf": 0.5, "ba": 0.25, "bb": 0.25}
@@ -211,17 +211,7 @@ def report(samples, command):
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if argv[:1] == ["report"]:
-        if len(argv) != 4:
-            print("usage: residue.py report OUT DOC COMMAND", file=sys.stderr)
-            return 2
-        try:
-            text, passed = report(sample_figures(argv[1]), argv[3])
-        except MeasureError as error:
-            print(f"residue: {error}", file=sys.stderr)
-            return 1
-        with open(argv[2], "w") as handle:
-            handle.write(text)
-        return 0 if passed else 1
+        return write_record(argv, sample_figures, report, "residue")
     if len(argv) != 1 or argv[0] not in ("stage", "settle"):
         print("usage: residue.py stage|settle|report", file=sys.stderr)
         return 2

@@ -2,6 +2,7 @@
 import glob
 import os
 import re
+import sys
 
 import numpy as np
 
@@ -83,3 +84,19 @@ def sample_figures(out, bench, required):
             figures = {}
         samples[number] = figures if all(name in figures for name in required) else None
     return dict(sorted(samples.items()))
+
+
+def write_record(argv, read_samples, report, name):
+    """`NAME.py report OUT DOC COMMAND`: a mismatch run's samples into a document; exit 1 when a
+    sample fails or cannot be read."""
+    if len(argv) != 4:
+        print(f"usage: {name}.py report OUT DOC COMMAND", file=sys.stderr)
+        return 2
+    try:
+        text, passed = report(read_samples(argv[1]), argv[3])
+    except MeasureError as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        return 1
+    with open(argv[2], "w") as handle:
+        handle.write(text)
+    return 0 if passed else 1

@@ -8,7 +8,7 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 
 from benches.table import MeasureError, column, read_columns
-from benches.table import sample_figures as table_sample_figures
+from benches.table import sample_figures as table_sample_figures, write_record
 from tester.gain import Conversion, GainError, measure, split_fit
 
 # The reading is taken this long before p2e falls, so the copy's sampling edge never reaches it.
@@ -143,17 +143,7 @@ def report(samples, command):
 def main(argv=None):
     argv = list(argv or [])
     if argv[:1] == ["report"]:
-        if len(argv) != 4:
-            print("usage: testgain.py report OUT DOC COMMAND", file=sys.stderr)
-            return 2
-        try:
-            text, passed = report(sample_figures(argv[1]), argv[3])
-        except MeasureError as error:
-            print(f"testgain: {error}", file=sys.stderr)
-            return 1
-        with open(argv[2], "w") as handle:
-            handle.write(text)
-        return 0 if passed else 1
+        return write_record(argv, sample_figures, report, "testgain")
 
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:

@@ -57,3 +57,27 @@ def test_missing_column_fails(tmp_path):
     assert table.column(columns, "a")[1] == 2
     with pytest.raises(table.MeasureError):
         table.column(columns, "b")
+
+
+def test_write_record_command(tmp_path):
+    from benches import table
+
+    folder = tmp_path / "run" / "spec" / "testgain" / "tt_sample_1"
+    folder.mkdir(parents=True)
+    (folder / "post.log").write_text("err_pct = 0.05\n")
+    doc = tmp_path / "record.rst"
+
+    def report(samples, command):
+        return f"{command}: {samples}\n", all(figures is not None for figures in samples.values())
+
+    argv = ["report", str(tmp_path / "run"), str(doc), "make x"]
+    assert table.write_record(argv, lambda out: table.sample_figures(out, "testgain", ["err_pct"]), report, "t") == 0
+    assert doc.read_text() == "make x: {1: {'err_pct': 0.05}}\n"
+
+    # a sample without its figure is written and fails; no samples, or a wrong call, fail apart
+    (folder / "post.log").write_text("err_pct = garbled\n")
+    assert table.write_record(argv, lambda out: table.sample_figures(out, "testgain", ["err_pct"]), report, "t") == 1
+    assert doc.read_text() == "make x: {1: None}\n"
+    empty = ["report", str(tmp_path / "none"), str(doc), "make x"]
+    assert table.write_record(empty, lambda out: table.sample_figures(out, "testgain", ["err_pct"]), report, "t") == 1
+    assert table.write_record(["report", "a"], None, report, "t") == 2
