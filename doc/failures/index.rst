@@ -13,10 +13,10 @@ controller's flow.
      - Failure
    * - ``boot_start_charge.rst``
      - Stage operating point at ss_cold with the bootstrap drivers
-   * - ``cmfb_start.rst``
-     - Common mode still settling during the judged conversions
    * - ``cm_reference_mismatch.rst``
      - Common-mode reference short of 12 mV at 3 sigma
+   * - ``cmfb_start.rst``
+     - Common mode still settling during the judged conversions
    * - ``cmstar_convergence.rst``
      - cmstar operating point stalled at ss_cold
    * - ``comparator_kickback_sampled.rst``
@@ -45,10 +45,12 @@ controller's flow.
      - Loop bench over its time budget
    * - ``loop_margin_real_load.rst``
      - Phase margin lost to the real output load
-   * - ``noise_deck_save.rst``
-     - Noise analysis writes nothing under a save list
+   * - ``make_sim_samples.rst``
+     - make sim ran the stage's mismatch samples
    * - ``model_step_deck.rst``
      - Model parameter decks failing at ss_cold, ff_cold and under the Cf fault
+   * - ``noise_deck_save.rst``
+     - Noise analysis writes nothing under a save list
    * - ``nulling_length_ff_hot_high.rst``
      - Phase margin short at ff, wcs, 1.26 V, 105 C on the extracted core
    * - ``nyquist_input_switch.rst``
