@@ -209,7 +209,12 @@ comparators' kickback to the plates (``doc/failures/comparator_kickback_sampled.
 operating point at ss_cold failed once the boot capacitors had no starting charge, and the decks
 that start in p1 now give them one. After both changes the stage bench gave 1.52 mV at ff_hot_low
 and 1.30 mV at ss_cold, and the clean-clone CI run of 23d0eea 1.25 to 1.74 mV at the locked
-corners and ss_bcs_hot. The other crossings were not rerun after the comparator clock change.
+corners and ss_bcs_hot. The same six crossings, rerun after the comparator clock change (commit
+1f3e3ad and later, extracted core, ``--out build/crossings/stage2``), gave residue errors of 1.24
+to 1.74 mV (ss_bcs_hot_low worst), no bad code, reset at most 0.74 mV, drift at most 3.0 mV and
+an output common mode from -17.0 mV (ff_wcs_hot_low) to 17.6 mV (ss_bcs_cold_low). The loop deck
+at all ten crossings on the same core gave a phase margin of 67.0 deg or more (ff_wcs_hot_high)
+and a DC gain of 63.0 dB or more.
 
 Comparators and ladder: trip
 ----------------------------
