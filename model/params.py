@@ -113,6 +113,14 @@ def read_capacitors(path):
             "unit_area": areas.pop(), "wiring_p": wiring["p"], "wiring_n": wiring["n"]}
 
 
+# A margin of 90 deg or a little more (the Miller zero ahead of the crossing, for example with a
+# Cf unit lost) has no two-pole form. The model then takes one pole at the crossing, with the
+# second a hundred times above it. Beyond MARGIN_ONE_POLE_MAX the loop is not a Miller loop.
+ONE_POLE_DEG = 0.6
+ONE_POLE_FACTOR = 100.0
+MARGIN_ONE_POLE_MAX = 110.0
+
+
 def loop_figures(loop_path, ota_path):
     """DC gain, loop unity-gain frequency, second pole and feedback factor from the loop deck."""
     frequency, loop = loopgain.read_complex(loop_path)
@@ -120,11 +128,14 @@ def loop_figures(loop_path, ota_path):
     if len(ota_frequency) != len(frequency) or np.any(ota_frequency != frequency):
         raise MeasureError("loop and OTA tables are on different frequencies")
     margin, crossing = loopgain.phase_margin(frequency, loop)
-    if not 0 < margin < 90:
+    if not 0 < margin < MARGIN_ONE_POLE_MAX:
         raise MeasureError(f"phase margin {margin:.1f} deg is outside what a two-pole loop can show")
 
     # two poles with the same crossing and margin: T = wu / (s (1 + s / p2))
-    pole2 = crossing / math.tan(math.radians(90 - margin))
+    if margin < 90 - ONE_POLE_DEG:
+        pole2 = crossing / math.tan(math.radians(90 - margin))
+    else:
+        pole2 = ONE_POLE_FACTOR * crossing
     unity = crossing * math.sqrt(1 + (crossing / pole2) ** 2)
 
     # Feedback factor a decade below the crossing, where the bench-only DC paths have no say
@@ -366,7 +377,8 @@ def stage_values(capacitors, unit_c, loop, step, vcmi, temp_c, static, trips=Non
     }
     sources = {
         "a0": "loop deck, |(oap - oan) / (sumn - sump)| at its lowest frequency",
-        "unity_hz": f"loop deck, two poles with its crossing {loop['crossing_hz'] / 1e6:.1f} MHz and margin {loop['margin_deg']:.1f} deg",
+        "unity_hz": (f"loop deck, {'two poles' if loop['margin_deg'] < 90 - ONE_POLE_DEG else 'one pole'} with its crossing "
+                     f"{loop['crossing_hz'] / 1e6:.1f} MHz and margin {loop['margin_deg']:.1f} deg"),
         "pole2_hz": "loop deck, as unity_hz",
         "slew_rise": "step deck, steepest rise of voutp - voutn in the first 5 ns of the up step",
         "slew_fall": "step deck, steepest fall in the first 5 ns of the down step",

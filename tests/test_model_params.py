@@ -276,3 +276,44 @@ def test_static_terms_subtract_the_model_line(tmp_path):
     assert terms["step"] == pytest.approx(LINE["step"], abs=2e-6)
     assert terms["offset"] == pytest.approx(LINE["offset"], abs=2e-6)
     assert terms["points"] == len(decks.STATIC_INPUTS)
+
+
+# loop figures from the loop deck's tables
+
+def loop_tables(tmp_path, loop, beta=0.4):
+    frequency = np.logspace(3, 11, 1601)
+    s = 2j * np.pi * frequency
+    tables = []
+    for name, response in (("loop", loop(s)), ("ota", loop(s) / beta)):
+        path = tmp_path / f"{name}.dat"
+        with open(path, "w") as handle:
+            handle.write(" frequency t t\n")
+            for f, value in zip(frequency, response):
+                handle.write(f" {f:.8e} {value.real:.8e} {value.imag:.8e}\n")
+        tables.append(path)
+    return tables
+
+
+def test_loop_figures_two_poles(tmp_path):
+    unity, pole2 = 2 * np.pi * 300e6, 2 * np.pi * 900e6
+    figures = params.loop_figures(*loop_tables(tmp_path, lambda s: 2000 / (1 + s * 2000 / unity) / (1 + s / pole2)))
+    assert figures["margin_deg"] == pytest.approx(90 - np.degrees(np.arctan(figures["crossing_hz"] / 900e6)), abs=0.3)
+    assert figures["pole2_hz"] == pytest.approx(900e6, rel=0.03)
+    assert figures["unity_hz"] == pytest.approx(300e6, rel=0.03)
+    assert figures["beta"] == pytest.approx(0.4, rel=0.01)
+
+
+def test_loop_figures_margin_above_90_is_one_pole(tmp_path):
+    # a zero at a third of the crossing lifts the margin above 90 deg
+    unity, pole2, zero = 2 * np.pi * 200e6, 2 * np.pi * 2e9, 2 * np.pi * 600e6
+    figures = params.loop_figures(*loop_tables(
+        tmp_path, lambda s: 2000 * (1 + s / zero) / (1 + s * 2000 / unity) / (1 + s / pole2)))
+    assert 90 < figures["margin_deg"] < 110
+    assert figures["pole2_hz"] == pytest.approx(100 * figures["crossing_hz"], rel=1e-6)
+    assert figures["unity_hz"] == pytest.approx(figures["crossing_hz"], rel=1e-3)
+
+
+def test_loop_figures_margin_far_above_90_fails(tmp_path):
+    unity, zero = 2 * np.pi * 200e6, 2 * np.pi * 20e6
+    with pytest.raises(MeasureError):
+        params.loop_figures(*loop_tables(tmp_path, lambda s: 2000 * (1 + s / zero) / (1 + s * 2000 / unity)))
