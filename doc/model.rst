@@ -175,7 +175,9 @@ or to the core should be followed by that target.
      - loop deck, abs((oap - oan) / (sumn - sump)) at its lowest frequency
    * - unity_hz, pole2_hz
      - 248.3 MHz, 841.1 MHz
-     - loop deck, the two-pole loop with the same crossing and phase margin
+     - loop deck, the two-pole loop with the same crossing and phase margin. A margin from
+       89.4 deg up to 110 deg, which a zero ahead of the crossing gives (one Cf unit lost, for
+       example), is taken as one pole at the crossing with the second 100 times above it.
    * - slew_rise, slew_fall
      - 1.23 and 1.25 V/ns
      - step deck, steepest rise and fall of voutp - voutn in the first 5 ns of its up and down step
