@@ -27,7 +27,7 @@ its ``nyquist.dat``.
 
 13 of 13 runs meet both rows. A run that gave no figure is listed with the reason, and the
 causes of the misses are in doc/failures/. The runs below were made by ``make nyquist`` on
-commit 7a90b2e, whose commands are in the Makefile.
+commit ef057e9, whose commands are in the Makefile.
 
 .. list-table::
    :header-rows: 1
@@ -38,67 +38,67 @@ commit 7a90b2e, whose commands are in the Makefile.
      - delay_ps
      - Rows met
    * - tt
-     - 2.06
+     - 1.15
      - 0
-     - -96.8
+     - -94.0
      - yes
    * - ss_hot
-     - 2.20
+     - 1.41
      - 0
-     - -117.7
+     - -113.4
      - yes
    * - ss_cold
-     - 1.61
+     - 1.23
      - 0
-     - -151.9
+     - -149.6
      - yes
    * - ff_cold
-     - 2.35
+     - 1.19
      - 0
-     - -83.1
+     - -81.1
      - yes
    * - ff_hot_low
-     - 3.24
+     - 1.31
      - 0
-     - -77.7
+     - -72.5
      - yes
    * - ss_bcs_hot_low
-     - 2.98
+     - 1.46
      - 0
-     - -64.7
+     - -57.5
      - yes
    * - ss_bcs_cold_low
-     - 2.25
+     - 1.39
      - 0
-     - -82.1
+     - -78.0
      - yes
    * - ss_bcs_hot_high
-     - 2.85
+     - 1.35
      - 0
-     - -66.7
+     - -61.6
      - yes
    * - ss_bcs_cold_high
-     - 2.13
+     - 1.28
      - 0
-     - -78.7
+     - -76.1
      - yes
    * - ff_wcs_hot_low
-     - 2.36
+     - 1.37
      - 0
-     - -125.1
+     - -122.1
      - yes
    * - ff_wcs_cold_low
-     - 1.77
+     - 1.19
      - 0
-     - -141.2
+     - -139.8
      - yes
    * - ff_wcs_hot_high
-     - 2.21
+     - 1.26
      - 0
-     - -126.1
+     - -123.8
      - yes
    * - ff_wcs_cold_high
-     - 1.67
+     - 1.11
      - 0
-     - -138.4
+     - -137.3
      - yes
