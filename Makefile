@@ -183,7 +183,7 @@ model-params: netlist layout $(PYDEPS)
 # twice. doc/nyquist.rst is written even when runs fail, and the target then fails.
 NYQUIST_JOBS ?= 2
 NYQUIST_LOCKED := tt,ss_hot,ss_cold,ff_cold
-NYQUIST_SOURCE := commit $(shell git describe --always --dirty 2>/dev/null || echo unknown)
+RUN_SOURCE := commit $(shell git describe --always --dirty 2>/dev/null || echo unknown)
 NYQUIST_CROSSINGS := ff_hot_low,ss_bcs_hot_low,ss_bcs_cold_low,ss_bcs_hot_high,ss_bcs_cold_high,ff_wcs_hot_low,ff_wcs_cold_low,ff_wcs_hot_high,ff_wcs_cold_high
 
 .PHONY: nyquist
@@ -191,7 +191,7 @@ nyquist: netlist layout $(PYDEPS)
 	signoff validate crossings/cromdac.toml
 	-signoff sim signoff/cromdac.toml nyquist --corner $(NYQUIST_LOCKED) -j $(NYQUIST_JOBS) --out build/nyquist/locked
 	-signoff sim crossings/cromdac.toml nyquist --corner $(NYQUIST_CROSSINGS) -j $(NYQUIST_JOBS) --out build/nyquist/crossings
-	$(PYTHON) benches/nyquist.py report doc/nyquist.rst "$(NYQUIST_SOURCE)" \
+	$(PYTHON) benches/nyquist.py report doc/nyquist.rst "$(RUN_SOURCE)" \
 	  build/nyquist/locked=$(NYQUIST_LOCKED) build/nyquist/crossings=$(NYQUIST_CROSSINGS)
 
 # The stage over fixed-seed mismatch samples at ss_bcs_hot, two ngspice runs at a time (about
@@ -203,4 +203,4 @@ STAGE_MISMATCH := signoff sim signoff/cromdac.toml stage --corner ss_bcs_hot --a
 .PHONY: stage-mismatch
 stage-mismatch: netlist layout $(PYDEPS)
 	-$(STAGE_MISMATCH)
-	$(PYTHON) benches/residue.py report build/signoff/stage-mismatch doc/stage_mismatch.rst "make stage-mismatch ($(STAGE_MISMATCH))"
+	$(PYTHON) benches/residue.py report build/signoff/stage-mismatch doc/stage_mismatch.rst "make stage-mismatch on $(RUN_SOURCE) ($(STAGE_MISMATCH))"

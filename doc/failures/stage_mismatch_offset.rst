@@ -1,11 +1,12 @@
 Residue error over mismatch at ss_bcs_hot
 =========================================
 
-The stage bench over 4 fixed-seed mismatch samples at ss_bcs_hot (extracted core, this branch,
-``doc/stage_mismatch.rst``) gave residue errors of 4.3, 17.4, 3.3 and 11.4 mV, against 2.6 mV
-for the nominal run and the row's 3.9 mV. No code was bad and the p1 reset cleared every residue.
+The stage bench over 4 fixed-seed mismatch samples at ss_bcs_hot (extracted core, the first
+record of ``make stage-mismatch``, made before the bootstrapped input switches) gave residue
+errors of 4.3, 17.4, 3.3 and 11.4 mV, against 2.6 mV for the nominal run and the row's 3.9 mV. No
+code was bad and the p1 reset cleared every residue.
 
-The cmstar bench gives each sample's input-referred OTA offset as a tenth of its differential
+The cmstar bench gives each sample's input-referred OTA offset as ten times its differential
 output, since it feeds ten times that output back to the summing nodes. At ss_bcs_hot the
 samples have:
 
