@@ -107,8 +107,19 @@ Each attempt ran on a scratch copy of this branch's schematic core; none is in t
    still carries some of the kick. The output common mode moved by about 25 mV because the
    replica did not copy the new pair. Not adopted.
 
-The null needs its own equalising window at the start of p1 (x1 and x2 shorted, then released
-before the null window), which the logic does not have, and a null loop that settles within p1e
-at every corner. With that it also needs its own stability bench, the noise that p1 stores on
-the hold capacitors added to the noise estimate, a replica that copies the pair, and its devices
-in the drawn core. None of these is built, so the row function_mismatch stays open.
+5. Attempt 4 with an equalising window. Men/Mep short x1 and x2 for the first 2.4 ns of p1 and
+   the null window runs from 2.75 ns to the fall of p1e. The logic has no such phases, so two
+   bench pulse sources with 0.1 ns edges drove them in the scratch deck. At tt the stage gave
+   1.44 mV, with the irregular part down to 0.12 mV rms. Over the 4 samples at ss_bcs_hot it gave
+   1.81, 4.08, 5.26 and 2.53 mV: the offsets stay under 1.4 mV and the irregular part near
+   0.2 mV rms, but the gain error spreads from -3.0 to -7.8 mV/V, against -2.0 mV/V for the
+   unchanged core at nominal, so two samples still miss. The wider folding sinks and the pair's
+   drains on f1 and f2 lower the first stage's output resistance, and on a mismatched die the
+   held null moves the first stage off its balanced operating point. Not adopted.
+
+The offset can be cancelled, but the null costs loop gain that the stage at ss_bcs_hot does not
+have to spare (the stretch row ota_dc_gain is already missed there). A null that leaves the gain
+alone, for example one that trims the top sources' gates instead of adding current at f1 and f2,
+together with the equalising window in the logic, its own stability bench, the noise that p1
+stores on the hold capacitors, a replica that copies it and its devices in the drawn core, is not
+built, so the row function_mismatch stays open.
