@@ -505,8 +505,8 @@ via 6 $sump_x $sump_join
 set cmfb_caps {
     {5.8 voutp cmc}
     {5.8 voutn cmc}
-    {4.1 a1 b1}
-    {4.1 a2 b2}
+    {8.2 b1 a1}
+    {8.2 b2 a2}
 }
 set y [unit_y 0]
 set index 0

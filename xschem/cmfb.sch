@@ -24,14 +24,14 @@ C {sg13g2_pr/cap_cmim.sym} 400 100 0 0 {name=Cs2 model=cap_cmim w=5.8u l=5.8u m=
 C {lab_pin.sym} 400 70 0 0 {name=l3 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 400 130 0 0 {name=l4 sig_type=std_logic lab=cmc}
 T {sense 50 fF} 440 140 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 700 100 0 0 {name=Cr1 model=cap_cmim w=4.1u l=4.1u m=1 spiceprefix=X}
-C {lab_pin.sym} 700 70 0 0 {name=l5 sig_type=std_logic lab=a1}
-C {lab_pin.sym} 700 130 0 0 {name=l6 sig_type=std_logic lab=b1}
-T {refresh 25 fF: charged to vcm and vcmb in p2, parallel to the sense cap in p1 so that p2 carries no extra load} 740 140 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1000 100 0 0 {name=Cr2 model=cap_cmim w=4.1u l=4.1u m=1 spiceprefix=X}
-C {lab_pin.sym} 1000 70 0 0 {name=l7 sig_type=std_logic lab=a2}
-C {lab_pin.sym} 1000 130 0 0 {name=l8 sig_type=std_logic lab=b2}
-T {refresh 25 fF} 1040 140 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 700 100 0 0 {name=Cr1 model=cap_cmim w=8.2u l=8.2u m=1 spiceprefix=X}
+C {lab_pin.sym} 700 70 0 0 {name=l5 sig_type=std_logic lab=b1}
+C {lab_pin.sym} 700 130 0 0 {name=l6 sig_type=std_logic lab=a1}
+T {refresh 100 fF: charged to vcm and vcmb in p2, parallel to the sense cap in p1 so that p2 carries no extra load} 740 140 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1000 100 0 0 {name=Cr2 model=cap_cmim w=8.2u l=8.2u m=1 spiceprefix=X}
+C {lab_pin.sym} 1000 70 0 0 {name=l7 sig_type=std_logic lab=b2}
+C {lab_pin.sym} 1000 130 0 0 {name=l8 sig_type=std_logic lab=a2}
+T {refresh 100 fF} 1040 140 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 100 0 0 {name=Ma1n l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 70 0 0 {name=l9 sig_type=std_logic lab=a1}
 C {lab_pin.sym} 1280 100 0 1 {name=l10 sig_type=std_logic lab=ph2}
