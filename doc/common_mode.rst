@@ -1,12 +1,13 @@
 Output common mode
 ==================
 
-The OTA's switched-capacitor CMFB (``xschem/cmfb.sch``) refreshes its two 25 fF capacitors to
+The OTA's switched-capacitor CMFB (``xschem/cmfb.sch``) refreshes its two 100 fF capacitors to
 VCM - vcmb in p2 and sets them beside the 50 fF sense capacitors in p1. In steady state the sense
 capacitors then hold VCM - vcmb, and the output common mode settles at VCM + (cmc* - vcmb), where
 cmc* is the control voltage that the second stage needs for a 0.6 V output. The loop gain makes
 the output follow that level. It does not reduce the replica's error cmc* - vcmb, which reaches
-the output one for one, so vcmb must be made by a replica that matches the OTA.
+the output at least one for one (1.24 times on the drawn core, see "Common mode over mismatch"),
+so vcmb must be made by a replica that matches the OTA.
 
 At ss_hot the second stage keeps about 85 mV (PMOS) and 82 mV (NMOS) above saturation at a
 full-scale residue, which leaves room for 20 mV of common-mode error. We budget it in two lines:
@@ -240,6 +241,107 @@ Over mismatch (``doc/stage_mismatch.rst``, 4 samples at ss_bcs_hot, ``make stage
 nominal, wider than the 4 mV sigma of cmc* - vcmb predicts. The same samples give residue errors
 of 3.3 to 17.4 mV against 2.6 mV nominal, which fails the function row by far, although no code
 is bad. The cause is the OTA's input-referred offset, which the MDAC passes to the residue twice
-over (``doc/failures/stage_mismatch_offset.rst``). Sample 4 sits at -16.5 mV although its
-cmc* - vcmb is only 8.6 mV below the nominal sample's, so something else moves its common mode by
-another 16 mV. Its 3.8 mV of input offset is the likely cause, which was not checked.
+over (``doc/failures/stage_mismatch_offset.rst``). Why the common mode spreads so far is taken up
+in the next section.
+
+Common mode over mismatch
+-------------------------
+
+The stage bench over its 4 fixed-seed samples at ss_bcs_hot (extracted core at 8a5423b,
+``signoff sim signoff/cromdac.toml stage --corner ss_bcs_hot --samples 4 -j 2``) gives
+``stage.ocm_mv`` of 15.71, 3.36, 11.24 and -22.40 mV against 7.54 mV nominal, as in the last
+clean-clone CI run. We split each sample in two. The static part is that die's cmc* - vcmb,
+found by a scratch copy of the sample's own deck (same netlist and seed) that holds the stage in
+the p2 state with the cmstar bench's DC feedback and searches cmc. The dynamic part is what the
+nominal run adds at the end of p2: +1.3 mV after a residue of +0.5 V and +7.5 mV after -0.5 V.
+The levels at the end of p1 and p2 come from the run's own waveform tables.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - ocm_mv (mV)
+     - Output CM, end of p1 (mV)
+     - cmc* - vcmb, static (mV)
+     - OTA input offset (mV)
+   * - nominal
+     - 7.54
+     - 12.2
+     - 4.31
+     - 0
+   * - 1
+     - 15.71
+     - 20.5
+     - 8.91
+     - 1.8
+   * - 2
+     - 3.36
+     - 8.1
+     - 2.15
+     - -3.2
+   * - 3
+     - 11.24
+     - 16.3
+     - 6.69
+     - 2.7
+   * - 4
+     - -22.40
+     - -9.9
+     - -7.57
+     - 5.6
+
+The p1 level moves 1.7 to 1.9 times as far as the static part does (sample 4: -22.1 mV for
+-11.9 mV), not once as the first section assumes, and the p2 transient then adds the nominal
+dynamic part, plus 1.5 mV more for sample 4. A fit over the four samples leaves at most 0.15 mV of
+common mode per mV of input offset, so sample 4's 5.6 mV offset explains at most its last 1.5 mV.
+Sample 4 fails because its static error, 11.9 mV below nominal, is amplified almost twice.
+
+The factor comes from the CMFB's refresh plates b1 and b2, which sit on vcmb in p2 and join cmc
+in p1. Every capacitance on them other than the refresh capacitor itself carries a charge in
+proportion to cmc - vcmb from one phase into the other, so the loop settles at::
+
+   output CM - VCM = (cmc - vcmb) * (1 + (C_b_cmc + C_b_fixed) / Cr)
+
+in place of cmc - vcmb. On the drawn core each plate has 10 to 12 fF to cmc, where the
+channel lines b2, cmc, b1 run side by side and the plates' Metal4 risers pass under the sense
+capacitors' cmc plates, and about 12 fF to vss, the clocks and vcmb, against 25 fF of Cr. Two
+checks agree with this. Over the nominal run and the four samples the CMFB's error at the end of
+p1, (output CM - VCM) - (cmc - vcmb), equals cmc* - vcmb + 4.9 mV within 0.2 mV. A scratch run of
+the nominal deck with the loads' gates 5 mV above cmc, which lowers cmc* by 5 mV and touches
+nothing else, moved the p1 level by -9.2 mV. The attempts to bring the factor down are in
+``doc/failures/output_common_mode_mismatch.rst``.
+
+The refresh capacitors are now 100 fF (8.2 um), four times the parasitics that each plate
+carries, with the MIM top plate on b1 and b2 so that their risers stay clear of the sense
+capacitors' cmc plates (attempt 3 of that note). The factor falls to 1.24, and the stage bench
+over the same 4 seeds (extracted core, ``signoff sim signoff/cromdac.toml stage --corner ss_bcs_hot --samples 4 -j 2``,
+this branch) gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - ocm_mv (mV)
+     - res_err_mv (mV)
+   * - nominal
+     - 3.51
+     - 1.71
+   * - 1
+     - -4.32
+     - 3.21
+   * - 2
+     - -7.79
+     - 6.69
+   * - 3
+     - 4.49
+     - 6.58
+   * - 4
+     - -14.36
+     - 3.92
+
+The larger capacitors change the order of Magic's devices, so these are other dies than the
+samples of 8a5423b: sample 4 now has cmc* - vcmb = -4.56 mV. For the die that failed (-7.57 mV)
+the factor of 1.24 predicts about -18 mV. The residue errors still miss the function row, which
+is the OTA's input offset (``doc/failures/stage_mismatch_offset.rst``), not the common mode. The
+top plate of b1 couples 3.4 fF to voutn, so the level at the end of p1 follows the previous
+residue by about 2 mV either way.

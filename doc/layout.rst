@@ -31,8 +31,8 @@ The core is 174.6 um wide and 225.4 um tall (39,362 um2). From the bottom up it 
      - 6 x 6 units of 6.4 um ``cap_cmim`` at 12 um pitch, the 16 active units inside a ring of
        20 dummies
    * - cmfb capacitors
-     - ``Cs1`` and ``Cs2`` (5.8 um) and ``Cr1`` and ``Cr2`` (4.1 um), stacked to the right of the
-       array
+     - ``Cs1`` and ``Cs2`` (5.8 um) and ``Cr1`` and ``Cr2`` (8.2 um, top plate on b1 and b2),
+       stacked to the right of the array
    * - summing-node joins
      - TopMetal1 and TopMetal2 just above the array
    * - OTA pmos row

@@ -61,6 +61,8 @@ controller's flow.
      - OTA gain lost at hot, low-supply crossings
    * - ``ota_p1_reset.rst``
      - p1 reset left the residue on the Miller capacitors
+   * - ``output_common_mode_mismatch.rst``
+     - Output common mode past 20 mV on one mismatch sample
    * - ``pmos_symbol_pins.rst``
      - PMOS drain and source swapped in generated schematics
    * - ``select_module_shadow.rst``
