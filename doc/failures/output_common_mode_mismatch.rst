@@ -98,6 +98,37 @@ The refresh switches (0.5 / 0.13 um) now charge four times the capacitance in ea
 loop's fixed point does not depend on how far a refresh completes, and the drift over the judged
 conversions stayed within 0.3 mV in the nominal and sample 4 runs at 100 fF.
 
+Other rows with the adopted core
+--------------------------------
+
+With the 100 fF refresh capacitors the core stays DRC clean (kit KLayout deck, main and extra
+rules, no density) and LVS matched. One run each on this branch, extracted core:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench and corner
+     - Figures
+   * - stage, ss_bcs_hot, 4 samples
+     - ocm_mv -14.36 to 4.49 mV, drift -0.28 to -0.13 mV, reset at most 1.78 mV, no bad code
+   * - stage, ss_bcs_hot nominal and at 1.2 V, 27 C
+     - ocm_mv 3.51 mV, res_err_mv 1.71 mV, power 3.04 mW
+   * - stage, tt (and at 1.14 V, 105 C)
+     - ocm_mv -7.92 (-10.94) mV, res_err_mv 1.21 (1.40) mV, power 2.70 mW
+   * - stage, ff_cold at 1.14 V, 105 C
+     - ocm_mv -12.98 mV (-11.5 before), res_err_mv 1.49 mV
+   * - settle, tt
+     - err_mv 0.045 mV, final_err_mv 1.20 mV
+   * - loop, tt
+     - pm_deg 74.1, cm_pm_deg 135.7
+   * - noise, tt at 105 C
+     - vin_uv 283.8 uV rms
+
+The smaller factor also lowers the CMFB's own offset, so the nominal output common mode moves
+down: by 4.0 mV at ss_bcs_hot (same deck before and after) and by 1.5 mV at ff_cold, 1.14 V,
+105 C against the last clean-clone CI run. The fast crossing with wcs passives at 1.14 V and
+105 C, at -17.0 mV before, lies closest to the limit on that side.
+
 Not tried
 ---------
 
