@@ -127,7 +127,8 @@ rules, no density) and LVS matched. One run each on this branch, extracted core:
 The smaller factor also lowers the CMFB's own offset, so the nominal output common mode moves
 down: by 4.0 mV at ss_bcs_hot (same deck before and after) and by 1.5 mV at ff_cold, 1.14 V,
 105 C against the last clean-clone CI run. The fast crossing with wcs passives at 1.14 V and
-105 C, at -17.0 mV before, lies closest to the limit on that side.
+105 C, closest to the limit on that side, gave -16.75 mV against -17.0 mV before
+(``signoff sim crossings/cromdac.toml stage --corner ff_wcs_hot_low``).
 
 Not tried
 ---------
