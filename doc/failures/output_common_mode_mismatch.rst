@@ -117,6 +117,8 @@ rules, no density) and LVS matched. One run each on this branch, extracted core:
      - ocm_mv -7.92 (-10.94) mV, res_err_mv 1.21 (1.40) mV, power 2.70 mW
    * - stage, ff_cold at 1.14 V, 105 C
      - ocm_mv -12.98 mV (-11.5 before), res_err_mv 1.49 mV
+   * - stage, ss_cold
+     - ocm_mv 5.70 mV (8.96 before), res_err_mv 1.27 mV, drift 1.77 mV
    * - settle, tt
      - err_mv 0.045 mV, final_err_mv 1.20 mV
    * - loop, tt
@@ -125,8 +127,8 @@ rules, no density) and LVS matched. One run each on this branch, extracted core:
      - vin_uv 283.8 uV rms
 
 The smaller factor also lowers the CMFB's own offset, so the nominal output common mode moves
-down: by 4.0 mV at ss_bcs_hot (same deck before and after) and by 1.5 mV at ff_cold, 1.14 V,
-105 C against the last clean-clone CI run. The fast crossing with wcs passives at 1.14 V and
+down: by 4.0 mV at ss_bcs_hot (same deck before and after), and by 3.3 mV at ss_cold and
+1.5 mV at ff_cold, 1.14 V, 105 C against the last clean-clone CI run. The fast crossing with wcs passives at 1.14 V and
 105 C, closest to the limit on that side, gave -16.75 mV against -17.0 mV before
 (``signoff sim crossings/cromdac.toml stage --corner ff_wcs_hot_low``).
 
