@@ -3,8 +3,8 @@ Output common mode past 20 mV on one mismatch sample
 
 The row output_common_mode_mismatch holds ``stage.ocm_mv`` within 20 mV of VCM on each of 4
 fixed-seed samples at ss_bcs_hot. On the extracted core of 8a5423b sample 4 gave -22.40 mV. Its
-own cmc* - vcmb is -7.57 mV against 4.31 mV nominal, and the stage moved its common mode 1.8
-times that far (``doc/common_mode.rst``, "Common mode over mismatch"). The OTA's input offset
+own cmc* - vcmb is -7.57 mV against 4.31 mV nominal, 11.9 mV lower, and the stage moved its
+common mode 1.8 times as far (``doc/common_mode.rst``, "Common mode over mismatch"). The OTA's input offset
 adds at most 1.5 mV.
 
 Cause
