@@ -181,7 +181,11 @@ Nothing here eases a limit.
        finger widths), with 28 second-stage and 29 load fingers. No trim loop (R26).
        cmc* - vcmb still misses 12 mV at 3 sigma by up to 2.1 mV, since about 2.5 mV of its
        4 mV sigma is the OTA's own first stage (``doc/common_mode.rst``,
-       ``doc/failures/cm_reference_mismatch.rst``, three recorded replica sizes).
+       ``doc/failures/cm_reference_mismatch.rst``, three recorded replica sizes). On the drawn
+       core the error reached the output about 1.8 times over, because the CMFB's refresh plates
+       carried as much stray capacitance to cmc and to fixed nodes as their own 25 fF. The
+       refresh capacitors are now 100 fF with their top plate on the refresh node, which brings
+       the factor to about 1.24 (``doc/failures/output_common_mode_mismatch.rst``).
      - rows cm_reference (cmstar bench, 30 samples at tt, ss_cold, ss_hot), output_common_mode,
        output_common_mode_mismatch; fault replica_length; signoff/pending
    * - R17
