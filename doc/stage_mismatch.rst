@@ -8,13 +8,13 @@ Sample N uses seed N. A sample passes when its residue error is at most
 full-scale residue (ocm_mv) lies within +/-20 mV of VCM. A run that gave no figures
 is listed with no value and counts as failed.
 
-11 of 30 samples pass.
-``stage.res_err_mv``: mean 6.41 mV, standard deviation 4.74 mV, from 1.78 to 20.82 mV.
-``stage.ocm_mv``: mean 4.10 mV, standard deviation 11.27 mV, from -22.40 to 25.75 mV.
+7 of 30 samples pass.
+``stage.res_err_mv``: mean 7.02 mV, standard deviation 4.24 mV, from 1.74 to 19.13 mV.
+``stage.ocm_mv``: mean 1.20 mV, standard deviation 8.54 mV, from -14.36 to 16.24 mV.
 
 The record was made by::
 
-   make stage-mismatch on commit c216a5b (signoff sim signoff/cromdac.toml stage --corner ss_bcs_hot --at vdd=1.14 --at temp=105 --samples 30 -j 6 --out build/signoff/stage-mismatch)
+   make stage-mismatch on commit 4bd3720 (signoff sim signoff/cromdac.toml stage --corner ss_bcs_hot --at vdd=1.14 --at temp=105 --samples 30 -j 8 --out build/signoff/stage-mismatch)
 
 .. list-table::
    :header-rows: 1
@@ -28,242 +28,242 @@ The record was made by::
      - power_mw (mW)
      - Pass
    * - 1
-     - 6.274
+     - 3.213
      - 0
-     - 15.71
-     - -0.09
-     - 0.635
-     - 2.5464
-     - no
+     - -4.32
+     - -0.28
+     - 0.734
+     - 2.5144
+     - yes
    * - 2
-     - 8.804
+     - 6.688
      - 0
-     - 3.36
-     - 0.28
-     - 0.678
-     - 2.9027
+     - -7.79
+     - -0.23
+     - 1.780
+     - 2.8865
      - no
    * - 3
-     - 8.422
+     - 6.578
      - 0
-     - 11.24
-     - -0.03
-     - 3.127
-     - 2.9217
+     - 4.49
+     - -0.17
+     - 0.951
+     - 2.9232
      - no
    * - 4
-     - 15.530
+     - 3.921
      - 0
-     - -22.40
-     - 1.08
-     - 2.120
-     - 2.4027
+     - -14.36
+     - -0.13
+     - 0.855
+     - 2.4035
      - no
    * - 5
-     - 6.905
+     - 7.532
      - 0
-     - 4.28
-     - 0.35
-     - 0.670
-     - 2.4545
+     - -6.45
+     - -0.11
+     - 1.392
+     - 2.4452
      - no
    * - 6
-     - 5.687
+     - 3.430
      - 0
-     - -8.39
-     - 0.60
-     - 0.735
-     - 2.5283
-     - no
-   * - 7
-     - 1.903
-     - 0
-     - 3.44
-     - 0.28
-     - 1.260
-     - 2.7632
+     - -6.42
+     - -0.23
+     - 0.616
+     - 2.5409
      - yes
-   * - 8
-     - 8.025
+   * - 7
+     - 4.969
      - 0
-     - -4.40
-     - 0.34
-     - 1.041
-     - 2.7334
+     - -9.50
+     - -0.20
+     - 1.570
+     - 2.7442
+     - no
+   * - 8
+     - 8.080
+     - 0
+     - 10.03
+     - -0.27
+     - 0.639
+     - 2.7697
      - no
    * - 9
-     - 2.285
+     - 2.257
      - 0
-     - 11.47
-     - -0.04
-     - 0.481
-     - 2.9081
+     - 5.29
+     - -0.23
+     - 0.812
+     - 2.9090
      - yes
    * - 10
-     - 4.860
+     - 6.193
      - 0
-     - -7.85
-     - 0.59
-     - 0.881
-     - 2.5015
+     - -5.05
+     - -0.15
+     - 1.372
+     - 2.5079
      - no
    * - 11
-     - 3.018
+     - 4.482
      - 0
-     - 7.89
-     - 0.18
-     - 1.686
-     - 2.5250
-     - yes
+     - 2.58
+     - -0.23
+     - 0.830
+     - 2.5237
+     - no
    * - 12
-     - 6.544
+     - 6.492
      - 0
-     - 12.38
-     - 0.00
-     - 2.139
-     - 2.4172
+     - 6.39
+     - -0.15
+     - 0.933
+     - 2.4158
      - no
    * - 13
-     - 13.861
+     - 10.778
      - 0
-     - 15.51
-     - -0.11
-     - 1.981
-     - 2.6679
+     - 10.13
+     - -0.30
+     - 1.438
+     - 2.6704
      - no
    * - 14
-     - 2.076
+     - 8.476
      - 0
-     - 18.08
-     - -0.16
-     - 1.269
-     - 2.6650
-     - yes
+     - 16.24
+     - -0.30
+     - 1.615
+     - 2.6809
+     - no
    * - 15
-     - 1.777
+     - 3.908
      - 0
-     - 7.97
-     - 0.15
-     - 1.353
-     - 2.6791
-     - yes
+     - 5.83
+     - -0.28
+     - 1.059
+     - 2.6814
+     - no
    * - 16
-     - 4.375
+     - 8.184
      - 0
-     - 16.23
-     - -0.09
-     - 1.098
-     - 2.7497
+     - 12.52
+     - -0.34
+     - 2.576
+     - 2.7638
      - no
    * - 17
-     - 3.329
+     - 15.547
      - 0
-     - 9.37
-     - 0.09
-     - 2.391
-     - 2.8730
-     - yes
+     - 7.04
+     - -0.23
+     - 1.407
+     - 2.8898
+     - no
    * - 18
-     - 2.576
+     - 3.438
      - 0
-     - 6.24
-     - 0.22
-     - 2.387
-     - 2.6801
+     - -3.04
+     - -0.27
+     - 2.658
+     - 2.6857
      - yes
    * - 19
-     - 2.558
+     - 9.248
      - 0
-     - -6.51
-     - 0.52
-     - 0.749
-     - 2.4731
-     - yes
+     - 7.30
+     - -0.18
+     - 0.705
+     - 2.5104
+     - no
    * - 20
-     - 7.866
+     - 9.771
      - 0
-     - -3.23
-     - 0.28
-     - 1.777
-     - 2.7331
+     - 3.66
+     - -0.22
+     - 2.137
+     - 2.7436
      - no
    * - 21
-     - 10.696
+     - 8.675
      - 0
-     - -8.62
-     - 0.54
-     - 1.397
-     - 2.6679
+     - -5.50
+     - -0.17
+     - 0.823
+     - 2.6782
      - no
    * - 22
-     - 14.525
+     - 15.682
      - 0
-     - 16.38
-     - -0.19
-     - 2.749
-     - 2.9225
+     - 11.47
+     - -0.28
+     - 1.494
+     - 2.9259
      - no
    * - 23
-     - 2.032
+     - 4.288
      - 0
-     - 4.18
-     - 0.37
-     - 1.841
-     - 2.5716
-     - yes
-   * - 24
-     - 5.815
-     - 0
-     - -8.85
-     - 0.54
-     - 0.662
-     - 2.4802
+     - 5.13
+     - -0.23
+     - 0.702
+     - 2.5823
      - no
-   * - 25
-     - 3.587
+   * - 24
+     - 3.115
      - 0
-     - 11.09
-     - 0.07
-     - 0.956
-     - 2.6930
+     - 2.73
+     - -0.23
+     - 2.135
+     - 2.5137
+     - yes
+   * - 25
+     - 3.639
+     - 0
+     - 7.09
+     - -0.25
+     - 1.481
+     - 2.7019
      - yes
    * - 26
-     - 20.823
+     - 4.642
      - 0
-     - 11.33
-     - 0.01
-     - 2.893
-     - 2.5820
+     - 4.61
+     - -0.25
+     - 2.177
+     - 2.5814
      - no
    * - 27
-     - 1.912
+     - 1.742
      - 0
-     - -13.16
-     - 0.69
-     - 0.840
-     - 2.4531
+     - -12.58
+     - -0.14
+     - 0.730
+     - 2.4470
      - yes
    * - 28
-     - 6.339
+     - 19.134
      - 0
-     - 6.06
-     - 0.13
-     - 2.233
-     - 2.7683
+     - -9.22
+     - -0.14
+     - 2.436
+     - 2.7479
      - no
    * - 29
-     - 1.822
+     - 11.979
      - 0
-     - 25.75
-     - -0.54
-     - 1.590
-     - 2.7793
+     - 10.71
+     - -0.29
+     - 0.871
+     - 2.7545
      - no
    * - 30
-     - 8.001
+     - 4.590
      - 0
-     - -11.60
-     - 0.70
-     - 2.329
-     - 2.5699
+     - -13.11
+     - -0.12
+     - 1.503
+     - 2.5591
      - no
