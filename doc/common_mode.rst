@@ -236,13 +236,14 @@ Results
      - -35.1 (last conversion)
      - -16.8
 
-Over mismatch (``doc/stage_mismatch.rst``, 4 samples at ss_bcs_hot, ``make stage-mismatch`` with
-``STAGE_MISMATCH_SAMPLES=4``) the output common mode lies from -16.5 to 19.9 mV against 8.1 mV
-nominal, wider than the 4 mV sigma of cmc* - vcmb predicts. The same samples give residue errors
-of 3.3 to 17.4 mV against 2.6 mV nominal, which fails the function row by far, although no code
-is bad. The cause is the OTA's input-referred offset, which the MDAC passes to the residue twice
-over (``doc/failures/stage_mismatch_offset.rst``). Why the common mode spreads so far is taken up
-in the next section.
+Over mismatch the first record (4 samples at ss_bcs_hot, before the bootstrapped switches)
+put the output common mode from -16.5 to 19.9 mV against 8.1 mV nominal, wider than the 4 mV
+sigma of cmc* - vcmb predicts, and the residue errors at 3.3 to 17.4 mV, which fails the function
+row by far although no code is bad. The residue error is the OTA's input-referred offset, which
+the MDAC passes to the residue twice over (``doc/failures/stage_mismatch_offset.rst``). Why the
+common mode spread so far is taken up in the next section. With the fix described there,
+``make stage-mismatch`` over 30 samples (``doc/stage_mismatch.rst``, commit 4bd3720) puts every
+sample's output common mode between -14.4 and 16.2 mV.
 
 Common mode over mismatch
 -------------------------
