@@ -216,6 +216,14 @@ an output common mode from -17.0 mV (ff_wcs_hot_low) to 17.6 mV (ss_bcs_cold_low
 at all ten crossings on the same core gave a phase margin of 67.0 deg or more (ff_wcs_hot_high)
 and a DC gain of 63.0 dB or more.
 
+With the CMFB's refresh capacitors at 100 fF (commit 4bd3720 and later, extracted core,
+``--out build/crossings/stage3`` and ``build/crossings/loop3``) the six stage crossings gave
+residue errors of 1.22 to 1.71 mV (ss_bcs_hot_low worst), no bad code, reset at most 1.55 mV,
+drift at most 1.8 mV and an output common mode from -16.8 mV (ff_wcs_hot_low) to 13.1 mV
+(ss_bcs_cold_low). The loop deck at the ten crossings gave a phase margin of 67.0 deg or more
+(ff_wcs_hot_high), a common-mode margin of 131.5 deg or more and a DC gain of 63.0 dB or more
+(ss_bcs_hot_low).
+
 Comparators and ladder: trip
 ----------------------------
 
