@@ -27,7 +27,7 @@ its ``nyquist.dat``.
 
 13 of 13 runs meet both rows. A run that gave no figure is listed with the reason, and the
 causes of the misses are in doc/failures/. The runs below were made by ``make nyquist`` on
-commit ef057e9, whose commands are in the Makefile.
+commit cd53365-dirty, whose commands are in the Makefile.
 
 .. list-table::
    :header-rows: 1
@@ -38,67 +38,67 @@ commit ef057e9, whose commands are in the Makefile.
      - delay_ps
      - Rows met
    * - tt
-     - 1.15
+     - 1.10
      - 0
      - -94.0
      - yes
    * - ss_hot
-     - 1.41
+     - 1.40
      - 0
-     - -113.4
+     - -113.5
      - yes
    * - ss_cold
-     - 1.23
+     - 1.20
      - 0
      - -149.6
      - yes
    * - ff_cold
-     - 1.19
+     - 1.12
      - 0
-     - -81.1
+     - -81.0
      - yes
    * - ff_hot_low
-     - 1.31
+     - 1.27
      - 0
      - -72.5
      - yes
    * - ss_bcs_hot_low
-     - 1.46
+     - 1.41
      - 0
-     - -57.5
+     - -57.6
      - yes
    * - ss_bcs_cold_low
-     - 1.39
+     - 1.35
      - 0
      - -78.0
      - yes
    * - ss_bcs_hot_high
-     - 1.35
+     - 1.26
      - 0
      - -61.6
      - yes
    * - ss_bcs_cold_high
-     - 1.28
+     - 1.22
      - 0
      - -76.1
      - yes
    * - ff_wcs_hot_low
-     - 1.37
+     - 1.34
      - 0
-     - -122.1
+     - -122.0
      - yes
    * - ff_wcs_cold_low
-     - 1.19
+     - 1.16
      - 0
      - -139.8
      - yes
    * - ff_wcs_hot_high
-     - 1.26
+     - 1.22
      - 0
      - -123.8
      - yes
    * - ff_wcs_cold_high
-     - 1.11
+     - 1.06
      - 0
-     - -137.3
+     - -137.2
      - yes
