@@ -141,7 +141,8 @@ printed and gate nothing.
 
 Every row of the specification is met. The OTA's DC gain misses its stretch target of 72 dB at
 ss_hot (``doc/ota_gain.rst``), and ``signoff/pending`` lists it with the other open items and
-their best figures.
+their best figures. Figures beyond the locked corners, at every crossing of the supply,
+temperature and process ranges, are in ``doc/crossings.rst``.
 
 Two of the project's rows over mismatch are missed. The OTA's input-referred offset (about
 3.5 mV sigma, mostly the input pair and the folding sinks) reaches the residue about 2.3 times
@@ -150,8 +151,8 @@ over, since the stage has no offset-cancelling phase. Over 30 fixed-seed samples
 samples within 3.9 mV, with no bad code. The error is mostly a constant offset of the residue. It
 stays far inside the next stage's +/-125 mV correction range, so it shows up as an offset of the
 converter and not as missing codes. The output common mode of every sample lies within 16.3 mV of
-VCM. The replica's own error cmc* - vcmb reaches 14.8 mV at 3 sigma against the 12 mV of its row. Figures beyond the locked corners, at every crossing of the supply,
-temperature and process ranges, are in ``doc/crossings.rst``.
+VCM. The replica's own error cmc* - vcmb reaches 15.4 mV at 3 sigma (ss_cold) against the 12 mV
+of its row.
 
 Layout cost
 -----------

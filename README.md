@@ -25,31 +25,30 @@ The stage runs from one 1.2 V supply (1.14 to 1.26 V) over -40 to 105 C, with re
 ## Results
 
 All figures come from one `signoff run signoff/cromdac.toml`, the `make test` of `.ci/run` on a
-clean clone of 23d0eea with an empty HOME (39.6 minutes of wall time on 8 cores). Every row that
-instantiates ota, cmfb or mdac runs on the drawn core's C-only extraction (`layout/core.tcl`,
-zero DRC errors and an LVS match in `signoff/core.toml`), and the other leaves run on their
-schematics with estimated wire loads. The sndr and sfdr rows come from the stage model, with
-stage 1's parameters from loop, step, unit and trip decks on the extracted core at the same
-corner. "Worst" is the worst of the four locked corners (tt, ss_hot, ss_cold, ff_cold) and the
-project's crossing corner ss_bcs_hot (ss transistors, bcs passives, 1.14 V, 105 C). Every row of
-the specification is met. A second clean-clone run of f1180ff, which adds a nominal row for the
-replica and the pending rows below and changes no circuit or bench, gave the same figures, SIGNOFF
-PASS for signoff/core.toml and signoff/tbuf_wcs.toml and SIGNOFF OPEN for signoff/cromdac.toml
-(three mismatch rows and one fault, all in signoff/pending), in 38.4 minutes. The datasheet,
+clean clone of c1c9057 with an empty HOME (37.2 minutes of wall time on 8 cores, 478 tests). Every
+row that instantiates ota, cmfb or mdac runs on the drawn core's C-only extraction
+(`layout/core.tcl`, zero DRC errors and an LVS match in `signoff/core.toml`), and the other leaves
+run on their schematics with estimated wire loads. The sndr and sfdr rows come from the stage
+model, with stage 1's parameters from loop, step, unit and trip decks on the extracted core at
+the same corner. "Worst" is the worst of the four locked corners (tt, ss_hot, ss_cold, ff_cold)
+and the project's crossing corner ss_bcs_hot (ss transistors, bcs passives, 1.14 V, 105 C). Every
+row of the specification is met. The run gave SIGNOFF PASS for signoff/core.toml and
+signoff/tbuf_wcs.toml and SIGNOFF OPEN for signoff/cromdac.toml (two mismatch rows and one fault,
+all in signoff/pending). The datasheet,
 [doc/datasheet.rst](doc/datasheet.rst), has every row with its source and the curves.
 
 | row | limit | tt | worst | where |
 |---|---|---|---|---|
-| settling (settle.err_mv) | at most 2.0 mV | 0.05 mV | 0.32 mV | ss_hot |
-| phase_margin (loop.pm_deg) | at least 60 deg | 74.2 deg | 70.4 deg | ff_cold |
+| settling (settle.err_mv) | at most 2.0 mV | 0.05 mV | 0.31 mV | ss_hot |
+| phase_margin (loop.pm_deg) | at least 60 deg | 74.1 deg | 70.4 deg | ff_cold |
 | trip_high (trip.hi_mv), mean +/- 3 sigma of 30 samples, schematic | 65 to 185 mV | 102.8 to 138.0 mV | 101.2 to 141.2 mV | ff_cold, ss_hot |
 | trip_low (trip.lo_mv), mean +/- 3 sigma of 30 samples, schematic | -185 to -65 mV | -139.8 to -104.0 mV | -143.1 to -104.0 mV | ss_hot, tt |
 | noise (noise.vin_uv) at 105 C, estimate from .noise plus kT/C | at most 350 uV | 284 uV | 297 uV | ss_bcs_hot |
-| test_gain (testgain.err_pct) at 1.2 V, 27 C | within 0.2 % | -0.019 % | -0.026 % | ff_cold |
-| power (stage.power_mw) at 1.2 V, 27 C | at most 4.0 mW | 2.69 mW | 3.30 mW | ff_cold |
-| sndr (adc.sndr_db), model | at least 47 dB | 48.73 dB | 48.68 dB | ss_hot, ss_bcs_hot |
-| model_agreement (agree.diff_mv), model against extracted core | at most 0.5 mV | 0.18 mV | 0.18 mV | tt |
-| function_typical, function (stage.res_err_mv) | at most 3.9 mV | 1.25 mV | 1.74 mV | ss_bcs_hot |
+| test_gain (testgain.err_pct) at 1.2 V, 27 C | within 0.2 % | -0.017 % | -0.022 % | ff_cold |
+| power (stage.power_mw) at 1.2 V, 27 C | at most 4.0 mW | 2.70 mW | 3.30 mW | ff_cold |
+| sndr (adc.sndr_db), model | at least 47 dB | 48.70 dB | 48.66 dB | ss_hot |
+| model_agreement (agree.diff_mv), model against extracted core | at most 0.5 mV | 0.31 mV | 0.31 mV | tt |
+| function_typical, function (stage.res_err_mv) | at most 3.9 mV | 1.21 mV | 1.71 mV | ss_bcs_hot |
 | cm_phase_margin (loop.cm_pm_deg) | at least 45 deg | 136 deg | 133 deg | ss_cold |
 | buffer_phase_margin (tbuf.pm_deg), schematic | at least 60 deg | 83.1 deg | 71.7 deg | ff_cold |
 | bias_startup (startup.iref_ratio), 10 ns and 100 us ramps from the zero-current state | 0.95 to 1.05 | 0.9997 | 0.9996 | ss_cold |
@@ -58,41 +57,42 @@ PASS for signoff/core.toml and signoff/tbuf_wcs.toml and SIGNOFF OPEN for signof
 | flow_setup, flow_hold (flow.setup_slack_ns, flow.hold_slack_ns), 5 % derate | at least 0 ns | 9.68 ns, 0.096 ns | | slow, fast |
 | flow_route (flow.violations) | 0 | 0 | | |
 | ota_dc_gain (stretch, loop.dc_gain_db) | at least 72 dB at ss_hot | 66.7 dB | 64.9 dB | ss_hot, missed |
-| sfdr (stretch, adc.sfdr_db), model | at least 60 dB | 65.8 dB | 65.4 dB | ss_cold |
+| sfdr (stretch, adc.sfdr_db), model | at least 60 dB | 65.5 dB | 65.5 dB | tt |
 
 The project's own rows in the same run:
 
 | row | limit | worst | where |
 |---|---|---|---|
-| function_ff_hot_low (stage.res_err_mv at ff, bcs, 1.14 V, 105 C) | at most 3.9 mV | 1.52 mV | ff_cold at 1.14 V, 105 C |
-| nyquist_function (nyquist.res_err_mv, -1 dBFS sine at 17.5 MHz) | at most 3.9 mV | 1.23 mV | ss_cold |
+| function_ff_hot_low (stage.res_err_mv at ff, bcs, 1.14 V, 105 C) | at most 3.9 mV | 1.49 mV | ff_cold at 1.14 V, 105 C |
+| nyquist_function (nyquist.res_err_mv, -1 dBFS sine at 17.5 MHz) | at most 3.9 mV | 1.20 mV | ss_cold |
 | nyquist_bad_codes, bad_codes, bad_codes_mismatch | 0 | 0 | every corner and sample |
-| model_settled_level (agree.level_mv, model against extracted core) | at most 0.5 mV | 0.068 mV | ss_bcs_hot |
-| output_common_mode (stage.ocm_mv at full-scale residues) | within 20 mV | 8.96 mV | ss_cold |
-| output_common_mode_ff_hot_low | within 20 mV | -11.5 mV | ff_cold at 1.14 V, 105 C |
+| model_settled_level (agree.level_mv, model against extracted core) | at most 0.5 mV | 0.058 mV | ss_bcs_hot |
+| output_common_mode (stage.ocm_mv at full-scale residues) | within 20 mV | -7.92 mV | tt |
+| output_common_mode_ff_hot_low | within 20 mV | -13.0 mV | ff_cold at 1.14 V, 105 C |
 | buffer_loop_gain, buffer_loop_gain_ff_hot_low (tbuf.dc_gain_db), schematic | at least 70 dB | 73.3 dB | ff_cold at 1.14 V, 105 C |
-| p1_reset (stage.reset_mv) | at most 5 mV | 1.52 mV | ss_cold |
-| ocm_drift (stage.ocm_drift_mv) | within 5 mV | 3.01 mV | ss_cold |
-| settled_residue (settle.final_err_mv) | at most 3.9 mV | 1.73 mV | ss_bcs_hot |
-| test_gain_mismatch (testgain.err_pct over 8 mismatch samples at tt) | within 0.2 % | -0.053 % | tt, sample 4 |
+| p1_reset (stage.reset_mv) | at most 5 mV | 1.55 mV | ss_cold |
+| ocm_drift (stage.ocm_drift_mv) | within 5 mV | 1.77 mV | ss_cold |
+| settled_residue (settle.final_err_mv) | at most 3.9 mV | 1.68 mV | ss_bcs_hot |
+| test_gain_mismatch (testgain.err_pct over 8 mismatch samples at tt) | within 0.2 % | 0.048 % | tt, sample 8 |
 | select_overlap, select_missing, select_wrong | 0 | 0 | every corner |
-| loop_operating_point, noise_operating_point | within 20 mV | 5.9 mV | ss_bcs_hot |
-| cm_reference (cmstar.offset_mv, mean +/- 3 sigma of 30 samples) | within 12 mV | -14.8 mV | tt, missed |
-| function_mismatch (stage.res_err_mv over 4 samples at ss_bcs_hot) | at most 3.9 mV | 15.5 mV | sample 4, missed |
-| output_common_mode_mismatch (stage.ocm_mv over 4 samples at ss_bcs_hot) | within 20 mV | -22.4 mV | sample 4, missed |
+| loop_operating_point, noise_operating_point | within 20 mV | -6.0 mV | ff_cold |
+| cm_reference (cmstar.offset_mv, mean +/- 3 sigma of 30 samples) | within 12 mV | 15.4 mV | ss_cold, missed |
+| function_mismatch (stage.res_err_mv over 4 samples at ss_bcs_hot) | at most 3.9 mV | 6.69 mV | sample 2, missed |
+| output_common_mode_mismatch (stage.ocm_mv over 4 samples at ss_bcs_hot) | within 20 mV | -14.4 mV | sample 4 |
 
 The buffer's loop gain at the fast, hot crossings with wcs passives is held in
 `signoff/tbuf_wcs.toml` (76.6 dB at 1.14 V and 81.6 dB at 1.26 V, `make crossings`). Five planted
 faults are in the configurations: the capacitor array miswired (LVS of `signoff/core.toml`), the
 nulling resistors shorted (phase margin, in both configurations), the controller's force lines
-swapped (logic_bench), a replica device at the wrong length (the nominal replica row, added after
-the run above) and one Cf unit left as a dummy. The last moves sndr to 34.3 to 34.5 dB at four
-corners, but at ss_cold the model's loop fit refuses the faulty core's loop, so signoff does not
-count it as caught; it is a listed miss.
+swapped (logic_bench), a replica device at the wrong length (cm_reference_nominal) and one Cf unit
+left as a dummy (sndr). The last moves sndr to about 34 dB, but at ss_cold the faulty core's step
+deck stops at its first time point, so the model gets no parameters there and signoff does not
+count the fault as caught; it is a listed miss.
 
-signoff/pending lists what is open: the three mismatch rows above (the OTA's own input offset
-of about 4 mV sigma reaches the residue 2.3 times over, and an offset-cancelling phase is not
-built), the stretch row ota_dc_gain, the run times of the whole-stage transients and the static
+signoff/pending lists what is open: the two mismatch rows above (the OTA's own input offset of
+about 3.5 mV sigma reaches the residue 2.3 times over, five attempts at cancelling it are recorded
+in doc/failures/stage_mismatch_offset.rst, and the replica's error misses its 3-sigma row by up to
+3.4 mV), the stretch row ota_dc_gain, the run times of the whole-stage transients and the static
 decks, the power-down and half-rate modes, the layout of the other leaves, the datasheet's
 integration lines, the Cf-short fault at ss_cold and one 'tool:' row on how signoff labels the
 source of a figure.
