@@ -11,7 +11,9 @@ that instantiates ota, cmfb or mdac runs on the drawn core's C-only extraction. 
 ``signoff/core.toml``, 28.9 minutes for the rows of ``signoff/cromdac.toml`` and 8.2 minutes for
 its planted faults. The 45-minute limit holds, with less room than before: the stage over four
 mismatch samples at ss_bcs_hot, the nyquist bench at three corners and the longer step deck of
-the model benches are the new cost.
+the model benches are the new cost. A later clean-clone run of c1c9057 (the larger CMFB refresh
+capacitors, no new bench) took 37.2 minutes of wall time: 26.4 minutes for the rows and 8.2
+minutes for the faults of ``signoff/cromdac.toml``. The table below is from the run of 23d0eea.
 
 .. list-table::
    :header-rows: 1
