@@ -13,6 +13,8 @@ controller's flow.
      - Failure
    * - ``boot_start_charge.rst``
      - Stage operating point at ss_cold with the bootstrap drivers
+   * - ``cf_fault_step_deck.rst``
+     - Cf-short fault not counted at ss_cold
    * - ``cm_reference_mismatch.rst``
      - Common-mode reference short of 12 mV at 3 sigma
    * - ``cmfb_start.rst``
