@@ -147,12 +147,12 @@ temperature and process ranges, are in ``doc/crossings.rst``.
 Two of the project's rows over mismatch are missed. The OTA's input-referred offset (about
 3.5 mV sigma, mostly the input pair and the folding sinks) reaches the residue about 2.3 times
 over, since the stage has no offset-cancelling phase. Over 30 fixed-seed samples at ss_bcs_hot
-(``doc/stage_mismatch.rst``, extracted core) the residue error lies between 1.7 and 19.1 mV, 7
+(``doc/stage_mismatch.rst``, make stage-mismatch on 4bd3720, extracted core) the residue error lies between 1.7 and 19.1 mV, 7
 samples within 3.9 mV, with no bad code. The error is mostly a constant offset of the residue. It
 stays far inside the next stage's +/-125 mV correction range, so it shows up as an offset of the
 converter and not as missing codes. The output common mode of every sample lies within 16.3 mV of
 VCM. The replica's own error cmc* - vcmb reaches 15.4 mV at 3 sigma (ss_cold) against the 12 mV
-of its row.
+of its row (cmstar bench, bias schematic and extracted core, clean-clone CI run of c1c9057).
 
 Layout cost
 -----------
