@@ -32,7 +32,7 @@ rfen low fen 50
 rfup low fup 50
 rfdn low fdn 50
 
-xdut vdd 0 vinp vinn vrefp vrefn vcm p1 p1e p2 tm_en tsel1 tsel0 fen fup fdn voutp voutn dh dl tp tn cromdac
+xdut vdd 0 vinp vinn vrefp vrefn vcm p1 p1e p2 tm_en tsel1 tsel0 fen fup fdn voutp voutn dh dl tp tn 0 0 cromdac
 xnext vddn 0 voutp voutn vrefp vrefn vcm p2 p2e p1 nextstage
 
 ctp tp 0 10p

@@ -11,14 +11,14 @@
 * vladder and vcmsense carry the copy's reference and VCM currents, which the power figure
 * takes out, since they are the load's and not the stage's.
 .subckt nextstage vdd vss vinp vinn vrefp vrefn vcm p1 p1e p2
-xbias vdd vss vss vcmi vbn vbnc vbp vbpc vcmb tbn tbp bias
+xbias vdd vss vss vss vss vcmi vbn vbnc vbp vbpc vcmb tbn tbp bias
 xmdac vdd vss vinp vinn vrefp vrefn vcmi sump sumn vcmc vcmc
 + ph1 ph1n ph1e ph1en ph2 ph2n vss vdd vss vdd vss vdd vss vdd bsp bsn mdac
 xbootp vdd vss vinp ph1 ph1n bsp boot
 xbootn vdd vss vinn ph1 ph1n bsn boot
 vcmsense vcm vcmc 0
 vladder vrefp ladp 0
-xladder ladp vrefn th tl vss ladder
+xladder ladp vrefn th tl vss vdd vss ladder
 xcomph vdd vss vinp vinn th tl clkc hp hn comp
 xcompl vdd vss vinp vinn tl th clkc lp ln comp
 

@@ -2,6 +2,10 @@
 .include benches/stage_fixture.spice
 .include benches/nyquist_sources.spice
 
+* modes: powered, at 40 MS/s
+vpd pd_src 0 0
+vhalf half_src 0 0
+
 * The input is judged at its source, ahead of the 50 ohm: the comparators kick back onto the pins
 * right at the sampling edge, and the fitted delay takes up the source's RC lag.
 .save v(vinp_src) v(vinn_src) v(vinp) v(vinn) v(vrefp) v(vrefn) v(dh) v(dl) v(vsup)

@@ -54,13 +54,13 @@ def level(value, supply):
     return share >= UNDECIDED[1]
 
 
-def conversions(table, cycles, delay_ns=0.0, inputs=("v(vinp)", "v(vinn)")):
+def conversions(table, cycles, delay_ns=0.0, inputs=("v(vinp)", "v(vinn)"), period_ns=sequence.PERIOD_NS):
     """Judged conversions, with Vin read from inputs at delay_ns after p1e falls."""
     supply = float(np.max(column(table, "v(vsup)")))
     if supply <= 0:
         raise MeasureError("supply column is not positive")
     out = []
-    for cycle, times in zip(cycles, sequence.instants(cycles)):
+    for cycle, times in zip(cycles, sequence.instants(cycles, period_ns)):
         if not cycle.role:
             continue
         sample = times.sample + delay_ns
@@ -119,18 +119,19 @@ def full_scale_common_mode(table, results, judged):
     return max(offsets, key=abs)
 
 
-def reset_residue(table, times):
+def reset_residue(table, times, period_ns=sequence.PERIOD_NS):
     """Largest differential output left at the end of p1, when the reset should have cleared it."""
-    ends = [t.start + sequence.P1_FALL_NS - sequence.EDGE_NS for t in times]
+    p1_fall = sequence.timing(period_ns).p1_fall
+    ends = [t.start + p1_fall - sequence.EDGE_NS for t in times]
     return max(abs(at(table, "v(voutp)", end) - at(table, "v(voutn)", end)) for end in ends)
 
 
-def stage_figures(table):
+def stage_figures(table, period_ns=sequence.PERIOD_NS):
     cycles = sequence.STAGE
-    results = conversions(table, cycles)
+    results = conversions(table, cycles, period_ns=period_ns)
     if len(results) != 16:
         raise MeasureError(f"{len(results)} judged conversions, expected 16")
-    times = sequence.instants(cycles)
+    times = sequence.instants(cycles, period_ns)
     judged = [t for c, t in zip(cycles, times) if c.role]
     drift = output_common_mode(table, judged[-1].judge) - output_common_mode(table, judged[0].judge)
     return {
@@ -139,12 +140,12 @@ def stage_figures(table):
         "power_mw": power_mw(table, judged[0].start, judged[-1].end),
         "ocm_drift_mv": 1e3 * drift,
         "ocm_mv": 1e3 * full_scale_common_mode(table, results, judged),
-        "reset_mv": 1e3 * reset_residue(table, judged),
+        "reset_mv": 1e3 * reset_residue(table, judged, period_ns),
     }
 
 
-def settle_figures(table):
-    results = {r["role"]: r for r in conversions(table, sequence.SETTLE)}
+def settle_figures(table, period_ns=sequence.PERIOD_NS):
+    results = {r["role"]: r for r in conversions(table, sequence.SETTLE, period_ns=period_ns)}
     for role in ("up", "up_long", "down", "down_long"):
         if role not in results:
             raise MeasureError(f"conversion {role} missing")
@@ -208,18 +209,24 @@ def report(samples, command):
     return "\n".join(lines) + "\n", passing == len(samples)
 
 
+# bench: the table that its deck writes and the conversion period
+BENCHES = {"stage": ("stage", sequence.PERIOD_NS), "settle": ("settle", sequence.PERIOD_NS),
+           "stage_half": ("stage", sequence.HALF_RATE_PERIOD_NS),
+           "settle_half": ("settle", sequence.HALF_RATE_PERIOD_NS)}
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if argv[:1] == ["report"]:
         return write_record(argv, sample_figures, report, "residue")
-    if len(argv) != 1 or argv[0] not in ("stage", "settle"):
-        print("usage: residue.py stage|settle|report", file=sys.stderr)
+    if len(argv) != 1 or argv[0] not in BENCHES:
+        print("usage: residue.py stage|settle|stage_half|settle_half|report", file=sys.stderr)
         return 2
-    bench = argv[0]
+    bench, period_ns = BENCHES[argv[0]]
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
         table = read_table(os.path.join(folder, f"{bench}.dat"))
-        figures = stage_figures(table) if bench == "stage" else settle_figures(table)
+        figures = (stage_figures if bench == "stage" else settle_figures)(table, period_ns)
     except MeasureError as error:
         print(f"residue: {error}", file=sys.stderr)
         return 1

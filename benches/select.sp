@@ -87,7 +87,7 @@ rfdn fdns fdn 50
 
 * logic driving the switches of an mdac
 xlogic vdd vss p1 p1e p2 fen fup fdn hp hn lp ln
-+ ph1 ph1n ph1e ph1en ph2 ph2n clkc ap ap_n an an_n bp bp_n bn bn_n dh dl logic
++ ph1 ph1n ph1e ph1en ph2 ph2n clkc ap ap_n an an_n bp bp_n bn bn_n dh dl vss logic
 xmdac vdd vss vinp vinn vrefp vrefn vcmi sump sumn voutp voutn
 + ph1 ph1n ph1e ph1en ph2 ph2n ap ap_n an an_n bp bp_n bn bn_n bsp bsn mdac
 xbootp vdd vss vinp ph1 ph1n bsp boot

@@ -32,7 +32,7 @@ rfen 0 fen 50
 rfup 0 fup 50
 rfdn 0 fdn 50
 
-xdut vdd 0 vinp vinn vrefp vrefn vcm p1 p1e p2 tm_en tsel1 tsel0 fen fup fdn voutp voutn dh dl tp tn cromdac
+xdut vdd 0 vinp vinn vrefp vrefn vcm p1 p1e p2 tm_en tsel1 tsel0 fen fup fdn voutp voutn dh dl tp tn 0 0 cromdac
 ctp tp 0 10p
 ctn tn 0 10p
 

@@ -7,7 +7,7 @@ venable enable 0 {vdd}
 renable enable tm_en 50
 
 * bias block, of which only tbn and tbp are used here
-xbias vdd 0 tm_en vcmi vbn vbnc vbp vbpc vcmb tbn tbp bias
+xbias vdd 0 tm_en 0 0 vcmi vbn vbnc vbp vbpc vcmb tbn tbp bias
 
 * buffer at the 0.6 V hand-over, where both pairs conduct
 vin_mid src_mid 0 0.6

@@ -58,7 +58,7 @@ vinn_src vinn_src 0 pwl(0 0.85 600n 0.85 600.1n 0.35 1600n 0.35 1600.1n 0.375 26
 rinp vinp_src vinp 50
 rinn vinn_src vinn 50
 
-xdut vdd 0 vinp vinn vrefp vrefn vcm p1 p1e p2 tm_en tsel1 tsel0 fen fup fdn voutp voutn dh dl tp tn cromdac
+xdut vdd 0 vinp vinn vrefp vrefn vcm p1 p1e p2 tm_en tsel1 tsel0 fen fup fdn voutp voutn dh dl tp tn 0 0 cromdac
 xnext vddn 0 voutp voutn vrefp vrefn vcm p2 p2e p1 nextstage
 
 * pins and the controller's inputs

@@ -46,7 +46,7 @@ rlp elp inlp 50
 rln eln inln 50
 
 * sub-ADC
-xladder vrefp vrefn th tl vss ladder
+xladder vrefp vrefn th tl vss vdd vss ladder
 xcomph vdd vss inhp inhn th tl clkc hp hn comp
 xcompl vdd vss inlp inln tl th clkc lp ln comp
 

@@ -1,10 +1,10 @@
 * cromdac: 1.5-bit MDAC front stage, leaves from build/xschem
 
 .subckt cromdac vdd vss vinp vinn vrefp vrefn vcm p1 p1e p2 tm_en tsel1 tsel0 fen fup fdn
-+ voutp voutn dh dl tp tn
++ voutp voutn dh dl tp tn pd half
 
 * bias
-xbias vdd vss tm_en vcmi vbn vbnc vbp vbpc vcmb tbn tbp bias
+xbias vdd vss tm_en pd half vcmi vbn vbnc vbp vbpc vcmb tbn tbp bias
 
 * drawn core: amplifier, common-mode feedback, capacitor array and switches
 xcore vdd vss vinp vinn vrefp vrefn vcmi vcm vcmb vbn vbnc vbp vbpc sump sumn voutp voutn
@@ -15,11 +15,11 @@ xbootp vdd vss vinp ph1 ph1n bsp boot
 xbootn vdd vss vinn ph1 ph1n bsn boot
 
 * sub-ADC
-xladder vrefp vrefn th tl vss ladder
+xladder vrefp vrefn th tl vss vdd pd ladder
 xcomph vdd vss vinp vinn th tl clkc hp hn comp
 xcompl vdd vss vinp vinn tl th clkc lp ln comp
 xlogic vdd vss p1 p1e p2 fen fup fdn hp hn lp ln
-+ ph1 ph1n ph1e ph1en ph2 ph2n clkc ap ap_n an an_n bp bp_n bn bn_n dh dl logic
++ ph1 ph1n ph1e ph1en ph2 ph2n clkc ap ap_n an an_n bp bp_n bn bn_n dh dl pd logic
 
 * test path
 xtmux vdd vss voutp voutn vrefp vrefn vcm tm_en tsel1 tsel0 bufp bufn tmux

@@ -12,13 +12,14 @@ COLUMNS = ["v(vinp)", "v(vinn)", "v(vrefp)", "v(vrefn)", "v(dh)", "v(dl)",
            "v(voutp)", "v(voutn)", "i(v.xnext.vladder)", "i(v.xnext.vcmsense)"]
 
 
-def ideal_table(cycles, errors=None, plate_errors=None, residues=None, flip_high=(), common=None):
+def ideal_table(cycles, errors=None, plate_errors=None, residues=None, flip_high=(), common=None,
+                period_ns=sequence.PERIOD_NS):
     """Signals of a perfect stage, with optional errors (V) on chosen cycles."""
     common = common or {}
     errors = errors or {}
     plate_errors = plate_errors or {}
     residues = residues or {}
-    times = sequence.instants(cycles)
+    times = sequence.instants(cycles, period_ns)
     time = np.arange(0.0, times[-1].end, 0.05) * 1e-9
     table = {name: np.zeros_like(time) for name in COLUMNS}
     table["time"] = time
@@ -338,3 +339,61 @@ def test_record_cli_writes_and_fails_on_a_failed_sample(tmp_path):
     out = tmp_path / "out.rst"
     assert residue.main(["report", str(tmp_path), str(out), "command"]) == 1
     assert "0 of 1 samples pass." in out.read_text()
+
+
+# ---- 20 MS/s: the same phases in a 50 ns period ----
+
+def test_half_rate_timing_keeps_edges_and_gaps():
+    full, half = sequence.timing(sequence.PERIOD_NS), sequence.timing(sequence.HALF_RATE_PERIOD_NS)
+    assert (full.p1e_fall, full.p1_fall, full.p2_rise) == (11.6, 11.9, 12.5)
+    assert half.p1_fall == pytest.approx(24.4)
+    assert half.p2_rise - half.p1_fall == pytest.approx(full.p2_rise - full.p1_fall)
+    assert half.p2_rise + half.p2_high == pytest.approx(49.4)
+    assert sequence.instants(sequence.STAGE, 50.0)[-1].end == pytest.approx(24 * 50.0)
+
+
+def test_half_rate_stage_judged_at_its_own_instants():
+    table = ideal_table(sequence.STAGE, period_ns=50.0)
+    figures = residue.stage_figures(table, 50.0)
+    assert figures["res_err_mv"] < 0.01
+    assert figures["bad_codes"] == 0
+
+
+def test_half_rate_table_judged_at_full_rate_fails():
+    # the copy holds a residue only in p2, and at 25 ns half the judging instants fall in p1
+    table = ideal_table(sequence.STAGE, period_ns=50.0)
+    edges = sequence.timing(50.0)
+    for span in sequence.instants(sequence.STAGE, 50.0):
+        in_p1 = (table["time"] >= span.start * 1e-9) & (table["time"] < (span.start + edges.p2_rise) * 1e-9)
+        for plate in ("bf", "ba", "bb"):
+            for side in "pn":
+                table[f"v(xnext.xmdac.{plate}{side})"][in_p1] = 0.6
+    assert residue.stage_figures(table, 50.0)["res_err_mv"] < 0.01
+    figures = residue.stage_figures(table)
+    assert figures["res_err_mv"] > 100 or figures["bad_codes"] > 0
+
+
+def test_half_rate_error_found():
+    k = judged_index(sequence.STAGE, 6)
+    table = ideal_table(sequence.STAGE, errors={k: 3e-3}, period_ns=50.0)
+    assert residue.stage_figures(table, 50.0)["res_err_mv"] == pytest.approx(3.0, abs=0.01)
+
+
+def test_half_rate_power_over_its_own_window():
+    table = ideal_table(sequence.STAGE, period_ns=50.0)
+    assert residue.stage_figures(table, 50.0)["power_mw"] == pytest.approx(1.2 + 0.0085 - 0.0035, rel=1e-3)
+
+
+def test_parametric_sources_match_both_periods():
+    text = sequence.spice_sources(sequence.STAGE, "test", parametric=True)
+    assert ".param tper={25n*(1+half)}" in text
+    assert ".param tstop={24*tper}" in text
+    assert "{0.5*tper-0.6n} {0*vdd}" in text
+
+
+def test_half_rate_residue_command(tmp_path, monkeypatch, capsys):
+    write(tmp_path / "stage.dat", ideal_table(sequence.STAGE, period_ns=50.0))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert residue.main(["stage_half"]) == 0
+    assert "res_err_mv = " in capsys.readouterr().out
+    assert residue.main(["stage_third"]) == 2

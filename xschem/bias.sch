@@ -8,6 +8,8 @@ T {bias: constant-gm reference, start-up, OTA and CMFB biases, vcmi, test-buffer
 C {iopin.sym} -400 -300 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 -260 0 0 {name=p2 lab=vss}
 C {ipin.sym} -400 -220 0 0 {name=p3 lab=tm_en}
+C {ipin.sym} -600 -220 0 0 {name=p12 lab=pd}
+C {ipin.sym} -600 -180 0 0 {name=p13 lab=half}
 C {opin.sym} -400 -180 0 0 {name=p4 lab=vcmi}
 C {opin.sym} -400 -140 0 0 {name=p5 lab=vbn}
 C {opin.sym} -400 -100 0 0 {name=p6 lab=vbnc}

@@ -9,6 +9,8 @@ C {ipin.sym} -400 -380 0 0 {name=p_vrefn lab=vrefn}
 C {opin.sym} -400 -360 0 0 {name=p_th lab=th}
 C {opin.sym} -400 -340 0 0 {name=p_tl lab=tl}
 C {iopin.sym} -400 -320 0 0 {name=p_vss lab=vss}
+C {iopin.sym} -600 -320 0 0 {name=p_vdd lab=vdd}
+C {ipin.sym} -600 -300 0 0 {name=p_pd lab=pd}
 C {sg13g2_pr/rsil.sym} 0 0 0 0 {name=R1 w=0.5e-6 l=106e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -30 0 0 {name=l12 lab=vrefp}
 C {lab_pin.sym} 0 30 0 0 {name=l13 lab=r1}

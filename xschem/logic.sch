@@ -33,6 +33,7 @@ C {opin.sym} -400 100 0 0 {name=p_bn lab=bn}
 C {opin.sym} -400 120 0 0 {name=p_bn_n lab=bn_n}
 C {opin.sym} -400 140 0 0 {name=p_dh lab=dh}
 C {opin.sym} -400 160 0 0 {name=p_dl lab=dl}
+C {ipin.sym} -600 160 0 0 {name=p_pd lab=pd}
 C {sg13g2_stdcells/sg13g2_inv_4.sym} 0 0 0 0 {name=xp1a VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} -40 0 0 0 {name=l36 lab=p1}
 C {lab_pin.sym} 40 0 0 0 {name=l37 lab=p1_b}
