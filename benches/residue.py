@@ -54,13 +54,14 @@ def level(value, supply):
     return share >= UNDECIDED[1]
 
 
-def conversions(table, cycles, delay_ns=0.0, inputs=("v(vinp)", "v(vinn)"), period_ns=sequence.PERIOD_NS):
+def conversions(table, cycles, delay_ns=0.0, inputs=("v(vinp)", "v(vinn)"), period_ns=sequence.PERIOD_NS,
+                gap_ns=sequence.NON_OVERLAP_NS):
     """Judged conversions, with Vin read from inputs at delay_ns after p1e falls."""
     supply = float(np.max(column(table, "v(vsup)")))
     if supply <= 0:
         raise MeasureError("supply column is not positive")
     out = []
-    for cycle, times in zip(cycles, sequence.instants(cycles, period_ns)):
+    for cycle, times in zip(cycles, sequence.instants(cycles, period_ns, gap_ns)):
         if not cycle.role:
             continue
         sample = times.sample + delay_ns
@@ -119,19 +120,19 @@ def full_scale_common_mode(table, results, judged):
     return max(offsets, key=abs)
 
 
-def reset_residue(table, times, period_ns=sequence.PERIOD_NS):
+def reset_residue(table, times, period_ns=sequence.PERIOD_NS, gap_ns=sequence.NON_OVERLAP_NS):
     """Largest differential output left at the end of p1, when the reset should have cleared it."""
-    p1_fall = sequence.timing(period_ns).p1_fall
+    p1_fall = sequence.timing(period_ns, gap_ns).p1_fall
     ends = [t.start + p1_fall - sequence.EDGE_NS for t in times]
     return max(abs(at(table, "v(voutp)", end) - at(table, "v(voutn)", end)) for end in ends)
 
 
-def stage_figures(table, period_ns=sequence.PERIOD_NS):
+def stage_figures(table, period_ns=sequence.PERIOD_NS, gap_ns=sequence.NON_OVERLAP_NS):
     cycles = sequence.STAGE
-    results = conversions(table, cycles, period_ns=period_ns)
+    results = conversions(table, cycles, period_ns=period_ns, gap_ns=gap_ns)
     if len(results) != 16:
         raise MeasureError(f"{len(results)} judged conversions, expected 16")
-    times = sequence.instants(cycles, period_ns)
+    times = sequence.instants(cycles, period_ns, gap_ns)
     judged = [t for c, t in zip(cycles, times) if c.role]
     drift = output_common_mode(table, judged[-1].judge) - output_common_mode(table, judged[0].judge)
     return {
@@ -140,7 +141,7 @@ def stage_figures(table, period_ns=sequence.PERIOD_NS):
         "power_mw": power_mw(table, judged[0].start, judged[-1].end),
         "ocm_drift_mv": 1e3 * drift,
         "ocm_mv": 1e3 * full_scale_common_mode(table, results, judged),
-        "reset_mv": 1e3 * reset_residue(table, judged, period_ns),
+        "reset_mv": 1e3 * reset_residue(table, judged, period_ns, gap_ns),
     }
 
 
@@ -212,7 +213,22 @@ def report(samples, command):
 # bench: the table that its deck writes and the conversion period
 BENCHES = {"stage": ("stage", sequence.PERIOD_NS), "settle": ("settle", sequence.PERIOD_NS),
            "stage_half": ("stage", sequence.HALF_RATE_PERIOD_NS),
-           "settle_half": ("settle", sequence.HALF_RATE_PERIOD_NS)}
+           "settle_half": ("settle", sequence.HALF_RATE_PERIOD_NS),
+           "stage_gap": ("stage", sequence.PERIOD_NS)}
+SCALES = {"": 1.0, "n": 1.0, "p": 1e-3}
+
+
+def run_gap_ns():
+    """The non-overlap gap that the run was given (SIGNOFF_TGAP, for example 0.3n), in ns."""
+    text = os.environ.get("SIGNOFF_TGAP", "").strip().lower()
+    number, scale = (text[:-1], text[-1]) if text[-1:] in SCALES and text[-1:] else (text, "")
+    try:
+        value = float(number) * SCALES[scale]
+    except ValueError:
+        raise MeasureError(f"SIGNOFF_TGAP '{text}' is not a gap such as 0.3n")
+    if not 0 <= value < 5:
+        raise MeasureError(f"SIGNOFF_TGAP '{text}' is outside 0 to 5 ns")
+    return value
 
 
 def main(argv=None):
@@ -220,13 +236,16 @@ def main(argv=None):
     if argv[:1] == ["report"]:
         return write_record(argv, sample_figures, report, "residue")
     if len(argv) != 1 or argv[0] not in BENCHES:
-        print("usage: residue.py stage|settle|stage_half|settle_half|report", file=sys.stderr)
+        print("usage: residue.py stage|settle|stage_half|settle_half|stage_gap|report", file=sys.stderr)
         return 2
     bench, period_ns = BENCHES[argv[0]]
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
         table = read_table(os.path.join(folder, f"{bench}.dat"))
-        figures = (stage_figures if bench == "stage" else settle_figures)(table, period_ns)
+        if argv[0] == "stage_gap":
+            figures = stage_figures(table, period_ns, run_gap_ns())
+        else:
+            figures = (stage_figures if bench == "stage" else settle_figures)(table, period_ns)
     except MeasureError as error:
         print(f"residue: {error}", file=sys.stderr)
         return 1

@@ -88,7 +88,7 @@ cdl dl 0 10f
 .ic v(xdut.xbootp.top)=1.55 v(xdut.bsp)=1.55 v(xdut.xbootp.bot)=0.6
 .ic v(xdut.xbootn.top)=1.55 v(xdut.bsn)=1.55 v(xdut.xbootn.bot)=0.6
 
-.save v(xdut.vcmb) v(p1e) v(p2e) v(tsel1) v(tsel0) v(fen) v(fup) v(fdn) v(vinp) v(vinn) v(tp) v(tn) v(voutp) v(voutn)
+.save v(xdut.vcmb) v(p1e) v(p2e) v(tsel1) v(tsel0) v(fen) v(fup) v(fdn) v(vinp) v(vinn) v(tp) v(tn) v(voutp) v(voutn) i(vsup) v(vsup)
 .tran 10n 6u
 
 .control
@@ -101,5 +101,11 @@ run
 set wr_singlescale
 set wr_vecnames
 wrdata testgain.dat v(p1e) v(p2e) v(tsel1) v(tsel0) v(fen) v(fup) v(fdn) v(vinp) v(vinn) v(tp) v(tn) v(voutp) v(voutn)
+
+* supply power in test mode, for the datasheet
+let supply_power = -i(vsup)*v(vsup)
+meas tran testmode_w avg supply_power from=1u to=6u
+let testmode_mw = 1000*testmode_w
+echo "testmode_mw = $&testmode_mw"
 .endc
 .end

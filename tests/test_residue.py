@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 from benches import residue, sequence
+from benches.table import MeasureError
 
 COLUMNS = ["v(vinp)", "v(vinn)", "v(vrefp)", "v(vrefn)", "v(dh)", "v(dl)",
            "v(xnext.sump)", "v(xnext.sumn)",
@@ -13,13 +14,13 @@ COLUMNS = ["v(vinp)", "v(vinn)", "v(vrefp)", "v(vrefn)", "v(dh)", "v(dl)",
 
 
 def ideal_table(cycles, errors=None, plate_errors=None, residues=None, flip_high=(), common=None,
-                period_ns=sequence.PERIOD_NS):
+                period_ns=sequence.PERIOD_NS, gap_ns=sequence.NON_OVERLAP_NS):
     """Signals of a perfect stage, with optional errors (V) on chosen cycles."""
     common = common or {}
     errors = errors or {}
     plate_errors = plate_errors or {}
     residues = residues or {}
-    times = sequence.instants(cycles, period_ns)
+    times = sequence.instants(cycles, period_ns, gap_ns)
     time = np.arange(0.0, times[-1].end, 0.05) * 1e-9
     table = {name: np.zeros_like(time) for name in COLUMNS}
     table["time"] = time
@@ -388,7 +389,7 @@ def test_parametric_sources_match_both_periods():
     text = sequence.spice_sources(sequence.STAGE, "test", parametric=True)
     assert ".param tper={25n*(1+half)}" in text
     assert ".param tstop={24*tper}" in text
-    assert "{0.5*tper-0.6n} {0*vdd}" in text
+    assert "{0.5*tper-1*tgap} {0*vdd}" in text
 
 
 def test_half_rate_residue_command(tmp_path, monkeypatch, capsys):
@@ -397,3 +398,37 @@ def test_half_rate_residue_command(tmp_path, monkeypatch, capsys):
     assert residue.main(["stage_half"]) == 0
     assert "res_err_mv = " in capsys.readouterr().out
     assert residue.main(["stage_third"]) == 2
+
+
+# ---- non-overlap gap given by the run ----
+
+def test_gap_moves_the_falling_edges_only():
+    wide, narrow = sequence.timing(25.0), sequence.timing(25.0, 0.2)
+    assert narrow.p2_rise == wide.p2_rise
+    assert narrow.p1_fall - wide.p1_fall == pytest.approx(0.4)
+    assert narrow.p1_fall - narrow.p1e_fall == pytest.approx(sequence.EARLY_NS)
+    assert sequence.instants(sequence.STAGE, 25.0, 0.2)[-1].end == pytest.approx(24 * 25.0)
+
+
+@pytest.mark.parametrize("text, expected", [("0.3n", 0.3), ("300p", 0.3), ("0n", 0.0), ("0.45", 0.45)])
+def test_run_gap_read(monkeypatch, text, expected):
+    monkeypatch.setenv("SIGNOFF_TGAP", text)
+    assert residue.run_gap_ns() == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("text", ["", "abc", "7n", "-0.1n"])
+def test_run_gap_garbled_or_missing_fails(monkeypatch, text):
+    monkeypatch.setenv("SIGNOFF_TGAP", text)
+    with pytest.raises(MeasureError):
+        residue.run_gap_ns()
+
+
+def test_gap_run_judged_at_its_own_instants(tmp_path, monkeypatch, capsys):
+    k = judged_index(sequence.STAGE, 2)
+    write(tmp_path / "stage.dat", ideal_table(sequence.STAGE, errors={k: 2e-3}, gap_ns=0.1))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_TGAP", "0.1n")
+    assert residue.main(["stage_gap"]) == 0
+    assert "res_err_mv = 2" in capsys.readouterr().out
+    monkeypatch.delenv("SIGNOFF_TGAP")
+    assert residue.main(["stage_gap"]) == 1
