@@ -29,7 +29,7 @@ vtm tm_en 0 0
 
 xbias vdd 0 tm_en 0 0 vcmi vbn vbnc vbp vbpc vcmb tbn tbp bias
 xcore vdd 0 vinp vinn vrefp vrefn vcmi vcm vcmb vbn vbnc vbp vbpc sump sumn voutp voutn
-+ voutp voutn cmc cmc ph1 ph1n ph1e ph1en ph2 ph2n ap ap_n an an_n bp bp_n bn bn_n bsp bsn core
++ voutp voutn cmc cmc ph1 ph1n ph1e ph1en ph2 ph2n ap ap_n an an_n bp bp_n bn bn_n bsp bsn 0 0 core
 vbsp bsp 0 0
 vbsn bsn 0 0
 

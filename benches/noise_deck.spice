@@ -59,7 +59,7 @@ rtm low tm_en 50 noisy=0
 * stage in p2 with its loads
 xbias vdd 0 tm_en low half vcmi vbn vbnc vbp vbpc vcmb tbn tbp bias
 xcore vdd 0 vinp vinn vrefp vrefn vcmi vcm vcmb vbn vbnc vbp vbpc sump sumn voutp voutn voutp voutn
-+ cmc cmc ph1 ph1n ph1e ph1en ph2 ph2n ap ap_n an an_n bp bp_n bn bn_n bsp bsn core
++ cmc cmc ph1 ph1n ph1e ph1en ph2 ph2n ap ap_n an an_n bp bp_n bn bn_n bsp bsn low half core
 xbootp vdd 0 vinp ph1 ph1n bsp boot
 xbootn vdd 0 vinn ph1 ph1n bsn boot
 xtmux vdd 0 voutp voutn vrefp vrefn vcm tm_en low low bufp bufn tmux

@@ -536,6 +536,7 @@ set load {1 0.8 28}
 set reset_n {4 0.13 4}
 set first_reset_n {3 0.13 12}
 set top_switch {4 0.13 2}
+set clamp {1 0.5 1}
 set miller 18.6
 set nulling_length 112.0
 set nulling_segments 4
@@ -569,7 +570,7 @@ set otap_top [channel otap $otap_bottom {
 } $ota_pitch]
 set otan_bottom [expr {$otap_top + 10.0}]
 set otan_top [channel otan $otan_bottom {
-    sumn vcmi sump ph1e z1 vss z2 f1 cmi f2 outp ph1 outn vbn x2 vbnc x1
+    sumn vcmi sump ph1e pd z1 vss z2 f1 cmi f2 outp ph1 outn vbn x2 vbnc x1
 } $ota_pitch]
 
 # pmos row: tail, input pair in its own well with dummies, cascodes,
@@ -597,7 +598,7 @@ lappend pmos_ota [sized outp ph1n outn vdd $reset_p]
 set ota_pmos_right [mos_row pmos otap 0 [expr {$otap_top + 1.2}] $pmos_ota]
 
 # nmos row: top-plate switches, folding sinks, cascodes, first-stage reset,
-# loads, output reset
+# loads, the power-down clamp of cmi beside them, output reset
 # Each top-plate switch has its summing node on the middle strip, so the gate
 # via of the second switch sits beside vcmi, not beside the first one's
 # summing node. That clock coupling alone was 1.2 fF, one side only.
@@ -606,6 +607,7 @@ lappend nmos_ota {*}[pair {f1 vbn vss} {f2 vbn vss} vss $fold_sink]
 lappend nmos_ota {*}[pair {x1 vbnc f1} {x2 vbnc f2} vss $ncascode]
 lappend nmos_ota [sized x1 ph1 x2 vss $first_reset_n]
 lappend nmos_ota {*}[pair {outp cmi vss} {outn cmi vss} vss $load]
+lappend nmos_ota [sized cmi pd vss vss $clamp]
 lappend nmos_ota [sized outp ph1 outn vss $reset_n]
 set ota_nmos_right [mos_row nmos otan 0 [expr {$otan_top + 1.2}] $nmos_ota]
 
@@ -693,12 +695,12 @@ foreach {residue ota channel} {voutn outn otap cmc cmi otan voutp outp otap} {
 }
 
 # Other ports, each on its channel line at the line's left end. ph1en reaches
-# no device in the mdac either, so it is a lone stub.
+# no device in the mdac, and half none in the core, so each is a lone stub.
 set ports {
     pswitch {vdd vrefp ap_n an_n bp_n bn_n ph1n ph2n}
     switch {vinp vinn vcm vcmb vrefn ap an bp bn bsp bsn ph1 ph2 vss}
     otap {sump sumn vbp vbpc}
-    otan {vbn vbnc ph1e vcmi}
+    otan {vbn vbnc ph1e vcmi pd}
 }
 dict for {channel nets} $ports {
     foreach net $nets {
@@ -707,6 +709,8 @@ dict for {channel nets} $ports {
 }
 rect metal3 -20.0 -0.15 -19.4 0.15
 pin ph1en metal3 -19.7 0.0
+rect metal3 -20.0 1.85 -19.4 2.15
+pin half metal3 -19.7 2.0
 
 draw_lines
 gds write $gds_out

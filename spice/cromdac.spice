@@ -8,7 +8,7 @@ xbias vdd vss tm_en pd half vcmi vbn vbnc vbp vbpc vcmb tbn tbp bias
 
 * drawn core: amplifier, common-mode feedback, capacitor array and switches
 xcore vdd vss vinp vinn vrefp vrefn vcmi vcm vcmb vbn vbnc vbp vbpc sump sumn voutp voutn
-+ voutp voutn cmc cmc ph1 ph1n ph1e ph1en ph2 ph2n ap ap_n an an_n bp bp_n bn bn_n bsp bsn core
++ voutp voutn cmc cmc ph1 ph1n ph1e ph1en ph2 ph2n ap ap_n an an_n bp bp_n bn bn_n bsp bsn pd half core
 
 * bootstrapped gates of the input switches, one driver a side
 xbootp vdd vss vinp ph1 ph1n bsp boot

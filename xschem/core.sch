@@ -6,6 +6,7 @@ S {}
 E {}
 T {core: ota, cmfb and mdac as drawn in layout/core.tcl} -400 -560 0 0 0.4 0.4 {}
 T {outp/voutp, outn/voutn and cmc/cmi are joined by the stage, so that a loop deck can break them} -400 -520 0 0 0.25 0.25 {}
+T {half reaches no device: the OTA keeps its compensation at 20 MS/s, where the bias halves its currents} -400 -490 0 0 0.25 0.25 {}
 C {iopin.sym} -400 -460 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -400 -440 0 0 {name=p2 lab=vss}
 C {ipin.sym} -400 -420 0 0 {name=p3 lab=vinp}
@@ -43,6 +44,8 @@ C {ipin.sym} -400 200 0 0 {name=p34 lab=bn}
 C {ipin.sym} -400 220 0 0 {name=p35 lab=bn_n}
 C {ipin.sym} -400 240 0 0 {name=p36 lab=bsp}
 C {ipin.sym} -400 260 0 0 {name=p37 lab=bsn}
+C {ipin.sym} -400 280 0 0 {name=p38 lab=pd}
+C {ipin.sym} -400 300 0 0 {name=p39 lab=half}
 C {ota.sym} 0 0 0 0 {name=xota embed=true}
 [
 v {xschem version=3.4.6 file_version=1.2}
@@ -54,8 +57,8 @@ G {}
 V {}
 S {}
 E {}
-B 4 -60 -20 60 260 {}
-T {@symname} -40 270 0 0 0.25 0.25 {}
+B 4 -60 -20 60 280 {}
+T {@symname} -40 290 0 0 0.25 0.25 {}
 T {@name} -40 -40 0 0 0.25 0.25 {}
 L 7 -80 0 -60 0 {}
 B 5 -82.5 -2.5 -77.5 2.5 {name=vdd dir=inout}
@@ -96,6 +99,9 @@ T {ph1} -55 214 0 0 0.15 0.15 {}
 L 7 -80 240 -60 240 {}
 B 5 -82.5 237.5 -77.5 242.5 {name=ph1n dir=in}
 T {ph1n} -55 234 0 0 0.15 0.15 {}
+L 7 -80 260 -60 260 {}
+B 5 -82.5 257.5 -77.5 262.5 {name=pd dir=in}
+T {pd} -55 254 0 0 0.15 0.15 {}
 ]
 C {lab_pin.sym} -80 0 0 0 {name=l1 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -80 20 0 0 {name=l2 sig_type=std_logic lab=vss}
@@ -110,6 +116,7 @@ C {lab_pin.sym} -80 180 0 0 {name=l10 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} -80 200 0 0 {name=l11 sig_type=std_logic lab=vbpc}
 C {lab_pin.sym} -80 220 0 0 {name=l12 sig_type=std_logic lab=ph1}
 C {lab_pin.sym} -80 240 0 0 {name=l13 sig_type=std_logic lab=ph1n}
+C {lab_pin.sym} -80 260 0 0 {name=l13a sig_type=std_logic lab=pd}
 C {cmfb.sym} 700 0 0 0 {name=xcmfb embed=true}
 [
 v {xschem version=3.4.6 file_version=1.2}

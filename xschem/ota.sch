@@ -18,6 +18,7 @@ C {ipin.sym} -400 60 0 0 {name=p10 lab=vbp}
 C {ipin.sym} -400 100 0 0 {name=p11 lab=vbpc}
 C {ipin.sym} -400 140 0 0 {name=p12 lab=ph1}
 C {ipin.sym} -400 180 0 0 {name=p13 lab=ph1n}
+C {ipin.sym} -400 220 0 0 {name=p14 lab=pd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 100 0 0 {name=Mtail l=0.3u w=48u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 130 0 0 {name=l1 sig_type=std_logic lab=s}
 C {lab_pin.sym} 80 100 0 1 {name=l2 sig_type=std_logic lab=vbp}
@@ -200,3 +201,9 @@ C {capa.sym} 1300 1400 0 0 {name=Cwf2 m=1 value=3f footprint=1206 device="cerami
 C {lab_pin.sym} 1300 1370 0 0 {name=l111 sig_type=std_logic lab=f2}
 C {lab_pin.sym} 1300 1430 0 0 {name=l112 sig_type=std_logic lab=vss}
 T {wire load} 1340 1440 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1400 0 0 {name=Mcl l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 1370 0 0 {name=l113 sig_type=std_logic lab=cmc}
+C {lab_pin.sym} 1580 1400 0 1 {name=l114 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 1620 1430 0 0 {name=l115 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1620 1400 0 0 {name=l116 sig_type=std_logic lab=vss}
+T {power-down clamp: with the bias off, x1, x2 and cmc are no bias line and would float on the Miller and sense capacitors, so cmc is pulled to vss to open the second stage} 1640 1440 0 0 0.15 0.15 {}
