@@ -250,3 +250,118 @@ C {capa.sym} 1000 1660 0 0 {name=Cwpg m=1 value=5f footprint=1206 device="cerami
 C {lab_pin.sym} 1000 1630 0 0 {name=l151 sig_type=std_logic lab=pg}
 C {lab_pin.sym} 1000 1690 0 0 {name=l152 sig_type=std_logic lab=vss}
 T {wire load} 1040 1700 0 0 0.15 0.15 {}
+T {Half rate: with half high a copy of the vbp diode and of the vbn diode and cascode joins each line, so the tail and folding currents halve, and the second stage follows through the first-stage loads. The cascode lines keep their currents, so the cascodes keep their gate levels and the current sources gain headroom; only the vbpc diode takes a copy 0.5 um wide against its 0.7 um (Mpeh), which moves the PMOS cascode up by about 40 mV to share the top stack's lower Vsg between Mp1a and Mpc1. Two replica load fingers (Mrlh) join Mrl, because the replica's second stage, whose drain sits at vcmb, carries about 5 % more than M2p once vcmb falls by about 80 mV.} 100 1820 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 1920 0 0 {name=Mpdh l=0.3u w=2.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 1890 0 0 {name=l1001 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 80 1920 0 1 {name=l1002 sig_type=std_logic lab=gd}
+C {lab_pin.sym} 120 1950 0 0 {name=l1003 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 120 1920 0 0 {name=l1004 sig_type=std_logic lab=vdd}
+T {vbp diode copy, in at half rate; 10 % wider than Mpd because the sink Mn1 gives about 5 % more once vbp rises} 140 1960 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1920 0 0 {name=Mx1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 1890 0 0 {name=l1005 sig_type=std_logic lab=gd}
+C {lab_pin.sym} 380 1920 0 1 {name=l1006 sig_type=std_logic lab=half}
+C {lab_pin.sym} 420 1950 0 0 {name=l1007 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 420 1920 0 0 {name=l1008 sig_type=std_logic lab=vss}
+T {Mpdh gate on vbp at half rate} 440 1960 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 1920 0 0 {name=Mx2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 720 1890 0 0 {name=l1009 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 680 1920 0 1 {name=l1010 sig_type=std_logic lab=halfn}
+C {lab_pin.sym} 720 1950 0 0 {name=l1011 sig_type=std_logic lab=gd}
+C {lab_pin.sym} 720 1920 0 0 {name=l1012 sig_type=std_logic lab=vdd}
+T {Mpdh gate on vbp at half rate} 740 1960 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 1920 0 0 {name=Mx3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 1890 0 0 {name=l1013 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 980 1920 0 1 {name=l1014 sig_type=std_logic lab=half}
+C {lab_pin.sym} 1020 1950 0 0 {name=l1015 sig_type=std_logic lab=gd}
+C {lab_pin.sym} 1020 1920 0 0 {name=l1016 sig_type=std_logic lab=vdd}
+T {Mpdh off at full rate} 1040 1960 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 1920 0 0 {name=Mnah l=0.5u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 1890 0 0 {name=l1017 sig_type=std_logic lab=qh}
+C {lab_pin.sym} 1280 1920 0 1 {name=l1018 sig_type=std_logic lab=gv}
+C {lab_pin.sym} 1320 1950 0 0 {name=l1019 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1320 1920 0 0 {name=l1020 sig_type=std_logic lab=vss}
+T {vbn diode copy, in at half rate} 1340 1960 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1920 0 0 {name=Mnbh l=0.2u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 1890 0 0 {name=l1021 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 1580 1920 0 1 {name=l1022 sig_type=std_logic lab=vbnc}
+C {lab_pin.sym} 1620 1950 0 0 {name=l1023 sig_type=std_logic lab=qh}
+C {lab_pin.sym} 1620 1920 0 0 {name=l1024 sig_type=std_logic lab=vss}
+T {its cascode, as Mnb} 1640 1960 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 2180 0 0 {name=Mx4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 2150 0 0 {name=l1025 sig_type=std_logic lab=gv}
+C {lab_pin.sym} 80 2180 0 1 {name=l1026 sig_type=std_logic lab=half}
+C {lab_pin.sym} 120 2210 0 0 {name=l1027 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 120 2180 0 0 {name=l1028 sig_type=std_logic lab=vss}
+T {Mnah gate on vbn at half rate} 140 2220 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 2180 0 0 {name=Mx5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 2150 0 0 {name=l1029 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 380 2180 0 1 {name=l1030 sig_type=std_logic lab=halfn}
+C {lab_pin.sym} 420 2210 0 0 {name=l1031 sig_type=std_logic lab=gv}
+C {lab_pin.sym} 420 2180 0 0 {name=l1032 sig_type=std_logic lab=vdd}
+T {Mnah gate on vbn at half rate} 440 2220 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 2180 0 0 {name=Mx6 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 720 2150 0 0 {name=l1033 sig_type=std_logic lab=gv}
+C {lab_pin.sym} 680 2180 0 1 {name=l1034 sig_type=std_logic lab=halfn}
+C {lab_pin.sym} 720 2210 0 0 {name=l1035 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 720 2180 0 0 {name=l1036 sig_type=std_logic lab=vss}
+T {Mnah off at full rate} 740 2220 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 2180 0 0 {name=Mpeh l=0.3u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 2150 0 0 {name=l1037 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 980 2180 0 1 {name=l1038 sig_type=std_logic lab=ge}
+C {lab_pin.sym} 1020 2210 0 0 {name=l1039 sig_type=std_logic lab=vbpc}
+C {lab_pin.sym} 1020 2180 0 0 {name=l1040 sig_type=std_logic lab=vdd}
+T {vbpc diode copy, in at half rate} 1040 2220 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 2180 0 0 {name=Mx10 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 2150 0 0 {name=l1041 sig_type=std_logic lab=ge}
+C {lab_pin.sym} 1280 2180 0 1 {name=l1042 sig_type=std_logic lab=half}
+C {lab_pin.sym} 1320 2210 0 0 {name=l1043 sig_type=std_logic lab=vbpc}
+C {lab_pin.sym} 1320 2180 0 0 {name=l1044 sig_type=std_logic lab=vss}
+T {Mpeh gate on vbpc at half rate} 1340 2220 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 2180 0 0 {name=Mx11 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 2150 0 0 {name=l1045 sig_type=std_logic lab=vbpc}
+C {lab_pin.sym} 1580 2180 0 1 {name=l1046 sig_type=std_logic lab=halfn}
+C {lab_pin.sym} 1620 2210 0 0 {name=l1047 sig_type=std_logic lab=ge}
+C {lab_pin.sym} 1620 2180 0 0 {name=l1048 sig_type=std_logic lab=vdd}
+T {Mpeh gate on vbpc at half rate} 1640 2220 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 2440 0 0 {name=Mx12 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 2410 0 0 {name=l1049 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 80 2440 0 1 {name=l1050 sig_type=std_logic lab=half}
+C {lab_pin.sym} 120 2470 0 0 {name=l1051 sig_type=std_logic lab=ge}
+C {lab_pin.sym} 120 2440 0 0 {name=l1052 sig_type=std_logic lab=vdd}
+T {Mpeh off at full rate} 140 2480 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 2440 0 0 {name=Mrlh l=0.8u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 2410 0 0 {name=l1053 sig_type=std_logic lab=vcmb}
+C {lab_pin.sym} 380 2440 0 1 {name=l1054 sig_type=std_logic lab=gl}
+C {lab_pin.sym} 420 2470 0 0 {name=l1055 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 420 2440 0 0 {name=l1056 sig_type=std_logic lab=vss}
+T {replica load fingers, in at half rate} 440 2480 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 2440 0 0 {name=Mx7 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 720 2410 0 0 {name=l1057 sig_type=std_logic lab=gl}
+C {lab_pin.sym} 680 2440 0 1 {name=l1058 sig_type=std_logic lab=half}
+C {lab_pin.sym} 720 2470 0 0 {name=l1059 sig_type=std_logic lab=vcmb}
+C {lab_pin.sym} 720 2440 0 0 {name=l1060 sig_type=std_logic lab=vss}
+T {Mrlh gate on vcmb at half rate} 740 2480 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 2440 0 0 {name=Mx8 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 2410 0 0 {name=l1061 sig_type=std_logic lab=vcmb}
+C {lab_pin.sym} 980 2440 0 1 {name=l1062 sig_type=std_logic lab=halfn}
+C {lab_pin.sym} 1020 2470 0 0 {name=l1063 sig_type=std_logic lab=gl}
+C {lab_pin.sym} 1020 2440 0 0 {name=l1064 sig_type=std_logic lab=vdd}
+T {Mrlh gate on vcmb at half rate} 1040 2480 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 2440 0 0 {name=Mx9 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 2410 0 0 {name=l1065 sig_type=std_logic lab=gl}
+C {lab_pin.sym} 1280 2440 0 1 {name=l1066 sig_type=std_logic lab=halfn}
+C {lab_pin.sym} 1320 2470 0 0 {name=l1067 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1320 2440 0 0 {name=l1068 sig_type=std_logic lab=vss}
+T {Mrlh off at full rate} 1340 2480 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2440 0 0 {name=Mi5 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 2410 0 0 {name=l1069 sig_type=std_logic lab=halfn}
+C {lab_pin.sym} 1580 2440 0 1 {name=l1070 sig_type=std_logic lab=half}
+C {lab_pin.sym} 1620 2470 0 0 {name=l1071 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1620 2440 0 0 {name=l1072 sig_type=std_logic lab=vss}
+T {half inverter} 1640 2480 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 2700 0 0 {name=Mi6 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 2670 0 0 {name=l1073 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 80 2700 0 1 {name=l1074 sig_type=std_logic lab=half}
+C {lab_pin.sym} 120 2730 0 0 {name=l1075 sig_type=std_logic lab=halfn}
+C {lab_pin.sym} 120 2700 0 0 {name=l1076 sig_type=std_logic lab=vdd}
+T {half inverter} 140 2740 0 0 0.15 0.15 {}
