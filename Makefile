@@ -101,6 +101,7 @@ crossings: netlist $(PYDEPS)
 	signoff validate crossings/cromdac.toml
 	@failed=0; \
 	$(CROSSINGS_SIM) startup --corner $(CROSSINGS_ALL) --at tramp=10n,100u -j 2 --out build/crossings/startup || failed=1; \
+	$(CROSSINGS_SIM) startup_pd --corner $(CROSSINGS_ALL) -j 2 --out build/crossings/startup_pd || failed=1; \
 	$(CROSSINGS_SIM) loop --corner $(CROSSINGS_ALL) -j 2 --out build/crossings/loop || failed=1; \
 	$(CROSSINGS_SIM) trip --corner $(CROSSINGS_ALL) --samples 0 -j 2 --out build/crossings/trip || failed=1; \
 	$(CROSSINGS_SIM) tbuf --corner $(CROSSINGS_ALL) -j 2 --out build/crossings/tbuf || failed=1; \

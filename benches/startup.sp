@@ -19,22 +19,10 @@ rrn vrn_src vrefn 5
 vcms vcm_src 0 dc 0.6 pwl(0 0 {tramp} 0.6)
 rcm vcm_src vcm 5
 
-* stage held in p1 with a zero input, test path off
-rinp vcm_src vinp 50
-rinn vcm_src vinn 50
-rp1 vsup p1 50
-rp1e vsup p1e 50
-rp2 0 p2 50
-rtm 0 tm_en 50
-rts1 0 tsel1 50
-rts0 0 tsel0 50
-rfen 0 fen 50
-rfup 0 fup 50
-rfdn 0 fdn 50
-
-xdut vdd 0 vinp vinn vrefp vrefn vcm p1 p1e p2 tm_en tsel1 tsel0 fen fup fdn voutp voutn dh dl tp tn 0 0 cromdac
-ctp tp 0 10p
-ctn tn 0 10p
+* pd and half low
+rpd 0 pd 50
+rhalf 0 half 50
+.include benches/startup_stage.spice
 
 .ic v(xdut.xbias.pg)={vdd} v(xdut.xbias.nc)=0 v(xdut.xbias.nr)=0
 * Newton finds no full-supply operating point at ss, bcs, 1.26 V and -40 C from its default guess,

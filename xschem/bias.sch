@@ -48,10 +48,10 @@ C {lab_pin.sym} 1320 100 0 0 {name=l18 sig_type=std_logic lab=vdd}
 T {core PMOS mirror} 1340 140 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 100 0 0 {name=Ms1 l=10u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 130 0 0 {name=l19 sig_type=std_logic lab=su}
-C {lab_pin.sym} 1580 100 0 1 {name=l20 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1580 100 0 1 {name=l20 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 1620 70 0 0 {name=l21 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 1620 100 0 0 {name=l22 sig_type=std_logic lab=vdd}
-T {start-up pull-up, under 1 uA} 1640 140 0 0 0.15 0.15 {}
+T {start-up pull-up, under 1 uA; its gate is pd, so it is off in power-down} 1640 140 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 360 0 0 {name=Ms2 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 330 0 0 {name=l23 sig_type=std_logic lab=su}
 C {lab_pin.sym} 80 360 0 1 {name=l24 sig_type=std_logic lab=nc}
@@ -353,15 +353,99 @@ C {lab_pin.sym} 1280 2440 0 1 {name=l1066 sig_type=std_logic lab=halfn}
 C {lab_pin.sym} 1320 2470 0 0 {name=l1067 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1320 2440 0 0 {name=l1068 sig_type=std_logic lab=vss}
 T {Mrlh off at full rate} 1340 2480 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2440 0 0 {name=Mi5 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 2410 0 0 {name=l1069 sig_type=std_logic lab=halfn}
-C {lab_pin.sym} 1580 2440 0 1 {name=l1070 sig_type=std_logic lab=half}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2440 0 0 {name=Mi3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 2410 0 0 {name=l1069 sig_type=std_logic lab=pdn}
+C {lab_pin.sym} 1580 2440 0 1 {name=l1070 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 1620 2470 0 0 {name=l1071 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1620 2440 0 0 {name=l1072 sig_type=std_logic lab=vss}
-T {half inverter} 1640 2480 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 2700 0 0 {name=Mi6 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {pd inverter} 1640 2480 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 2700 0 0 {name=Mi4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 2670 0 0 {name=l1073 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 80 2700 0 1 {name=l1074 sig_type=std_logic lab=half}
-C {lab_pin.sym} 120 2730 0 0 {name=l1075 sig_type=std_logic lab=halfn}
+C {lab_pin.sym} 80 2700 0 1 {name=l1074 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 120 2730 0 0 {name=l1075 sig_type=std_logic lab=pdn}
 C {lab_pin.sym} 120 2700 0 0 {name=l1076 sig_type=std_logic lab=vdd}
-T {half inverter} 140 2740 0 0 0.15 0.15 {}
+T {pd inverter} 140 2740 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 2700 0 0 {name=Mi5 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 2670 0 0 {name=l1077 sig_type=std_logic lab=halfn}
+C {lab_pin.sym} 380 2700 0 1 {name=l1078 sig_type=std_logic lab=half}
+C {lab_pin.sym} 420 2730 0 0 {name=l1079 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 420 2700 0 0 {name=l1080 sig_type=std_logic lab=vss}
+T {half inverter} 440 2740 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 2700 0 0 {name=Mi6 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 720 2670 0 0 {name=l1081 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 680 2700 0 1 {name=l1082 sig_type=std_logic lab=half}
+C {lab_pin.sym} 720 2730 0 0 {name=l1083 sig_type=std_logic lab=halfn}
+C {lab_pin.sym} 720 2700 0 0 {name=l1084 sig_type=std_logic lab=vdd}
+T {half inverter} 740 2740 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 2700 0 0 {name=Mk1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 2670 0 0 {name=l1085 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 980 2700 0 1 {name=l1086 sig_type=std_logic lab=pdn}
+C {lab_pin.sym} 1020 2730 0 0 {name=l1087 sig_type=std_logic lab=pg}
+C {lab_pin.sym} 1020 2700 0 0 {name=l1088 sig_type=std_logic lab=vdd}
+T {power-down: core PMOS gates to vdd} 1040 2740 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 2700 0 0 {name=Mk2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 2670 0 0 {name=l1089 sig_type=std_logic lab=nc}
+C {lab_pin.sym} 1280 2700 0 1 {name=l1090 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 1320 2730 0 0 {name=l1091 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1320 2700 0 0 {name=l1092 sig_type=std_logic lab=vss}
+T {power-down: core NMOS gates to vss} 1340 2740 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 2700 0 0 {name=Mk3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 2670 0 0 {name=l1093 sig_type=std_logic lab=su}
+C {lab_pin.sym} 1580 2700 0 1 {name=l1094 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 1620 2730 0 0 {name=l1095 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1620 2700 0 0 {name=l1096 sig_type=std_logic lab=vss}
+T {power-down: start-up held off} 1640 2740 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 2960 0 0 {name=Mk4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 2930 0 0 {name=l1097 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 80 2960 0 1 {name=l1098 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 120 2990 0 0 {name=l1099 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 120 2960 0 0 {name=l1100 sig_type=std_logic lab=vss}
+T {power-down clamp} 140 3000 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 2960 0 0 {name=Mk5 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 2930 0 0 {name=l1101 sig_type=std_logic lab=vbnc}
+C {lab_pin.sym} 380 2960 0 1 {name=l1102 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 420 2990 0 0 {name=l1103 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 420 2960 0 0 {name=l1104 sig_type=std_logic lab=vss}
+T {power-down clamp} 440 3000 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 2960 0 0 {name=Mk6 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 720 2930 0 0 {name=l1105 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 680 2960 0 1 {name=l1106 sig_type=std_logic lab=pdn}
+C {lab_pin.sym} 720 2990 0 0 {name=l1107 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 720 2960 0 0 {name=l1108 sig_type=std_logic lab=vdd}
+T {power-down clamp} 740 3000 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 2960 0 0 {name=Mk7 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 2930 0 0 {name=l1109 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 980 2960 0 1 {name=l1110 sig_type=std_logic lab=pdn}
+C {lab_pin.sym} 1020 2990 0 0 {name=l1111 sig_type=std_logic lab=vbpc}
+C {lab_pin.sym} 1020 2960 0 0 {name=l1112 sig_type=std_logic lab=vdd}
+T {power-down clamp} 1040 3000 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 2960 0 0 {name=Mk8 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1320 2930 0 0 {name=l1113 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1280 2960 0 1 {name=l1114 sig_type=std_logic lab=pdn}
+C {lab_pin.sym} 1320 2990 0 0 {name=l1115 sig_type=std_logic lab=vcmi}
+C {lab_pin.sym} 1320 2960 0 0 {name=l1116 sig_type=std_logic lab=vdd}
+T {power-down: vcmi to vdd, where its diode Mpv is off} 1340 3000 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 2960 0 0 {name=Mk9 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 2930 0 0 {name=l1117 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1580 2960 0 1 {name=l1118 sig_type=std_logic lab=pdn}
+C {lab_pin.sym} 1620 2990 0 0 {name=l1119 sig_type=std_logic lab=rx}
+C {lab_pin.sym} 1620 2960 0 0 {name=l1120 sig_type=std_logic lab=vdd}
+T {power-down: replica rx to vdd, so Mrp and Mr2 are off} 1640 3000 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 3220 0 0 {name=Mk10 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 3190 0 0 {name=l1121 sig_type=std_logic lab=vcmb}
+C {lab_pin.sym} 80 3220 0 1 {name=l1122 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 120 3250 0 0 {name=l1123 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 120 3220 0 0 {name=l1124 sig_type=std_logic lab=vss}
+T {power-down clamp} 140 3260 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 3220 0 0 {name=Mk11 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 3190 0 0 {name=l1125 sig_type=std_logic lab=tbn}
+C {lab_pin.sym} 380 3220 0 1 {name=l1126 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 420 3250 0 0 {name=l1127 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 420 3220 0 0 {name=l1128 sig_type=std_logic lab=vss}
+T {power-down clamp, also in test mode} 440 3260 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 3220 0 0 {name=Mk12 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 720 3190 0 0 {name=l1129 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 680 3220 0 1 {name=l1130 sig_type=std_logic lab=pdn}
+C {lab_pin.sym} 720 3250 0 0 {name=l1131 sig_type=std_logic lab=tbp}
+C {lab_pin.sym} 720 3220 0 0 {name=l1132 sig_type=std_logic lab=vdd}
+T {power-down clamp, also in test mode} 740 3260 0 0 0.15 0.15 {}

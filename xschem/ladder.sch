@@ -35,7 +35,7 @@ C {lab_pin.sym} 1200 -30 0 0 {name=l31 lab=r4}
 C {lab_pin.sym} 1200 30 0 0 {name=l32 lab=r5}
 C {sg13g2_pr/rsil.sym} 1400 0 0 0 {name=R8 w=0.5e-6 l=106e-6 model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1400 -30 0 0 {name=l34 lab=r5}
-C {lab_pin.sym} 1400 30 0 0 {name=l35 lab=vrefn}
+C {lab_pin.sym} 1400 30 0 0 {name=l35 lab=rb}
 C {sg13g2_pr/cap_cmim.sym} 0 400 0 0 {name=Cdth model=cap_cmim w=28e-6 l=28e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 370 0 0 {name=l37 lab=th}
 C {lab_pin.sym} 0 430 0 0 {name=l38 lab=vss}
@@ -43,3 +43,21 @@ T {1.2 pF: the kick of four reference gates moves the trip points by under 4 mV}
 C {sg13g2_pr/cap_cmim.sym} 200 400 0 0 {name=Cdtl model=cap_cmim w=28e-6 l=28e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 200 370 0 0 {name=l41 lab=tl}
 C {lab_pin.sym} 200 430 0 0 {name=l42 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 400 0 0 {name=Msw l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 370 0 0 {name=l101 lab=rb}
+C {lab_pin.sym} 380 400 0 1 {name=l102 lab=pdn}
+C {lab_pin.sym} 420 430 0 0 {name=l103 lab=vrefn}
+C {lab_pin.sym} 420 400 0 0 {name=l104 lab=vss}
+T {ladder switch, open in power-down: in series with 12 kohm it moves th - tl by 0.7 mV at tt and 1.4 mV at ss_cold} 440 440 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 400 0 0 {name=Mi1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 370 0 0 {name=l105 lab=pdn}
+C {lab_pin.sym} 580 400 0 1 {name=l106 lab=pd}
+C {lab_pin.sym} 620 430 0 0 {name=l107 lab=vss}
+C {lab_pin.sym} 620 400 0 0 {name=l108 lab=vss}
+T {pd inverter} 640 440 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 400 0 0 {name=Mi2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 370 0 0 {name=l109 lab=vdd}
+C {lab_pin.sym} 780 400 0 1 {name=l110 lab=pd}
+C {lab_pin.sym} 820 430 0 0 {name=l111 lab=pdn}
+C {lab_pin.sym} 820 400 0 0 {name=l112 lab=vdd}
+T {pd inverter} 840 440 0 0 0.25 0.25 {}

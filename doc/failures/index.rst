@@ -39,6 +39,12 @@ controller's flow.
      - Design-rule errors in the first core layout
    * - ``feedback_switch_phase.rst``
      - Feedback switch lag at ss_cold
+   * - ``half_rate_cascode_lines.rst``
+     - Half rate: cascode lines halved with the current sources
+   * - ``half_rate_replica.rst``
+     - Half rate: vcmb replica off by 7 mV
+   * - ``half_rate_split_sources.rst``
+     - Half rate: split reference sources changed the 40 MS/s currents
    * - ``ladder_kickback.rst``
      - Trip points pulled inward by tap kickback
    * - ``logic_size.rst``
