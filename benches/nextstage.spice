@@ -22,17 +22,24 @@ xladder ladp vrefn th tl vss vdd vss ladder
 xcomph vdd vss vinp vinn th tl clkc hp hn comp
 xcompl vdd vss vinp vinn tl th clkc lp ln comp
 
-* phase drivers
-xp1a p1_b p1 vdd vss sg13g2_inv_4
+* phase drivers, behind the logic leaf's power-down gates held open
+xp1gate p1_gb vss p1 vdd vss sg13g2_nand2b_2
+xp1g p1_g p1_gb vdd vss sg13g2_inv_8
+xp1egate p1e_gb vss p1e vdd vss sg13g2_nand2b_1
+xp1eg p1e_g p1e_gb vdd vss sg13g2_inv_2
+xp2gate p2_gb vss p2 vdd vss sg13g2_nand2b_2
+xp2g p2_g p2_gb vdd vss sg13g2_inv_8
+xp1a p1_b p1_g vdd vss sg13g2_inv_4
 xph1 ph1 p1_b vdd vss sg13g2_inv_16
-xph1n ph1n p1 vdd vss sg13g2_inv_16
-xp1ea p1e_b p1e vdd vss sg13g2_inv_2
+xph1n ph1n p1_g vdd vss sg13g2_inv_16
+xp1ea p1e_b p1e_g vdd vss sg13g2_inv_2
 xph1e ph1e p1e_b vdd vss sg13g2_inv_4
-xph1en ph1en p1e vdd vss sg13g2_inv_2
-xclkc clkc ph1e vdd vss sg13g2_inv_8
-xp2a p2_b p2 vdd vss sg13g2_inv_4
+xph1en ph1en p1e_g vdd vss sg13g2_inv_2
+xclkgate clkc_b vss p1e_b vdd vss sg13g2_nand2b_2
+xclkc clkc clkc_b vdd vss sg13g2_inv_8
+xp2a p2_b p2_g vdd vss sg13g2_inv_4
 xph2 ph2 p2_b vdd vss sg13g2_inv_16
-xph2n ph2n p2 vdd vss sg13g2_inv_16
+xph2n ph2n p2_g vdd vss sg13g2_inv_16
 
 * comparator outputs: the valid-gate inputs they would drive
 chp hp vss 6f

@@ -35,7 +35,7 @@ C {opin.sym} -400 140 0 0 {name=p_dh lab=dh}
 C {opin.sym} -400 160 0 0 {name=p_dl lab=dl}
 C {ipin.sym} -600 160 0 0 {name=p_pd lab=pd}
 C {sg13g2_stdcells/sg13g2_inv_4.sym} 0 0 0 0 {name=xp1a VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} -40 0 0 0 {name=l36 lab=p1}
+C {lab_pin.sym} -40 0 0 0 {name=l36 lab=p1_g}
 C {lab_pin.sym} 40 0 0 0 {name=l37 lab=p1_b}
 T {phase and complement one stage apart, both after ph1e falls} 90 -50 0 0 0.25 0.25 {}
 C {sg13g2_stdcells/sg13g2_inv_16.sym} 400 0 0 0 {name=xph1 VDD=vdd VSS=vss prefix=sg13g2_}
@@ -43,31 +43,31 @@ C {lab_pin.sym} 360 0 0 0 {name=l40 lab=p1_b}
 C {lab_pin.sym} 440 0 0 0 {name=l41 lab=ph1}
 T {ph1, ph1n: 80 um of input switches} 490 -50 0 0 0.25 0.25 {}
 C {sg13g2_stdcells/sg13g2_inv_16.sym} 800 0 0 0 {name=xph1n VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 760 0 0 0 {name=l44 lab=p1}
+C {lab_pin.sym} 760 0 0 0 {name=l44 lab=p1_g}
 C {lab_pin.sym} 840 0 0 0 {name=l45 lab=ph1n}
 C {sg13g2_stdcells/sg13g2_inv_2.sym} 1200 0 0 0 {name=xp1ea VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 1160 0 0 0 {name=l47 lab=p1e}
+C {lab_pin.sym} 1160 0 0 0 {name=l47 lab=p1e_g}
 C {lab_pin.sym} 1240 0 0 0 {name=l48 lab=p1e_b}
 C {sg13g2_stdcells/sg13g2_inv_4.sym} 1600 0 0 0 {name=xph1e VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 1560 0 0 0 {name=l50 lab=p1e_b}
 C {lab_pin.sym} 1640 0 0 0 {name=l51 lab=ph1e}
 T {ph1e: 16 um of top-plate switches} 1690 -50 0 0 0.25 0.25 {}
 C {sg13g2_stdcells/sg13g2_inv_2.sym} 2000 0 0 0 {name=xph1en VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 1960 0 0 0 {name=l54 lab=p1e}
+C {lab_pin.sym} 1960 0 0 0 {name=l54 lab=p1e_g}
 C {lab_pin.sym} 2040 0 0 0 {name=l55 lab=ph1en}
 C {sg13g2_stdcells/sg13g2_inv_8.sym} 2400 0 0 0 {name=xclkc VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 2360 0 0 0 {name=l57 lab=ph1e}
+C {lab_pin.sym} 2360 0 0 0 {name=l57 lab=clkc_b}
 C {lab_pin.sym} 2440 0 0 0 {name=l58 lab=clkc}
-T {clkc rises after ph1e has fallen, so the top plates are open before the comparators kick the input} 2490 -50 0 0 0.25 0.25 {}
+T {clkc rises after ph1e has fallen, so the top plates are open before the comparators kick the input; clkc_b is ph1e, or high in power-down} 2490 -50 0 0 0.25 0.25 {}
 C {sg13g2_stdcells/sg13g2_inv_4.sym} 2800 0 0 0 {name=xp2a VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 2760 0 0 0 {name=l61 lab=p2}
+C {lab_pin.sym} 2760 0 0 0 {name=l61 lab=p2_g}
 C {lab_pin.sym} 2840 0 0 0 {name=l62 lab=p2_b}
 C {sg13g2_stdcells/sg13g2_inv_16.sym} 0 300 0 0 {name=xph2 VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} -40 300 0 0 {name=l64 lab=p2_b}
 C {lab_pin.sym} 40 300 0 0 {name=l65 lab=ph2}
 T {ph2, ph2n: 120 um of feedback switches} 90 250 0 0 0.25 0.25 {}
 C {sg13g2_stdcells/sg13g2_inv_16.sym} 400 300 0 0 {name=xph2n VDD=vdd VSS=vss prefix=sg13g2_}
-C {lab_pin.sym} 360 300 0 0 {name=l68 lab=p2}
+C {lab_pin.sym} 360 300 0 0 {name=l68 lab=p2_g}
 C {lab_pin.sym} 440 300 0 0 {name=l69 lab=ph2n}
 C {sg13g2_stdcells/sg13g2_inv_2.sym} 800 300 0 0 {name=xp2l VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 760 300 0 0 {name=l71 lab=p2_b}
@@ -75,15 +75,15 @@ C {lab_pin.sym} 840 300 0 0 {name=l72 lab=p2_l}
 T {light copy of p2 for the select latch and dh, dl} 890 250 0 0 0.25 0.25 {}
 C {sg13g2_stdcells/sg13g2_dlhq_1.sym} 1200 300 0 0 {name=xfen VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 1110 320 0 0 {name=l75 lab=fen}
-C {lab_pin.sym} 1110 280 0 0 {name=l76 lab=p1}
+C {lab_pin.sym} 1110 280 0 0 {name=l76 lab=p1_g}
 C {lab_pin.sym} 1290 280 0 0 {name=l77 lab=fen_r}
 C {sg13g2_stdcells/sg13g2_dlhq_1.sym} 1600 300 0 0 {name=xfup VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 1510 320 0 0 {name=l79 lab=fup}
-C {lab_pin.sym} 1510 280 0 0 {name=l80 lab=p1}
+C {lab_pin.sym} 1510 280 0 0 {name=l80 lab=p1_g}
 C {lab_pin.sym} 1690 280 0 0 {name=l81 lab=fup_r}
 C {sg13g2_stdcells/sg13g2_dlhq_1.sym} 2000 300 0 0 {name=xfdn VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 1910 320 0 0 {name=l83 lab=fdn}
-C {lab_pin.sym} 1910 280 0 0 {name=l84 lab=p1}
+C {lab_pin.sym} 1910 280 0 0 {name=l84 lab=p1_g}
 C {lab_pin.sym} 2090 280 0 0 {name=l85 lab=fdn_r}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 2400 300 0 0 {name=xfenn VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 2360 300 0 0 {name=l87 lab=fen_r}
@@ -211,3 +211,30 @@ C {sg13g2_stdcells/sg13g2_dlhq_1.sym} 400 1500 0 0 {name=xdl VDD=vdd VSS=vss pre
 C {lab_pin.sym} 310 1520 0 0 {name=l209 lab=l_up}
 C {lab_pin.sym} 310 1480 0 0 {name=l210 lab=p2_l}
 C {lab_pin.sym} 490 1480 0 0 {name=l211 lab=dl}
+T {power-down gate: each phase is taken low at the entry while pd is high} -90 -370 0 0 0.25 0.25 {}
+T {With pd high every switch of the stage rests open and the comparators rest in reset (clkc low), so nothing toggles behind the entry gates while p1, p1e and p2 keep running. With ph1 low the boot drivers hold the switch gates at vss and their capacitors at vdd, their own state between samples, so no node sits above the supply. A pd edge inside a phase only shortens that phase, so the phases never overlap on the way in or out. The entry gates add the same two stages to every phase, and the next-stage copy's drivers carry the same gates.} -90 -520 0 0 0.25 0.25 {}
+C {sg13g2_stdcells/sg13g2_nand2b_2.sym} 0 -300 0 0 {name=xp1gate VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} -60 -320 0 0 {name=l300 lab=pd}
+C {lab_pin.sym} -60 -280 0 0 {name=l301 lab=p1}
+C {lab_pin.sym} 60 -300 0 0 {name=l302 lab=p1_gb}
+C {sg13g2_stdcells/sg13g2_inv_8.sym} 400 -300 0 0 {name=xp1g VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 360 -300 0 0 {name=l303 lab=p1_gb}
+C {lab_pin.sym} 440 -300 0 0 {name=l304 lab=p1_g}
+C {sg13g2_stdcells/sg13g2_nand2b_1.sym} 800 -300 0 0 {name=xp1egate VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 740 -320 0 0 {name=l305 lab=pd}
+C {lab_pin.sym} 740 -280 0 0 {name=l306 lab=p1e}
+C {lab_pin.sym} 860 -300 0 0 {name=l307 lab=p1e_gb}
+C {sg13g2_stdcells/sg13g2_inv_2.sym} 1200 -300 0 0 {name=xp1eg VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 1160 -300 0 0 {name=l308 lab=p1e_gb}
+C {lab_pin.sym} 1240 -300 0 0 {name=l309 lab=p1e_g}
+C {sg13g2_stdcells/sg13g2_nand2b_2.sym} 1600 -300 0 0 {name=xp2gate VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 1540 -320 0 0 {name=l310 lab=pd}
+C {lab_pin.sym} 1540 -280 0 0 {name=l311 lab=p2}
+C {lab_pin.sym} 1660 -300 0 0 {name=l312 lab=p2_gb}
+C {sg13g2_stdcells/sg13g2_inv_8.sym} 2000 -300 0 0 {name=xp2g VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 1960 -300 0 0 {name=l313 lab=p2_gb}
+C {lab_pin.sym} 2040 -300 0 0 {name=l314 lab=p2_g}
+C {sg13g2_stdcells/sg13g2_nand2b_2.sym} 2400 -300 0 0 {name=xclkgate VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 2340 -320 0 0 {name=l315 lab=pd}
+C {lab_pin.sym} 2340 -280 0 0 {name=l316 lab=p1e_b}
+C {lab_pin.sym} 2460 -300 0 0 {name=l317 lab=clkc_b}
