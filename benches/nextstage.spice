@@ -35,7 +35,8 @@ xph1n ph1n p1_g vdd vss sg13g2_inv_16
 xp1ea p1e_b p1e_g vdd vss sg13g2_inv_2
 xph1e ph1e p1e_b vdd vss sg13g2_inv_4
 xph1en ph1en p1e_g vdd vss sg13g2_inv_2
-xclkgate clkc_b vss p1e_b vdd vss sg13g2_nand2b_2
+xclken clkc_en vss p1e vdd vss sg13g2_nor2_1
+xclkgate clkc_b p1e_b clkc_en vdd vss sg13g2_nand2_2
 xclkc clkc clkc_b vdd vss sg13g2_inv_8
 xp2a p2_b p2_g vdd vss sg13g2_inv_4
 xph2 ph2 p2_b vdd vss sg13g2_inv_16

@@ -89,17 +89,26 @@ def power_down_current(table, end_ns):
     return sum(abs(value) for value in parts.values()), parts
 
 
-def final_window(table):
-    end_ns = 1e9 * column(table, "time")[-1]
-    return end_ns - FINAL_CYCLES * PERIOD_NS, end_ns
+def period_average(table, name):
+    """Mean of a column over one period centred on each time point (ns, values), which takes out
+    the ripple that the switching leaves on the bias lines."""
+    time = column(table, "time")
+    values = column(table, name)
+    integral = np.concatenate(([0.0], np.cumsum(0.5 * (values[1:] + values[:-1]) * np.diff(time))))
+    half = 0.5 * PERIOD_NS * 1e-9
+    inside = (time - half >= time[0]) & (time + half <= time[-1])
+    centres = time[inside]
+    if centres.size < 2:
+        raise MeasureError("run shorter than a period")
+    average = (np.interp(centres + half, time, integral) - np.interp(centres - half, time, integral))
+    return 1e9 * centres, average / (2 * half)
 
 
 def bias_settling_ns(table, fall_ns):
     """Time after pd falls until the core resistor's voltage, and so the reference current, stays
-    within BIAS_BAND of its final value."""
-    time = 1e9 * column(table, "time")
-    reference = column(table, "v(xdut.xbias.nr)")
-    first, _ = final_window(table)
+    within BIAS_BAND of its final value, averaged over a period."""
+    time, reference = period_average(table, "v(xdut.xbias.nr)")
+    first = time[-1] - FINAL_CYCLES * PERIOD_NS
     if first <= fall_ns:
         raise MeasureError("the run ends too soon after pd falls to judge the bias")
     last = time >= first
@@ -138,7 +147,7 @@ def common_mode_settling_ns(table, fall_ns):
     """Time after pd falls to the first p2 end from which the output common mode stays within
     OCM_BAND_V of its final value, and that value against VCM."""
     instants, offsets = common_mode_samples(table, fall_ns)
-    first, _ = final_window(table)
+    first = 1e9 * column(table, "time")[-1] - FINAL_CYCLES * PERIOD_NS
     last = instants >= first
     if np.count_nonzero(last) < FINAL_CYCLES - 1 or np.count_nonzero(~last) == 0:
         raise MeasureError("the run ends too soon after pd falls to judge the common mode")

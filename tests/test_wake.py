@@ -53,6 +53,12 @@ def band_entry(tau_ns, start, band):
     return tau_ns * np.log(abs(start) / band)
 
 
+def averaged_band_entry(tau_ns, band):
+    """Band entry of 1 - exp(-t/tau) averaged over a period centred on t."""
+    x = wake.PERIOD_NS / 2 / tau_ns
+    return band_entry(tau_ns, np.sinh(x) / x, band)
+
+
 def next_judge(after_ns):
     k = np.ceil((after_ns - wake.JUDGE_NS) / wake.PERIOD_NS)
     return k * wake.PERIOD_NS + wake.JUDGE_NS
@@ -115,7 +121,7 @@ def test_known_wake_time_set_by_common_mode():
     data = table(bias_tau_ns=40.0, ocm_tau_ns=60.0)
     figures = wake.wake_figures(data)
     fall = wake.pd_fall_ns(data)
-    bias = band_entry(40.0, 1.0, wake.BIAS_BAND) + FALL_NS - fall
+    bias = averaged_band_entry(40.0, wake.BIAS_BAND) + FALL_NS - fall
     ocm = next_judge(FALL_NS + band_entry(60.0, 0.6 + 0.008, wake.OCM_BAND_V)) - fall
     assert figures["bias_ns"] == pytest.approx(bias, abs=0.2)
     assert figures["ocm_ns"] == pytest.approx(ocm, abs=0.01)
@@ -125,9 +131,28 @@ def test_known_wake_time_set_by_common_mode():
 
 def test_known_wake_time_set_by_bias():
     figures = wake.wake_figures(table(bias_tau_ns=90.0, ocm_tau_ns=30.0))
-    bias = band_entry(90.0, 1.0, wake.BIAS_BAND)
+    bias = averaged_band_entry(90.0, wake.BIAS_BAND)
     assert figures["ocm_ns"] < bias
     assert figures["time_ns"] == pytest.approx(bias + 0.05, abs=0.2)
+
+
+def test_bias_ripple_at_the_clock_is_averaged_out():
+    data = table(bias_tau_ns=40.0)
+    clean = wake.wake_figures(data)["bias_ns"]
+    phase = 2 * np.pi * data["time"] * 1e9 / wake.PERIOD_NS
+    data["v(xdut.xbias.nr)"] = data["v(xdut.xbias.nr)"] * (1 + 0.03 * np.sin(phase))
+    assert wake.wake_figures(data)["bias_ns"] == pytest.approx(clean, abs=0.5)
+
+
+def test_bias_overshoot():
+    data = table(bias_tau_ns=5.0)
+    t = data["time"] * 1e9
+    # a 5% bump that decays with 100 ns after the rise
+    bump = np.where(t >= FALL_NS, 0.05 * NR_V * np.exp(-(t - FALL_NS) / 100.0), 0.0)
+    data["v(xdut.xbias.nr)"] = data["v(xdut.xbias.nr)"] + bump
+    figures = wake.wake_figures(data)
+    x = wake.PERIOD_NS / 2 / 100.0
+    assert figures["bias_ns"] == pytest.approx(100.0 * np.log(5.0 * np.sinh(x) / x) + 0.05, abs=0.3)
 
 
 def test_common_mode_from_below():

@@ -58,7 +58,7 @@ C {lab_pin.sym} 2040 0 0 0 {name=l55 lab=ph1en}
 C {sg13g2_stdcells/sg13g2_inv_8.sym} 2400 0 0 0 {name=xclkc VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 2360 0 0 0 {name=l57 lab=clkc_b}
 C {lab_pin.sym} 2440 0 0 0 {name=l58 lab=clkc}
-T {clkc rises after ph1e has fallen, so the top plates are open before the comparators kick the input; clkc_b is ph1e, or high in power-down} 2490 -50 0 0 0.25 0.25 {}
+T {clkc rises after ph1e has fallen, so the top plates are open before the comparators kick the input; clkc_b is ph1e while p1e is low, and high in power-down} 2490 -50 0 0 0.25 0.25 {}
 C {sg13g2_stdcells/sg13g2_inv_4.sym} 2800 0 0 0 {name=xp2a VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 2760 0 0 0 {name=l61 lab=p2_g}
 C {lab_pin.sym} 2840 0 0 0 {name=l62 lab=p2_b}
@@ -234,7 +234,12 @@ C {lab_pin.sym} 1660 -300 0 0 {name=l312 lab=p2_gb}
 C {sg13g2_stdcells/sg13g2_inv_8.sym} 2000 -300 0 0 {name=xp2g VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 1960 -300 0 0 {name=l313 lab=p2_gb}
 C {lab_pin.sym} 2040 -300 0 0 {name=l314 lab=p2_g}
-C {sg13g2_stdcells/sg13g2_nand2b_2.sym} 2400 -300 0 0 {name=xclkgate VDD=vdd VSS=vss prefix=sg13g2_}
+C {sg13g2_stdcells/sg13g2_nor2_1.sym} 2400 -300 0 0 {name=xclken VDD=vdd VSS=vss prefix=sg13g2_}
 C {lab_pin.sym} 2340 -320 0 0 {name=l315 lab=pd}
-C {lab_pin.sym} 2340 -280 0 0 {name=l316 lab=p1e_b}
-C {lab_pin.sym} 2460 -300 0 0 {name=l317 lab=clkc_b}
+C {lab_pin.sym} 2340 -280 0 0 {name=l316 lab=p1e}
+C {lab_pin.sym} 2460 -300 0 0 {name=l317 lab=clkc_en}
+C {sg13g2_stdcells/sg13g2_nand2_2.sym} 2800 -300 0 0 {name=xclkgate VDD=vdd VSS=vss prefix=sg13g2_}
+C {lab_pin.sym} 2740 -320 0 0 {name=l318 lab=p1e_b}
+C {lab_pin.sym} 2740 -280 0 0 {name=l319 lab=clkc_en}
+C {lab_pin.sym} 2860 -300 0 0 {name=l320 lab=clkc_b}
+T {clkc_en comes straight from p1e and pd, so it is low before pd falls inside p1, and the comparators see no clock pulse while p1e_b is still high from power-down} 2490 -370 0 0 0.25 0.25 {}
