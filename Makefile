@@ -204,3 +204,10 @@ STAGE_MISMATCH := signoff sim signoff/cromdac.toml stage --corner ss_bcs_hot --a
 stage-mismatch: netlist layout $(PYDEPS)
 	-$(STAGE_MISMATCH)
 	$(PYTHON) benches/residue.py report build/signoff/stage-mismatch doc/stage_mismatch.rst "make stage-mismatch on $(RUN_SOURCE) ($(STAGE_MISMATCH))"
+
+# One wake bench run at tt (about 15 CPU minutes), plotted into doc/wake.png even when its post
+# finds no wake-up time (outside CI)
+.PHONY: wake-plot
+wake-plot: netlist layout $(PYDEPS)
+	-signoff sim signoff/cromdac.toml wake --corner tt --out build/wake-plot
+	$(PYTHON) doc/wake_plot.py build/wake-plot/spec/wake/tt/wake.dat "wake bench at tt, $(RUN_SOURCE)" doc/wake.png
