@@ -110,6 +110,67 @@ Operating conditions
 The benches drive the phases through 50 ohm with 100 ps edges. The test clock keeps the same
 shape with a 1 us period.
 
+Connecting the stage
+--------------------
+
+The figures below are what an integrator needs to place the stage next to its drivers, its
+references and the next stage. Each names the run that made it. "Extracted" means the drawn
+core's C-only extraction with the other leaves' schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 40 32
+
+   * - Item
+     - Value
+     - Source
+   * - Input sampling capacitance
+     - 0.50 pF per side: Cf and both Cs halves, 8 units of 62.5 fF, on the bottom plates during
+       p1, plus the gates of the two comparators' input pairs. The input must settle into it
+       through the bootstrapped switch (46 to 67 ohm) by the fall of p1e.
+     - unit deck at tt (``model/stage_tt.txt``, extracted), ``xschem/mdac.sch``
+   * - Load on voutp and voutn
+     - A next stage of the same size: 0.50 pF per side on the bottom plates, sampled during p2,
+       with its switches. Every row is judged with this load (``benches/nextstage.spice``), and a
+       larger load slows the settling.
+     - stage and settle benches
+   * - Reference current
+     - 47 uA mean out of vrefp and 45 uA into vrefn at 40 MS/s, of which 43 uA is the ladder
+       (opened in power-down). Per conversion, 1.12 to 1.24 pC from vrefp, of which 0.05 to
+       0.16 pC is the charge of the Cs halves; up to 0.30 pC flows in the first 3 ns of p2, with
+       a peak of 1.07 mA.
+     - stage bench at tt (da5fdbb, extracted), judged conversions
+   * - Reference decoupling
+     - The benches drive each reference pin from 5 ohm and no capacitance. The difference
+       vrefp - vrefn then droops by up to 10 mV at the start of p2 and is back within 0.9 mV
+       (the DC drop of the two ladders in the 5 ohm) by the end of p2. A source with more
+       impedance up to about 1 GHz needs local decoupling: 1 nF on each pin keeps a 0.17 pC kick
+       below 0.2 mV.
+     - stage bench at tt (da5fdbb, extracted)
+   * - VCM current
+     - Under 0.1 uA mean, and under 0.05 mA peak. The pin feeds the CMFB's refresh capacitors
+       and the test mux.
+     - stage bench at tt (da5fdbb, extracted)
+   * - Output swing
+     - Each output moves between 0.34 and 0.85 V at the end of p2 for the full-scale residues
+       (+/-0.5 V differential around VCM).
+     - stage bench at tt (da5fdbb, extracted)
+   * - Output common mode
+     - Within 20 mV of VCM at the end of p2 at full-scale residues at every corner and crossing:
+       -7.9 mV at tt, -13.0 mV at ff, 1.14 V, 105 C, -16.8 to 13.1 mV at the 1.14 V crossings,
+       and -14.4 to 16.2 mV over 30 mismatch samples at ss_bcs_hot.
+     - rows output_common_mode*, ``doc/crossings.rst``, ``doc/stage_mismatch.rst``
+   * - Power with the test path on
+     - 3.91 mW from vdd at tt in test mode at the 1 MS/s test clock (both buffers driving 10 pF),
+       against 2.70 mW at 40 MS/s with the test path off. The buffers take about 1.3 mW.
+     - testgain bench at tt (b7f852d, extracted), ``testmode_mw``
+   * - tp and tn with tm_en low
+     - High impedance: the output PMOS and the sink cascode are off. With the pin forced anywhere
+       between the rails the pin current is 0.13 nA at ss, 1.14 V, -40 C and up to 2.3 uA at ff,
+       105 C (the output PMOS's leakage).
+     - tpins bench (``crossings/cromdac.toml``) at ss_cold, ff_hot_low and ff_wcs_hot_high,
+       schematic
+
 Test mode
 ---------
 

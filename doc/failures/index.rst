@@ -89,6 +89,8 @@ controller's flow.
      - No full-supply operating point for the startup deck at ss, bcs, 1.26 V, -40 C
    * - ``startup_gear_timestep.rst``
      - Start-up ramp stopping on a small timestep
+   * - ``startup_pd_operating_point.rst``
+     - startup_pd: no operating point with pd high at ss, bcs, 1.14 V and -40 C
    * - ``startup_unpowered_op.rst``
      - Start-up operating point taken from the unpowered stage
    * - ``startup_zero_state.rst``
