@@ -184,6 +184,7 @@ model-params: netlist layout $(PYDEPS)
 # twice. doc/nyquist.rst is written even when runs fail, and the target then fails.
 NYQUIST_JOBS ?= 2
 NYQUIST_LOCKED := tt,ss_hot,ss_cold,ff_cold
+comma := ,
 RUN_SOURCE := commit $(shell git describe --always --dirty 2>/dev/null || echo unknown)
 NYQUIST_CROSSINGS := ff_hot_low,ss_bcs_hot_low,ss_bcs_cold_low,ss_bcs_hot_high,ss_bcs_cold_high,ff_wcs_hot_low,ff_wcs_cold_low,ff_wcs_hot_high,ff_wcs_cold_high
 
@@ -212,3 +213,59 @@ stage-mismatch: netlist layout $(PYDEPS)
 wake-plot: netlist layout $(PYDEPS)
 	-signoff sim signoff/cromdac.toml wake --corner tt --out build/wake-plot
 	$(PYTHON) doc/wake_plot.py build/wake-plot/spec/wake/tt/wake.dat "wake bench at tt, $(RUN_SOURCE)" doc/wake.png
+
+# The mode benches at the corners and crossings that CI leaves out, two ngspice runs at a time
+# (outside CI, about five hours of CPU). The whole-stage benches take the 1.14 V crossings only,
+# as in make crossings. doc/modes_record.rst is written even when runs fail, and the target then
+# fails.
+MODES_JOBS ?= 2
+MODES_SIM := signoff sim crossings/cromdac.toml
+MODES_CROSSINGS_LOW := ff_hot_low,ss_bcs_hot_low,ss_bcs_cold_low,ff_wcs_hot_low,ff_wcs_cold_low
+MODES_CROSSINGS_ALL := $(MODES_CROSSINGS_LOW),ss_bcs_hot_high,ss_bcs_cold_high,ff_wcs_hot_high,ff_wcs_cold_high
+MODES_STAGE := ss_cold,ff_cold,$(MODES_CROSSINGS_LOW)
+MODES_WAKE := tt,ss_hot,$(MODES_CROSSINGS_ALL)
+
+.PHONY: modes
+modes: netlist layout $(PYDEPS)
+	signoff validate crossings/cromdac.toml
+	-$(MODES_SIM) stage_half --corner $(MODES_STAGE) -j $(MODES_JOBS) --out build/modes/stage_half
+	-$(MODES_SIM) settle_half --corner $(MODES_STAGE) -j $(MODES_JOBS) --out build/modes/settle_half
+	-$(MODES_SIM) loop_half --corner ss_cold,$(MODES_CROSSINGS_ALL) -j $(MODES_JOBS) --out build/modes/loop_half
+	-$(MODES_SIM) noise_half --corner ss_cold,$(MODES_CROSSINGS_ALL) -j $(MODES_JOBS) --out build/modes/noise_half
+	-$(MODES_SIM) rate --corner ff_cold --at vdd=1.2 --at temp=27 --out build/modes/rate_ff
+	-$(MODES_SIM) rate --corner ss_hot,ss_cold,ff_cold -j $(MODES_JOBS) --out build/modes/rate
+	-$(MODES_SIM) pd --corner tt,ss_hot,ff_cold,$(MODES_CROSSINGS_ALL) -j $(MODES_JOBS) --out build/modes/pd
+	-$(MODES_SIM) wake --corner $(MODES_WAKE) -j $(MODES_JOBS) --out build/modes/wake
+	$(PYTHON) benches/modes.py doc/modes_record.rst "make modes on $(RUN_SOURCE)" \
+	  stage_half:build/modes/stage_half:$(MODES_STAGE) \
+	  settle_half:build/modes/settle_half:$(MODES_STAGE) \
+	  loop_half:build/modes/loop_half:ss_cold,$(MODES_CROSSINGS_ALL) \
+	  noise_half:build/modes/noise_half:ss_cold,$(MODES_CROSSINGS_ALL) \
+	  "rate:build/modes/rate_ff:ff_cold_temp_27_vdd_1.2:ff at 1.2 V and 27 C" \
+	  "rate:build/modes/rate:ss_hot,ss_cold,ff_cold:printed, the corner's own supply and temperature" \
+	  "pd:build/modes/pd:tt,ss_hot,ff_cold,$(MODES_CROSSINGS_ALL):printed, the corner's own supply and temperature" \
+	  wake:build/modes/wake:$(MODES_WAKE)
+
+# The whole stage at tt with the non-overlap gap of every phase pair cut from 0.6 ns towards
+# zero (outside CI, about 6 minutes a run). doc/phase_gap.rst is written even when runs fail.
+PHASE_GAPS := 0.4n,0.2n,0.1n,0n
+
+.PHONY: phase-gap
+phase-gap: netlist layout $(PYDEPS)
+	signoff validate crossings/cromdac.toml
+	-$(MODES_SIM) stage_gap --corner tt --at tgap=$(PHASE_GAPS) -j $(MODES_JOBS) --out build/phase-gap
+	$(PYTHON) benches/modes.py --title "Non-overlap gap" --judge-as stage \
+	  --about "The stage bench at tt with the gap between the phases cut below its 0.6 ns (stage_gap, --at tgap)." \
+	  doc/phase_gap.rst "make phase-gap on $(RUN_SOURCE)" \
+	  $(foreach gap,$(subst $(comma), ,$(PHASE_GAPS)),"stage_gap:build/phase-gap:tt_tgap_$(gap):gap $(gap)s, judged as the stage bench")
+
+# The test pins with tm_en low at the typical corner and every crossing (outside CI, seconds a
+# run). doc/integration_record.rst is written even when runs fail.
+.PHONY: integration
+integration: netlist $(PYDEPS)
+	signoff validate crossings/cromdac.toml
+	-$(MODES_SIM) tpins --corner tt,$(CROSSINGS_ALL) -j $(MODES_JOBS) --out build/integration
+	$(PYTHON) benches/modes.py --title "Test pins with the test path off" \
+	  --about "The tpins bench: the current into tp and tn forced between the rails with tm_en low." \
+	  doc/integration_record.rst "make integration on $(RUN_SOURCE)" \
+	  "tpins:build/integration:tt,$(CROSSINGS_ALL):printed, no row"

@@ -12,7 +12,8 @@
 
 * The phase sources start in the p2 state, so the operating point and the p2 .noise see p2.
 * A short transient from the same sources gives the levels of the bench-only DC paths.
-.csparam tsettle = 86.5e-9
+.param tper={25n*(1+half)} thalf={tper/2}
+.csparam tsettle = {3*tper+thalf-1n}
 
 * supply, references, input at zero; bench resistors are noiseless
 vsup vsup 0 {vdd}
@@ -26,14 +27,14 @@ rcm vcm_src vcm 5 noisy=0
 rinp vcm_src vinp 50 noisy=0
 rinn vcm_src vinn 50 noisy=0
 
-* phases, 40 MHz, starting 0.1 ns into p2
-vph2 ph2_src 0 pulse({vdd} 0 11.8n 100p 100p 13n 25n)
-vph2n ph2n_src 0 pulse(0 {vdd} 11.8n 100p 100p 13n 25n)
-vph1 ph1_src 0 pulse(0 {vdd} 12.4n 100p 100p 11.9n 25n)
-vph1n ph1n_src 0 pulse({vdd} 0 12.4n 100p 100p 11.9n 25n)
-vph1e ph1e_src 0 pulse(0 {vdd} 12.4n 100p 100p 11.6n 25n)
-vph1en ph1en_src 0 pulse({vdd} 0 12.4n 100p 100p 11.6n 25n)
-vp2e p2e_src 0 pulse({vdd} 0 11.5n 100p 100p 13.3n 25n)
+* phases at the stage's rate, starting 0.1 ns into p2
+vph2 ph2_src 0 pulse({vdd} 0 {thalf-0.7n} 100p 100p {thalf+0.5n} {tper})
+vph2n ph2n_src 0 pulse(0 {vdd} {thalf-0.7n} 100p 100p {thalf+0.5n} {tper})
+vph1 ph1_src 0 pulse(0 {vdd} {thalf-0.1n} 100p 100p {thalf-0.6n} {tper})
+vph1n ph1n_src 0 pulse({vdd} 0 {thalf-0.1n} 100p 100p {thalf-0.6n} {tper})
+vph1e ph1e_src 0 pulse(0 {vdd} {thalf-0.1n} 100p 100p {thalf-0.9n} {tper})
+vph1en ph1en_src 0 pulse({vdd} 0 {thalf-0.1n} 100p 100p {thalf-0.9n} {tper})
+vp2e p2e_src 0 pulse({vdd} 0 {thalf-1n} 100p 100p {thalf+0.8n} {tper})
 vlow low 0 0
 vhigh high 0 {vdd}
 vhalf half 0 {half*vdd}

@@ -46,6 +46,13 @@ Pins
    * - ``p1``, ``p1e``, ``p2``
      - in
      - Non-overlapping phases (table below)
+   * - ``pd``
+     - in
+     - Power-down, active high. The bias, the OTA, the ladder and the stage's own switches and
+       latches stop while the phases keep running. It overrides ``half`` and ``tm_en``.
+   * - ``half``
+     - in
+     - Half rate, active high: 20 MS/s at a lower power (page Half rate)
    * - ``tm_en``
      - in
      - Test path on. The buffers are biased and the mux drives them.
@@ -86,7 +93,7 @@ Operating conditions
    * - VREFP, VREFN, VCM
      - 0.85 V, 0.35 V, 0.6 V, each from a 5 ohm source
    * - Conversion rate
-     - 40 MS/s (25 ns period), and 1 MS/s in test mode
+     - 40 MS/s (25 ns period), 20 MS/s (50 ns) with ``half`` high, and 1 MS/s in test mode
    * - Load
      - The next stage's sampling capacitors (a copy of this stage's array and switches)
 
@@ -185,6 +192,48 @@ The tester reaches the test lines through the controller's serial port. Its port
 register map are in ``doc/controller.rst``. Register 0 holds ``tm_en``, ``tsel0``, ``tsel1``,
 ``fen``, ``fup`` and ``fdn`` in bits 0 to 5. Writing 1 to bit 0 of register 1 captures the
 decisions of the next eight conversions, which registers 2 and 3 read back.
+
+Half rate
+---------
+
+With ``half`` high the stage runs at 20 MS/s. The phases keep their shapes in a 50 ns period:
+each phase ends 0.6 ns before the other one rises, p1e 0.3 ns before p1, so p2 lasts 24.4 ns.
+The bias halves the OTA's tail, folding and second-stage currents, together with the replica
+that sets the output common mode and the mirror branches that feed only the OTA
+(``doc/modes_bias.rst``). The comparators, the CMFB, the ladder and the test path run as at
+40 MS/s. The OTA's nulling resistor gains a switched rsil segment at half rate, which keeps the
+Miller zero ahead of the lower crossover (``doc/modes_core.rst``). Every bench holds ``half`` steady
+through its run, so the conversions that follow a change of ``half`` are not specified. ``pd``
+overrides ``half``.
+
+.. list-table:: At 20 MS/s (rows of ``signoff/cromdac.toml``, extracted core)
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_hot
+   * - Residue error (half_function)
+     - at most 3.9 mV
+     - HALF_FUNCTION_TT
+     - HALF_FUNCTION_SS
+   * - Settling error (half_settling)
+     - at most 2.0 mV
+     - HALF_SETTLING_TT
+     - HALF_SETTLING_SS
+   * - Output common mode (half_output_common_mode)
+     - within 20 mV
+     - HALF_OCM_TT
+     - HALF_OCM_SS
+   * - Power against 40 MS/s at 1.2 V and 27 C (half_power)
+     - at most 60 %, target 55 %
+     - HALF_POWER_TT
+     - HALF_POWER_SS
+
+The phase margin and the noise at 20 MS/s are held at every corner (rows half_phase_margin and
+half_noise in the table of rows). The power at half rate is HALF_MW_TT at tt against FULL_MW_TT at
+40 MS/s. What does not follow the rate is the bias core, the comparators, the CMFB, the ladder
+and the switching of the phase buffers, about 0.2 mW at tt.
 
 Performance
 -----------

@@ -28,6 +28,13 @@ SOURCES = {
     "spec": "extracted core",
     "cmstar": "bias schematic and extracted core",
     "nyquist": "extracted core",
+    "stage_half": "extracted core",
+    "settle_half": "extracted core",
+    "loop_half": "extracted core",
+    "noise_half": "extracted core, estimate from .noise plus kT/C",
+    "rate": "extracted core",
+    "pd": "extracted core",
+    "wake": "extracted core",
 }
 
 # benches that run on no process corner, where signoff's table names tt
