@@ -19,6 +19,29 @@ min = -20
 max = 20
 """
 
+BENCHES = """
+[[bench]]
+name = "stage_half"
+deck = "benches/stage_half.sp"
+post = "python3 benches/residue.py stage_half"
+
+[[bench]]
+name = "loop_half"
+deck = "benches/loop_half.sp"
+post = "python3 benches/loopgain.py"
+
+[[bench]]
+name = "stage_gap"
+deck = "benches/stage_gap.sp"
+post = "python3 benches/residue.py stage_gap"
+
+[[bench]]
+name = "tpins"
+deck = "benches/tpins.sp"
+"""
+
+WITH_POST = {"stage_half", "loop_half", "stage_gap"}
+
 LIMITS = """
 [[spec]]
 name = "phase_margin"
@@ -33,12 +56,15 @@ def table(tmp_path, monkeypatch):
     (tmp_path / "limits.toml").write_text(LIMITS)
     monkeypatch.chdir(tmp_path)
     monkeypatch.setenv("MODES_CONFIG", "cromdac.toml")
+    (tmp_path / "benches.toml").write_text(BENCHES)
+    monkeypatch.setenv("MODES_BENCHES", "benches.toml")
     return modes.limits("cromdac.toml")
 
 
-def run_folder(root, bench, corner, text):
+def run_folder(root, bench, corner, text, log="Note: Simulation executed from .control section\n"):
     folder = root / "spec" / bench / corner
     folder.mkdir(parents=True)
+    (folder / "run.log").write_text(log)
     if text is not None:
         (folder / "post.log").write_text(text)
     return folder
@@ -66,7 +92,7 @@ def test_record_of_good_missing_and_garbled_runs(table, tmp_path):
     run_folder(tmp_path / "good", "stage_half", "ss_bcs_hot", "res_err_mv = lots\n")
     run_folder(tmp_path / "good", "stage_half", "ff_hot_low", "stage_half: run ends before 900 ns\n")
     runs = [modes.parse_run(f"stage_half:{tmp_path / 'good'}:ss_cold,ff_cold,ss_bcs_hot,ff_hot_low,tt")]
-    entries, passed = modes.record(runs, table)
+    entries, passed = modes.record(runs, table, WITH_POST)
     assert not passed
     by_corner = {corner: (judged, reason) for _, corner, _, judged, reason in entries}
     assert by_corner["ss_cold"][0][0] == ("res_err_mv", 1.5, "met")
@@ -78,7 +104,7 @@ def test_record_of_good_missing_and_garbled_runs(table, tmp_path):
 
 def test_printed_runs_are_not_judged(table, tmp_path):
     run_folder(tmp_path / "hot", "stage_half", "tt", "res_err_mv = 9.0\n")
-    entries, passed = modes.record([modes.parse_run(f"stage_half:{tmp_path / 'hot'}:tt:printed, 105 C")], table)
+    entries, passed = modes.record([modes.parse_run(f"stage_half:{tmp_path / 'hot'}:tt:printed, 105 C")], table, WITH_POST)
     assert passed
     assert entries[0][3] == [("res_err_mv", 9.0, "printed")]
 
@@ -112,8 +138,28 @@ def test_title_and_about_options(table, tmp_path):
 def test_judge_as_another_bench(table, tmp_path):
     run_folder(tmp_path / "gap", "stage_gap", "tt_tgap_0n", "res_err_mv = 4.2\n")
     runs = [modes.parse_run(f"stage_gap:{tmp_path / 'gap'}:tt_tgap_0n:gap 0 ns")]
-    entries, passed = modes.record(runs, table, judge_as="stage_half")
+    entries, passed = modes.record(runs, table, WITH_POST, judge_as="stage_half")
     assert not passed
     assert entries[0][3] == [("res_err_mv", 4.2, "misses half_function")]
-    entries, passed = modes.record(runs, table)
+    entries, passed = modes.record(runs, table, WITH_POST)
     assert passed and entries[0][3][0][2] == "no row"
+
+
+def test_benches_with_post_read_from_the_configuration(table):
+    assert modes.benches_with_post("benches.toml") == WITH_POST
+
+
+def test_deck_figures_without_a_post(table, tmp_path):
+    log = "No. of Data Rows : 61\nleak_na = 41.6897\nlevel_sump          =  2.9e-01\n"
+    run_folder(tmp_path / "pins", "tpins", "tt", None, log)
+    run_folder(tmp_path / "pins", "tpins", "ss_cold", None, "No. of Data Rows : 61\n")
+    entries, passed = modes.record([modes.parse_run(f"tpins:{tmp_path / 'pins'}:tt,ss_cold:printed")], table, WITH_POST)
+    assert not passed
+    assert entries[0][3] == [("leak_na", 41.6897, "printed")]
+    assert entries[1][3] is None and entries[1][4] == "no figure in run.log"
+
+
+def test_deck_echo_without_the_post_is_no_figure(table, tmp_path):
+    run_folder(tmp_path / "noise", "loop_half", "tt", None, "ocm_mv = 317.674\n")
+    entries, passed = modes.record([modes.parse_run(f"loop_half:{tmp_path / 'noise'}:tt")], table, WITH_POST)
+    assert not passed and entries[0][3] is None and "no post.log" in entries[0][4]
