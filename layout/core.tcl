@@ -537,6 +537,9 @@ set reset_n {4 0.13 4}
 set first_reset_n {3 0.13 12}
 set top_switch {4 0.13 2}
 set clamp {1 0.5 1}
+set gate_clamp {1 0.13 1}
+set inverter_p {1 0.13 1}
+set inverter_n {1 0.13 1}
 set miller 18.6
 set nulling_length 112.0
 set nulling_segments 4
@@ -566,16 +569,17 @@ proc pair {a b bulk size} {
 set ota_pitch 0.8
 set otap_bottom [expr {$sump_join + 6.5}]
 set otap_top [channel otap $otap_bottom {
-    sump vbp sumn vdd f1 s f2 t1 outn ph1n outp t2 x1 vbpc x2
+    pd pdn sump vbp sumn vdd f1 s f2 t1 outn ph1n outp t2 x1 vbpc x2
 } $ota_pitch]
 set otan_bottom [expr {$otap_top + 10.0}]
 set otan_top [channel otan $otan_bottom {
-    sumn vcmi sump ph1e pd z1 vss z2 f1 cmi f2 outp ph1 outn vbn x2 vbnc x1
+    pdn sumn vcmi sump ph1e pd z1 vss z2 f1 cmi f2 outp ph1 outn vbn x2 vbnc x1
 } $ota_pitch]
 
 # pmos row: tail, input pair in its own well with dummies, cascodes,
 # first-stage reset, cross-coupled top sources interleaved in pieces (A B C D,
-# then the odd finger of each, then D C B A), second stage, output reset
+# then the odd finger of each, then D C B A), second stage, the power-down
+# clamps of x1 and x2, output reset, and the pd inverter
 set dummy [sized s s s s $input_pair 1]
 set pmos_ota [list [sized s vbp vdd vdd $tail] $dummy]
 lappend pmos_ota {*}[pair {f1 sumn s} {f2 sump s} s $input_pair] $dummy
@@ -594,11 +598,13 @@ foreach {order count} [list {0 1 2 3} $outer {0 1 2 3} $odd {3 2 1 0} $outer] {
 # The cascodes put x1 at the ends of their group, so the second stage puts x2
 # there, and the two first-stage lines span the same stretch.
 lappend pmos_ota {*}[pair {outn x2 vdd} {outp x1 vdd} vdd $second_stage]
+lappend pmos_ota [sized x1 pdn vdd vdd $gate_clamp] [sized x2 pdn vdd vdd $gate_clamp]
 lappend pmos_ota [sized outp ph1n outn vdd $reset_p]
+lappend pmos_ota [sized pdn pd vdd vdd $inverter_p]
 set ota_pmos_right [mos_row pmos otap 0 [expr {$otap_top + 1.2}] $pmos_ota]
 
 # nmos row: top-plate switches, folding sinks, cascodes, first-stage reset,
-# loads, the power-down clamp of cmi beside them, output reset
+# loads, the power-down clamp of cmi beside them, output reset, pd inverter
 # Each top-plate switch has its summing node on the middle strip, so the gate
 # via of the second switch sits beside vcmi, not beside the first one's
 # summing node. That clock coupling alone was 1.2 fF, one side only.
@@ -609,6 +615,7 @@ lappend nmos_ota [sized x1 ph1 x2 vss $first_reset_n]
 lappend nmos_ota {*}[pair {outp cmi vss} {outn cmi vss} vss $load]
 lappend nmos_ota [sized cmi pd vss vss $clamp]
 lappend nmos_ota [sized outp ph1 outn vss $reset_n]
+lappend nmos_ota [sized pdn pd vss vss $inverter_n]
 set ota_nmos_right [mos_row nmos otan 0 [expr {$otan_top + 1.2}] $nmos_ota]
 
 # summing nodes land on the pmos channel
@@ -662,7 +669,7 @@ capacitor $miller $centre $y z1 outp otan -2.0 [expr {$centre + $half + 1.0}]
 set centre [expr {$centre + 2 * $half + 3.0}]
 capacitor $miller $centre $y z2 outn otan 2.0 [expr {$centre + $half + 1.0}]
 
-foreach net {sumn sump f1 f2 x1 x2 outp outn} {
+foreach net {sumn sump f1 f2 x1 x2 outp outn pd pdn} {
     link $net otap otan
 }
 

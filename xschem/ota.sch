@@ -207,3 +207,25 @@ C {lab_pin.sym} 1580 1400 0 1 {name=l114 sig_type=std_logic lab=pd}
 C {lab_pin.sym} 1620 1430 0 0 {name=l115 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1620 1400 0 0 {name=l116 sig_type=std_logic lab=vss}
 T {power-down clamp: with the bias off, x1, x2 and cmc are no bias line and would float on the Miller and sense capacitors, so cmc is pulled to vss to open the second stage} 1640 1440 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 1700 0 0 {name=Mcx1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 120 1730 0 0 {name=l117 sig_type=std_logic lab=x1}
+C {lab_pin.sym} 80 1700 0 1 {name=l118 sig_type=std_logic lab=pdn}
+C {lab_pin.sym} 120 1670 0 0 {name=l119 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 120 1700 0 0 {name=l120 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 1700 0 0 {name=Mcx2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 1730 0 0 {name=l121 sig_type=std_logic lab=x2}
+C {lab_pin.sym} 380 1700 0 1 {name=l122 sig_type=std_logic lab=pdn}
+C {lab_pin.sym} 420 1670 0 0 {name=l123 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 420 1700 0 0 {name=l124 sig_type=std_logic lab=vdd}
+T {power-down clamps of x1 and x2: with only cmc clamped, x1 and x2 float low and leave the second-stage PMOS fully on, so the next stage's sampling charge comes from vdd through the outputs at every clock} 140 1740 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 1700 0 0 {name=Mpi l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 720 1730 0 0 {name=l125 sig_type=std_logic lab=pdn}
+C {lab_pin.sym} 680 1700 0 1 {name=l126 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 720 1670 0 0 {name=l127 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 720 1700 0 0 {name=l128 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 1700 0 0 {name=Mni l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 1670 0 0 {name=l129 sig_type=std_logic lab=pdn}
+C {lab_pin.sym} 980 1700 0 1 {name=l130 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 1020 1730 0 0 {name=l131 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1020 1700 0 0 {name=l132 sig_type=std_logic lab=vss}
+T {pd inverter for the clamps} 1040 1740 0 0 0.15 0.15 {}
