@@ -174,11 +174,10 @@ def wake_figures(table):
     fall = pd_fall_ns(table)
     if fall is None:
         raise MeasureError("pd never falls")
-    total, _ = power_down_current(table, fall)
     bias_ns, _ = bias_settling_ns(table, fall)
     ocm_ns, ocm = common_mode_settling_ns(table, fall)
     return {"time_ns": max(bias_ns, ocm_ns), "bias_ns": bias_ns, "ocm_ns": ocm_ns,
-            "ocm_mv": 1e3 * ocm, "idd_ua": 1e6 * total}
+            "ocm_mv": 1e3 * ocm}
 
 
 def main(argv=None):

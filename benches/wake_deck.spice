@@ -3,7 +3,6 @@
 * Phases at 40 MHz all through, with the edges of the stage bench: p1 and p1e rise at the start
 * of each period, p2 and p2e at 12.5 ns, and every phase ends 0.6 ns (p1e and p2e 0.9 ns) before
 * the other one rises.
-.param tpd=155n
 .param tstop={tpd+twake}
 vp1e p1e_src 0 pulse(0 {vdd} 0 0.1n 0.1n 11.4n 25n)
 vp1 p1_src 0 pulse(0 {vdd} 0 0.1n 0.1n 11.7n 25n)
@@ -14,14 +13,15 @@ vp2e p2e_src 0 pulse(0 {vdd} 12.5n 0.1n 0.1n 11.4n 25n)
 vinp_src vinp_src 0 0.845
 vinn_src vinn_src 0 0.355
 
-* pd high from the start, falling 5 ns into the seventh p1
+* pd high from the start, falling 5 ns into a p1 at tpd
 vpd pd_src 0 pwl(0 {vdd} {tpd} {vdd} {tpd+0.1n} 0)
 vhalf half_src 0 0
 
-* Clamped state: the bias core at zero current, cmc at vss with the outputs at the supply, so the
-* CMFB's sense capacitors hold about 1.1 V against their 0.1 V in operation.
-.param cmc_start=0 ocm_start={vdd}
-.ic v(xdut.xbias.pg)={vdd} v(xdut.xbias.nc)=0 v(xdut.xbias.nr)=0
+* The operating point is taken with pd high, so the clamps alone must put the bias core at zero
+* current and x1 and x2 at vdd. cmc starts at its running level, and the clamp must pull it down.
+* The outputs float in power-down, so each bench sets their level (ocm_pd).
+* The boot capacitors start charged, as a low ph1 leaves them.
+.param cmc_start=0.5 ocm_start={ocm_pd}
 .ic v(xdut.xbootp.top)={vdd} v(xdut.bsp)=0 v(xdut.xbootp.bot)=0
 .ic v(xdut.xbootn.top)={vdd} v(xdut.bsn)=0 v(xdut.xbootn.bot)=0
 
