@@ -71,6 +71,8 @@ controller's flow.
      - p1 reset left the residue on the Miller capacitors
    * - ``output_common_mode_mismatch.rst``
      - Output common mode past 20 mV on one mismatch sample
+   * - ``pd_output_stage.rst``
+     - Power-down current through the second stage
    * - ``pmos_symbol_pins.rst``
      - PMOS drain and source swapped in generated schematics
    * - ``select_module_shadow.rst``
