@@ -17,11 +17,13 @@ vinn_src vinn_src 0 0.355
 vpd pd_src 0 pwl(0 {vdd} {tpd} {vdd} {tpd+0.1n} 0)
 vhalf half_src 0 0
 
-* The operating point is taken with pd high, so the clamps alone must put the bias core at zero
-* current and x1 and x2 at vdd. cmc starts at its running level, and the clamp must pull it down.
-* The outputs float in power-down, so each bench sets their level (ocm_pd).
+* The operating point is taken with pd high. x1 and x2 are left to their clamps, and cmc starts at
+* its running level, so that its clamp must pull it down. The bias core is held at zero current,
+* since without that .ic the operating point fails at ss and 27 C and the transient fallback then
+* drops every .ic. The outputs float in power-down, so each bench sets their level (ocm_pd).
 * The boot capacitors start charged, as a low ph1 leaves them.
 .param cmc_start=0.5 ocm_start={ocm_pd}
+.ic v(xdut.xbias.pg)={vdd} v(xdut.xbias.nc)=0 v(xdut.xbias.nr)=0
 .ic v(xdut.xbootp.top)={vdd} v(xdut.bsp)=0 v(xdut.xbootp.bot)=0
 .ic v(xdut.xbootn.top)={vdd} v(xdut.bsn)=0 v(xdut.xbootn.bot)=0
 
