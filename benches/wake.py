@@ -56,8 +56,11 @@ def mean(table, values, start_ns, stop_ns):
     """Time average of values over [start_ns, stop_ns], with the ends interpolated."""
     time = column(table, "time")
     start, stop = start_ns * 1e-9, stop_ns * 1e-9
-    if start < time[0] or stop > time[-1] or stop <= start:
+    # a run that ends on a cycle boundary may stop a rounding error short of it
+    slack = 1e-15
+    if start < time[0] - slack or stop > time[-1] + slack or stop <= start:
         raise MeasureError(f"window {start_ns:g} to {stop_ns:g} ns outside the run")
+    start, stop = max(start, time[0]), min(stop, time[-1])
     inside = (time > start) & (time < stop)
     t = np.concatenate(([start], time[inside], [stop]))
     v = np.concatenate(([np.interp(start, time, values)], values[inside], [np.interp(stop, time, values)]))

@@ -105,6 +105,12 @@ def test_pd_run_that_ends_with_pd_high():
     assert figures["idd_ua"] == pytest.approx(2.0, rel=1e-3)
 
 
+def test_pd_run_that_ends_on_a_cycle_boundary():
+    data = table(end_ns=1000.0, fall_ns=1010.0)
+    data["time"][-1] -= 1e-18
+    assert wake.pd_figures(data)["idd_ua"] == pytest.approx(2.0, rel=1e-3)
+
+
 def test_power_down_too_short():
     with pytest.raises(MeasureError):
         wake.pd_figures(table(end_ns=60, fall_ns=70))
