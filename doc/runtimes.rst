@@ -73,6 +73,15 @@ minutes for the faults of ``signoff/cromdac.toml``. The table below is from the 
        and the nominal row again for the replica fault
      - 5 s a sample
      - 10 s
+   * - pd
+     - 9 (tt, ss_hot and ff_cold at 27 C and at 105 C, and the cmc clamp fault at the three 27 C points), not yet
+       measured in CI
+     - 78 s (155 ns in power-down; ``signoff sim`` on modes-pd with one other run, file times)
+     - 3 min
+   * - wake
+     - 2 (ss_cold and ff_cold), not yet measured in CI
+     - 13.5 min (30 ns in power-down and 1.3 us awake; same run conditions)
+     - 3 min, missed
    * - select
      - 5
      - 15 s

@@ -125,6 +125,8 @@ controller's flow.
      - Trip bench over its CPU budget
    * - ``trip_timestep.rst``
      - Trip runs stopping on a small timestep
+   * - ``wake_ss_cold_common_mode.rst``
+     - Wake-up at ss_cold: the output common mode settles too slowly
    * - ``vcmb_replica.rst``
      - vcmb replica did not match the OTA
    * - ``vcmb_replica_fingers.rst``
