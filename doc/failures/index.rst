@@ -71,6 +71,8 @@ controller's flow.
      - p1 reset left the residue on the Miller capacitors
    * - ``output_common_mode_mismatch.rst``
      - Output common mode past 20 mV on one mismatch sample
+   * - ``pd_output_stage.rst``
+     - Power-down current through the second stage
    * - ``pmos_symbol_pins.rst``
      - PMOS drain and source swapped in generated schematics
    * - ``select_module_shadow.rst``
@@ -123,6 +125,8 @@ controller's flow.
      - Trip bench over its CPU budget
    * - ``trip_timestep.rst``
      - Trip runs stopping on a small timestep
+   * - ``wake_ss_cold_common_mode.rst``
+     - Wake-up at ss_cold: the output common mode settles too slowly
    * - ``vcmb_replica.rst``
      - vcmb replica did not match the OTA
    * - ``vcmb_replica_fingers.rst``
