@@ -145,15 +145,15 @@ set level_cmc = "$&level_cmc"
 
 * In p2 the sense capacitors hold the output common mode that p1 left, and cmc follows it. With
 * cmc pinned instead, the common-mode gain turns the last mV of cmc into tens of mV at the output,
-* so cmc is trimmed (two Newton steps) until the static output common mode is the transient's.
-op
-let trimmed = $level_cmc + ((v(voutp) + v(voutn)) / 2 - $settled_ocm) / $cm_gain
-set level_cmc = "$&trimmed"
-alter vlevel_cmc dc = $level_cmc
-op
-let trimmed = $level_cmc + ((v(voutp) + v(voutn)) / 2 - $settled_ocm) / $cm_gain
-set level_cmc = "$&trimmed"
-alter vlevel_cmc dc = $level_cmc
+* so cmc is trimmed until the static output common mode is the transient's. The steps use the
+* gain of the first operating point, which at ff and 105 C is about a third of the local slope,
+* so each step overshoots and six are taken.
+repeat 6
+  op
+  let trimmed = $level_cmc + ((v(voutp) + v(voutn)) / 2 - $settled_ocm) / $cm_gain
+  set level_cmc = "$&trimmed"
+  alter vlevel_cmc dc = $level_cmc
+end
 
 * static p2 operating point and its output common mode
 op

@@ -167,6 +167,19 @@ core's C-only extraction with the other leaves' schematics.
        -7.9 mV at tt, -13.0 mV at ff, 1.14 V, 105 C, -16.8 to 13.1 mV at the 1.14 V crossings,
        and -14.4 to 16.2 mV over 30 mismatch samples at ss_bcs_hot.
      - rows output_common_mode*, ``doc/crossings.rst``, ``doc/stage_mismatch.rst``
+   * - Phase tolerances
+     - The gap between the fall of one phase and the rise of the other is 0.6 ns in every
+       bench. At tt the stage gives the same residue error (1.23 mV, no bad code, output
+       common mode -7.0 mV) with the gap cut to 0.4, 0.2, 0.1 and 0 ns, the 100 ps edges then
+       crossing at mid-rail. p1e must still fall before p1, by 0.3 ns in every bench. The gap
+       was not swept at the other corners.
+     - ``make phase-gap`` (``doc/phase_gap.rst``, stage_gap at tt, extracted)
+   * - Conversions lost after power-up
+     - After ``pd`` falls the bias is back within 1 % in 22 to 28 ns, and the output common mode
+       is within 5 mV of its settled value after 219 ns at tt and ff_cold, so the first nine
+       conversions at 40 MS/s must be discarded. At ss_cold the common mode is still moving
+       1.3 us after ``pd`` falls (page Power-down), so no figure is given there.
+     - wake bench at tt, ss_cold and ff_cold (``doc/power_down.rst``, extracted)
    * - Power with the test path on
      - 3.91 mW from vdd at tt in test mode at the 1 MS/s test clock (both buffers driving 10 pF),
        against 2.70 mW at 40 MS/s with the test path off. The buffers take about 1.3 mW.
@@ -193,6 +206,39 @@ register map are in ``doc/controller.rst``. Register 0 holds ``tm_en``, ``tsel0`
 ``fen``, ``fup`` and ``fdn`` in bits 0 to 5. Writing 1 to bit 0 of register 1 captures the
 decisions of the next eight conversions, which registers 2 and 3 read back.
 
+Power-down
+----------
+
+With ``pd`` high the stage draws only leakage while p1, p1e and p2 keep running at its pins. The
+bias core's mirrors are off with the start-up held off, every bias line and vcmi is clamped to
+the rail where its own device is off, cmc and the first-stage outputs x1 and x2 are clamped inside
+the core so that the second stage is off, the ladder opens at its vrefn end, and the logic holds
+the stage's own phases low and gates the comparator clock. The outputs float and follow what
+they drive. ``doc/power_down.rst`` gives each leaf's clamps and the benches.
+
+.. list-table:: Power-down current, supply and the three reference pins (pd bench, extracted core, modes-pd 9366a31)
+   :header-rows: 1
+
+   * - Process, at 1.2 V
+     - 27 C (row pd_current, at most 5 uA)
+     - 105 C (printed)
+   * - tt
+     - 0.169 uA
+     - 1.87 uA
+   * - ss
+     - 0.879 uA
+     - 0.918 uA
+   * - ff
+     - 0.412 uA
+     - 5.88 uA
+
+After ``pd`` falls the bias restarts from its zero-current state (startup_pd bench, 14 to 25 ns
+to 1 % at every crossing, ``doc/modes_bias.rst``), and the CMFB brings the output common mode
+back from the clamped state. The wake bench gives 219 ns at tt and at ff_cold against the 1000 ns
+of the row wake_time. At ss_cold the common mode is still moving 1.3 us after ``pd`` falls, so
+that row is not met (``doc/failures/wake_ss_cold_common_mode.rst``). The ladder opens in
+power-down, so the reference pins carry no current.
+
 Half rate
 ---------
 
@@ -201,12 +247,13 @@ each phase ends 0.6 ns before the other one rises, p1e 0.3 ns before p1, so p2 l
 The bias halves the OTA's tail, folding and second-stage currents, together with the replica
 that sets the output common mode and the mirror branches that feed only the OTA
 (``doc/modes_bias.rst``). The comparators, the CMFB, the ladder and the test path run as at
-40 MS/s. The OTA's nulling resistor gains a switched rsil segment at half rate, which keeps the
-Miller zero ahead of the lower crossover (``doc/modes_core.rst``). Every bench holds ``half`` steady
+40 MS/s. The OTA keeps its compensation. With the halved currents the loop_half bench gives 70.2 degrees
+of phase margin at tt and 64.6 at ff_cold (extracted core, c7febec), so the switched segment of
+the nulling resistor that the plan allows for is not built. Every bench holds ``half`` steady
 through its run, so the conversions that follow a change of ``half`` are not specified. ``pd``
 overrides ``half``.
 
-.. list-table:: At 20 MS/s (rows of ``signoff/cromdac.toml``, extracted core)
+.. list-table:: At 20 MS/s (``signoff sim`` of stage_half, settle_half and rate at d880959, extracted core, before the longer power-down clamps; the table of rows below has the CI run's figures)
    :header-rows: 1
 
    * - Figure
@@ -215,23 +262,23 @@ overrides ``half``.
      - ss_hot
    * - Residue error (half_function)
      - at most 3.9 mV
-     - HALF_FUNCTION_TT
-     - HALF_FUNCTION_SS
+     - 1.13 mV
+     - 1.23 mV
    * - Settling error (half_settling)
      - at most 2.0 mV
-     - HALF_SETTLING_TT
-     - HALF_SETTLING_SS
+     - 0.010 mV
+     - 0.026 mV
    * - Output common mode (half_output_common_mode)
      - within 20 mV
-     - HALF_OCM_TT
-     - HALF_OCM_SS
+     - -3.6 mV
+     - -3.1 mV
    * - Power against 40 MS/s at 1.2 V and 27 C (half_power)
-     - at most 60 %, target 55 %
-     - HALF_POWER_TT
-     - HALF_POWER_SS
+     - at most 60 %, design target 55 %
+     - 53.7 %
+     - 56.0 % (ss at 27 C)
 
 The phase margin and the noise at 20 MS/s are held at every corner (rows half_phase_margin and
-half_noise in the table of rows). The power at half rate is HALF_MW_TT at tt against FULL_MW_TT at
+half_noise in the table of rows). The power at half rate is 1.456 mW at tt against 2.711 mW at
 40 MS/s. What does not follow the rate is the bias core, the comparators, the CMFB, the ladder
 and the switching of the phase buffers, about 0.2 mW at tt.
 

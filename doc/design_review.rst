@@ -228,8 +228,12 @@ Nothing here eases a limit.
      - The datasheet lacks what an integrator needs (input capacitance, loads, reference
        charge, phase tolerances, power with the test path on, tp and tn when off).
      - integration
-     - Not made here: the datasheet pages come with the modes.
-     - signoff/pending (datasheet-integration)
+     - The datasheet's section Connecting the stage gives the input capacitance, the load, the
+       reference and VCM current and charge with the decoupling, the output swing, the phase
+       tolerances (gap swept to 0 ns at tt), the conversions lost after power-up, the power with
+       the test path on, and tp and tn with tm_en low.
+     - stage bench at tt, ``make phase-gap``, wake bench, testgain (``testmode_mw``), ``make
+       integration``
    * - R23
      - A static common-mode row would pass a stage whose running common mode lies 6 to 18 mV
        further from VCM at a full-scale residue.
@@ -241,13 +245,22 @@ Nothing here eases a limit.
    * - R24
      - Power-down left the second stage and the replica on.
      - misses pd.idd_ua about 100 times
-     - Not built here.
-     - signoff/pending (mode-power-down)
+     - The bias clamps its core, lines, vcmi and rx; the core clamps cmc and also x1 and x2,
+       because with cmc alone clamped the second stage's PMOS stayed on (26.6 uA at tt); the
+       ladder opens; the logic gates the stage's phases. The reference pins are counted, and
+       the wake run starts from the clamped state. Every clamp in the OTA is 4 um long, because
+       cmc is held only by capacitors (``doc/failures/cmc_clamp_leakage.rst``).
+     - rows pd_current and wake_time (wake_time missed at ss_cold, signoff/pending), faults
+       x_clamps_missing (caught) and pd_clamp_missing (not caught, signoff/pending)
    * - R25
      - Half rate scaled only the OTA, leaving power near its limit and the Miller zero behind.
      - a power row on its limit, phase margin at risk
-     - Not built here.
-     - signoff/pending (mode-half-rate)
+     - The bias halves the tail, folding and second-stage currents with the replica
+       (``doc/modes_bias.rst``). One 20 MS/s run before the split gave the rate-dependent share,
+       4 % (``doc/modes.rst``). Power at 20 MS/s is 53.7 % at tt and 56.0 % at ss (1.2 V, 27 C).
+       The phase margin without a switched Rz segment is 70.0 deg at tt and 64.4 at ff_cold, so
+       the segment is not built (signoff/pending).
+     - rows half_power, half_phase_margin, half_function, half_settling, half_noise
    * - R26
      - A trim loop on vcmb would not settle within the wake-up time and would need its own
        stability row.

@@ -74,14 +74,31 @@ minutes for the faults of ``signoff/cromdac.toml``. The table below is from the 
      - 5 s a sample
      - 10 s
    * - pd
-     - 9 (tt, ss_hot and ff_cold at 27 C and at 105 C, and the cmc clamp fault at the three 27 C points), not yet
-       measured in CI
+     - 12 (tt, ss_hot and ff_cold at 27 C and at 105 C, and the two clamp faults at the three
+       27 C points)
      - 78 s (155 ns in power-down; ``signoff sim`` on modes-pd with one other run, file times)
      - 3 min
    * - wake
-     - 2 (ss_cold and ff_cold), not yet measured in CI
+     - 2 (ss_cold and ff_cold)
      - 13.5 min (30 ns in power-down and 1.3 us awake; same run conditions)
      - 3 min, missed
+   * - stage_half
+     - 2 (tt, ss_hot)
+     - 8.4 min (1200 ns, 24 conversions at 20 MS/s; ``signoff sim`` at d880959 with three other
+       runs, file times)
+     - 3 min, missed
+   * - settle_half
+     - 2 (tt, ss_hot)
+     - 4.6 min (same conditions)
+     - 3 min, missed
+   * - rate
+     - 2 (tt and ss_hot at 1.2 V and 27 C)
+     - 4.3 min (four conversions at each rate; same conditions)
+     - 3 min, missed
+   * - loop_half, noise_half
+     - 5 each
+     - about 30 to 60 s each (same conditions)
+     - 30 s, missed
    * - select
      - 5
      - 15 s

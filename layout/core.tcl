@@ -536,8 +536,8 @@ set load {1 0.8 28}
 set reset_n {4 0.13 4}
 set first_reset_n {3 0.13 12}
 set top_switch {4 0.13 2}
-set clamp {1 0.5 1}
-set gate_clamp {1 0.13 1}
+set clamp {1 4 1}
+set gate_clamp {1 4 1}
 set inverter_p {1 0.13 1}
 set inverter_n {1 0.13 1}
 set miller 18.6
@@ -573,7 +573,7 @@ set otap_top [channel otap $otap_bottom {
 } $ota_pitch]
 set otan_bottom [expr {$otap_top + 10.0}]
 set otan_top [channel otan $otan_bottom {
-    pdn sumn vcmi sump ph1e pd z1 vss z2 f1 cmi f2 outp ph1 outn vbn x2 vbnc x1
+    pdn sumn vcmi sump ph1e pd z1 vss z2 f1 cmi cms f2 outp ph1 outn vbn x2 vbnc x1
 } $ota_pitch]
 
 # pmos row: tail, input pair in its own well with dummies, cascodes,
@@ -613,7 +613,7 @@ lappend nmos_ota {*}[pair {f1 vbn vss} {f2 vbn vss} vss $fold_sink]
 lappend nmos_ota {*}[pair {x1 vbnc f1} {x2 vbnc f2} vss $ncascode]
 lappend nmos_ota [sized x1 ph1 x2 vss $first_reset_n]
 lappend nmos_ota {*}[pair {outp cmi vss} {outn cmi vss} vss $load]
-lappend nmos_ota [sized cmi pd vss vss $clamp]
+lappend nmos_ota [sized cmi pd cms vss $clamp] [sized cms pd vss vss $clamp]
 lappend nmos_ota [sized outp ph1 outn vss $reset_n]
 lappend nmos_ota [sized pdn pd vss vss $inverter_n]
 set ota_nmos_right [mos_row nmos otan 0 [expr {$otan_top + 1.2}] $nmos_ota]

@@ -201,23 +201,28 @@ C {capa.sym} 1300 1400 0 0 {name=Cwf2 m=1 value=3f footprint=1206 device="cerami
 C {lab_pin.sym} 1300 1370 0 0 {name=l111 sig_type=std_logic lab=f2}
 C {lab_pin.sym} 1300 1430 0 0 {name=l112 sig_type=std_logic lab=vss}
 T {wire load} 1340 1440 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1400 0 0 {name=Mcl l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1400 0 0 {name=Mcl l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 1370 0 0 {name=l113 sig_type=std_logic lab=cmc}
 C {lab_pin.sym} 1580 1400 0 1 {name=l114 sig_type=std_logic lab=pd}
-C {lab_pin.sym} 1620 1430 0 0 {name=l115 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1620 1430 0 0 {name=l115 sig_type=std_logic lab=cms}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1560 0 0 {name=Mcl2 l=4u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 1530 0 0 {name=l133 sig_type=std_logic lab=cms}
+C {lab_pin.sym} 1580 1560 0 1 {name=l134 sig_type=std_logic lab=pd}
+C {lab_pin.sym} 1620 1590 0 0 {name=l135 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1620 1560 0 0 {name=l136 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1620 1400 0 0 {name=l116 sig_type=std_logic lab=vss}
-T {power-down clamp: with the bias off, x1, x2 and cmc are no bias line and would float on the Miller and sense capacitors, so cmc is pulled to vss to open the second stage} 1640 1440 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 1700 0 0 {name=Mcx1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {power-down clamp: with the bias off, x1, x2 and cmc are no bias line and would float on the Miller and sense capacitors, so cmc is pulled to vss to open the second stage. 4 um long, because in operation cmc is held only by the CMFB capacitors and the noise and loop benches hold it through 10 Mohm: a 0.5 um clamp leaked 4.3 nA at tt and 105 C, 43 mV there, and one 4 um device still too much at ff and 105 C, so two are stacked. 1 um wide for the Metal2 minimum area} 1640 1440 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 1700 0 0 {name=Mcx1 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 120 1730 0 0 {name=l117 sig_type=std_logic lab=x1}
 C {lab_pin.sym} 80 1700 0 1 {name=l118 sig_type=std_logic lab=pdn}
 C {lab_pin.sym} 120 1670 0 0 {name=l119 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 120 1700 0 0 {name=l120 sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 1700 0 0 {name=Mcx2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 1700 0 0 {name=Mcx2 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 1730 0 0 {name=l121 sig_type=std_logic lab=x2}
 C {lab_pin.sym} 380 1700 0 1 {name=l122 sig_type=std_logic lab=pdn}
 C {lab_pin.sym} 420 1670 0 0 {name=l123 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 420 1700 0 0 {name=l124 sig_type=std_logic lab=vdd}
-T {power-down clamps of x1 and x2: with only cmc clamped, x1 and x2 float low and leave the second-stage PMOS fully on, so the next stage's sampling charge comes from vdd through the outputs at every clock} 140 1740 0 0 0.15 0.15 {}
+T {power-down clamps of x1 and x2: with only cmc clamped, x1 and x2 float low and leave the second-stage PMOS fully on, so the next stage's sampling charge comes from vdd through the outputs at every clock. 4 um long: a minimum-length clamp leaks tens of nA into x1 and x2 at ff and 105 C and moves the output common mode} 140 1740 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 1700 0 0 {name=Mpi l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 1730 0 0 {name=l125 sig_type=std_logic lab=pdn}
 C {lab_pin.sym} 680 1700 0 1 {name=l126 sig_type=std_logic lab=pd}

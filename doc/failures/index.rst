@@ -15,6 +15,8 @@ controller's flow.
      - Stage operating point at ss_cold with the bootstrap drivers
    * - ``cf_fault_step_deck.rst``
      - Cf-short fault not counted at ss_cold
+   * - ``cmc_clamp_leakage.rst``
+     - Power-down clamp of cmc: leakage through the benches' 10 Mohm path at 105 C
    * - ``cm_reference_mismatch.rst``
      - Common-mode reference short of 12 mV at 3 sigma
    * - ``cmfb_start.rst``
