@@ -253,7 +253,7 @@ the nulling resistor that the plan allows for is not built. Every bench holds ``
 through its run, so the conversions that follow a change of ``half`` are not specified. ``pd``
 overrides ``half``.
 
-.. list-table:: At 20 MS/s (``signoff sim`` of stage_half, settle_half and rate at d880959, extracted core, before the longer power-down clamps; the table of rows below has the CI run's figures)
+.. list-table:: At 20 MS/s (``signoff sim`` of stage_half, settle_half and rate at c7febec, extracted core, before the longer power-down clamps; the table of rows below has the CI run's figures)
    :header-rows: 1
 
    * - Figure
@@ -276,6 +276,18 @@ overrides ``half``.
      - at most 60 %, design target 55 %
      - 53.7 %
      - 56.0 % (ss at 27 C)
+
+.. figure:: half_rate.png
+
+   stage_half at tt on the extracted core (c7febec, ``python3 doc/stage_plot.py``). From the
+   top: input, outputs and the residue on the next stage's copy; each output with cmc and vcmb;
+   the output common mode with its value at the end of each p2; the supply current; and the
+   first nanoseconds of the first judged p2.
+
+In the eight warm-up conversions the common mode settles, and at the end of every judged p2 it
+lies within 5 mV of VCM. p1 returns both outputs to VCM. At the start of p2 both outputs dip by
+about 80 mV as the Cs halves meet the references, and the output then slews and settles within
+about 5 ns of the 24.4 ns phase. The supply carries 1.2 mA between the switching spikes.
 
 The phase margin and the noise at 20 MS/s are held at every corner (rows half_phase_margin and
 half_noise in the table of rows). The power at half rate is 1.456 mW at tt against 2.711 mW at

@@ -84,7 +84,7 @@ minutes for the faults of ``signoff/cromdac.toml``. The table below is from the 
      - 3 min, missed
    * - stage_half
      - 2 (tt, ss_hot)
-     - 8.4 min (1200 ns, 24 conversions at 20 MS/s; ``signoff sim`` at d880959 with three other
+     - 8.4 min (1200 ns, 24 conversions at 20 MS/s; ``signoff sim`` at c7febec with three other
        runs, file times)
      - 3 min, missed
    * - settle_half

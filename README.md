@@ -71,9 +71,9 @@ extracted core, named beside each; the CI run checks the same rows.
 | pd_current (pd.idd_ua at 1.2 V, 27 C) | at most 5 uA | 0.17 uA tt, 0.88 uA ss, 0.41 uA ff | pd bench, modes-pd 9366a31 |
 | pd_current_hot (printed, 105 C) | 5 uA (stretch) | 1.87 uA tt, 0.92 uA ss, 5.88 uA ff, missed | same |
 | wake_time (wake.time_ns) | at most 1000 ns | 219 ns ff_cold, no figure at ss_cold (missed) | wake bench, modes-pd 9366a31 |
-| half_function (stage_half.res_err_mv) | at most 3.9 mV | 1.13 mV tt, 1.23 mV ss_hot, no bad code | d880959 |
-| half_settling (settle_half.err_mv) | at most 2.0 mV | 0.010 mV tt, 0.026 mV ss_hot | d880959 |
-| half_power (rate.half_pct, 1.2 V, 27 C) | at most 60 % (target 55 %) | 53.7 % tt, 56.0 % ss, 50.7 % ff | d880959 |
+| half_function (stage_half.res_err_mv) | at most 3.9 mV | 1.13 mV tt, 1.23 mV ss_hot, no bad code | c7febec |
+| half_settling (settle_half.err_mv) | at most 2.0 mV | 0.010 mV tt, 0.026 mV ss_hot | c7febec |
+| half_power (rate.half_pct, 1.2 V, 27 C) | at most 60 % (target 55 %) | 53.7 % tt, 56.0 % ss, 50.7 % ff | c7febec |
 | half_phase_margin (loop_half.pm_deg) | at least 60 deg | 70.0 deg tt, 64.4 deg ff_cold | longer clamps, before commit |
 | half_noise (noise_half.vin_uv, 105 C) | at most 350 uV | 266 uV tt, 273 uV ff_cold | longer clamps, before commit |
 
