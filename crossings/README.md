@@ -25,3 +25,8 @@ takes about 9 minutes. The results and what they led to are in doc/crossings.rst
 
 ss_cold is also a corner of the locked configuration. It is kept here so that one table covers
 every block at the slow, cold end.
+
+The file also lists tt, ss_hot and ff_cold, with the locked corners' values, so that `make modes`
+and `make phase-gap` can run the mode benches and the gap sweep there from the same file. The
+project's crossing ss_bcs_hot is ss_bcs_hot_low here. `make modes` writes doc/modes_record.rst,
+`make phase-gap` doc/phase_gap.rst and `make integration` doc/integration_record.rst.
