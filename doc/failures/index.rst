@@ -133,3 +133,5 @@ controller's flow.
      - vcmb replica did not match the OTA
    * - ``vcmb_replica_fingers.rst``
      - vcmb replica off after the OTA was resized
+   * - ``pd_deck_ss_operating_point.rst``
+     - pd bench: no operating point at ss, 1.2 V, 27 C with the stacked cmc clamp

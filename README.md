@@ -64,18 +64,19 @@ all in signoff/pending). The datasheet,
 The pins pd and half (both active high, pd overriding half) turn the stage off or run it at
 20 MS/s (datasheet pages Power-down and Half rate, [doc/power_down.rst](doc/power_down.rst),
 [doc/modes_bias.rst](doc/modes_bias.rst)). The figures below come from `signoff sim` runs on the
-extracted core, named beside each; the CI run checks the same rows.
+extracted core, named beside each. "CI run of 8398d54" is the clean-clone `.ci/run` of that commit,
+read from its run folders before its verdict was printed.
 
 | row | limit | figures | run |
 |---|---|---|---|
-| pd_current (pd.idd_ua at 1.2 V, 27 C) | at most 5 uA | 0.17 uA tt, 0.88 uA ss, 0.41 uA ff | pd bench, modes-pd 9366a31 |
-| pd_current_hot (printed, 105 C) | 5 uA (stretch) | 1.87 uA tt, 0.92 uA ss, 5.88 uA ff, missed | same |
+| pd_current (pd.idd_ua at 1.2 V, 27 C) | at most 5 uA | 0.12 uA tt, 0.29 uA ff, no figure at ss (missed, pending) | CI run of 8398d54 |
+| pd_current_hot (printed, 105 C) | 5 uA (stretch) | 1.73 uA tt, 0.43 uA ss, 5.81 uA ff (missed) | CI run of 8398d54 |
 | wake_time (wake.time_ns) | at most 1000 ns | 219 ns ff_cold, no figure at ss_cold (missed) | wake bench, modes-pd 9366a31 |
-| half_function (stage_half.res_err_mv) | at most 3.9 mV | 1.13 mV tt, 1.23 mV ss_hot, no bad code | c7febec |
-| half_settling (settle_half.err_mv) | at most 2.0 mV | 0.010 mV tt, 0.026 mV ss_hot | c7febec |
-| half_power (rate.half_pct, 1.2 V, 27 C) | at most 60 % (target 55 %) | 53.7 % tt, 56.0 % ss, 50.7 % ff | c7febec |
-| half_phase_margin (loop_half.pm_deg) | at least 60 deg | 70.0 deg tt, 64.4 deg ff_cold | longer clamps, before commit |
-| half_noise (noise_half.vin_uv, 105 C) | at most 350 uV | 266 uV tt, 273 uV ff_cold | longer clamps, before commit |
+| half_function (stage_half.res_err_mv) | at most 3.9 mV | 1.11 mV tt, no bad code | CI run of 8398d54 |
+| half_settling (settle_half.err_mv) | at most 2.0 mV | 0.010 mV tt, 0.027 mV ss_hot | CI run of 8398d54 |
+| half_power (rate.half_pct, 1.2 V, 27 C) | at most 60 % (target 55 %) | 53.7 % tt, 56.0 % ss, 50.7 % ff | rate bench, c7febec |
+| half_phase_margin (loop_half.pm_deg) | at least 60 deg | 70.0 tt, 74.6 ss_hot, 81.6 ss_cold, 64.4 ff_cold, 67.9 ss_bcs_hot | CI run of 8398d54 |
+| half_noise (noise_half.vin_uv, 105 C) | at most 350 uV | 266 uV tt, 285 uV ss_bcs_hot (worst) | CI run of 8398d54 |
 
 The project's own rows in the same run:
 
