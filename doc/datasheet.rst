@@ -308,10 +308,17 @@ printed and gate nothing.
 
 .. include:: rows.rst
 
-Every row of the specification is met. The OTA's DC gain misses its stretch target of 72 dB at
-ss_hot (``doc/ota_gain.rst``), and ``signoff/pending`` lists it with the other open items and
-their best figures. Figures beyond the locked corners, at every crossing of the supply,
-temperature and process ranges, are in ``doc/crossings.rst``.
+The table comes from the clean-clone CI run of c1c9057, before the power-down clamps entered the
+core. The present circuit misses the specification's model_agreement row, with 0.576 mV at tt
+against 0.5 mV in the clean-clone CI run of 8398d54. The OTA's DC gain misses its stretch target
+of 72 dB at ss_hot (``doc/ota_gain.rst``), and ``signoff/pending`` lists both with the other open
+items and their best figures. Figures beyond the locked corners, at every crossing of the
+supply, temperature and process ranges, are in ``doc/crossings.rst``.
+
+The noise row integrates the p2 output spectrum from 10 kHz to 100 GHz over the stage gain of 2,
+and adds the p1 sampling network's spectrum from 10 kHz to 1 THz. Below about 10 kHz the static
+analysis lets switch leakage wander on the floating summing nodes, which p1 resets in every
+conversion.
 
 Two of the project's rows over mismatch are missed. The OTA's input-referred offset (about
 3.5 mV sigma, mostly the input pair and the folding sinks) reaches the residue about 2.3 times

@@ -24,17 +24,19 @@ The stage runs from one 1.2 V supply (1.14 to 1.26 V) over -40 to 105 C, with re
 
 ## Results
 
-All figures come from one `signoff run signoff/cromdac.toml`, the `make test` of `.ci/run` on a
-clean clone of c1c9057 with an empty HOME (37.2 minutes of wall time on 8 cores, 478 tests). Every
-row that instantiates ota, cmfb or mdac runs on the drawn core's C-only extraction
-(`layout/core.tcl`, zero DRC errors and an LVS match in `signoff/core.toml`), and the other leaves
-run on their schematics with estimated wire loads. The sndr and sfdr rows come from the stage
-model, with stage 1's parameters from loop, step, unit and trip decks on the extracted core at
-the same corner. "Worst" is the worst of the four locked corners (tt, ss_hot, ss_cold, ff_cold)
-and the project's crossing corner ss_bcs_hot (ss transistors, bcs passives, 1.14 V, 105 C). Every
-row of the specification is met. The run gave SIGNOFF PASS for signoff/core.toml and
-signoff/tbuf_wcs.toml and SIGNOFF OPEN for signoff/cromdac.toml (two mismatch rows and one fault,
-all in signoff/pending). The datasheet,
+The figures below, except model_agreement's, come from one `signoff run signoff/cromdac.toml`,
+the `make test` of `.ci/run` on a clean clone of c1c9057 with an empty HOME (37.2 minutes of wall
+time on 8 cores, 478 tests), before the power-down clamps entered the core. Every row that
+instantiates ota, cmfb or mdac runs on the drawn core's C-only extraction (`layout/core.tcl`,
+zero DRC errors and an LVS match in `signoff/core.toml`), and the other leaves run on their
+schematics with estimated wire loads. The sndr and sfdr rows come from the stage model, with
+stage 1's parameters from loop, step, unit and trip decks on the extracted core at the same
+corner. "Worst" is the worst of the four locked corners (tt, ss_hot, ss_cold, ff_cold) and the
+project's crossing corner ss_bcs_hot (ss transistors, bcs passives, 1.14 V, 105 C). The present
+circuit misses the specification's model_agreement row, with 0.576 mV at tt against 0.5 mV in the
+clean-clone CI run of 8398d54 (listed in signoff/pending). The run of c1c9057 gave SIGNOFF PASS
+for signoff/core.toml and signoff/tbuf_wcs.toml and SIGNOFF OPEN for signoff/cromdac.toml (two
+mismatch rows and one fault, all in signoff/pending). The datasheet,
 [doc/datasheet.rst](doc/datasheet.rst), has every row with its source and the curves.
 
 | row | limit | tt | worst | where |
@@ -43,11 +45,11 @@ all in signoff/pending). The datasheet,
 | phase_margin (loop.pm_deg) | at least 60 deg | 74.1 deg | 70.4 deg | ff_cold |
 | trip_high (trip.hi_mv), mean +/- 3 sigma of 30 samples, schematic | 65 to 185 mV | 102.8 to 138.0 mV | 101.2 to 141.2 mV | ff_cold, ss_hot |
 | trip_low (trip.lo_mv), mean +/- 3 sigma of 30 samples, schematic | -185 to -65 mV | -139.8 to -104.0 mV | -143.1 to -104.0 mV | ss_hot, tt |
-| noise (noise.vin_uv) at 105 C, estimate from .noise plus kT/C | at most 350 uV | 284 uV | 297 uV | ss_bcs_hot |
+| noise (noise.vin_uv) at 105 C, estimate from .noise plus kT/C, p2 output from 10 kHz to 100 GHz over the gain of 2 and p1 sampling network from 10 kHz to 1 THz | at most 350 uV | 284 uV | 297 uV | ss_bcs_hot |
 | test_gain (testgain.err_pct) at 1.2 V, 27 C | within 0.2 % | -0.017 % | -0.022 % | ff_cold |
 | power (stage.power_mw) at 1.2 V, 27 C | at most 4.0 mW | 2.70 mW | 3.30 mW | ff_cold |
 | sndr (adc.sndr_db), model | at least 47 dB | 48.70 dB | 48.66 dB | ss_hot |
-| model_agreement (agree.diff_mv), model against extracted core | at most 0.5 mV | 0.31 mV | 0.31 mV | tt |
+| model_agreement (agree.diff_mv), model against extracted core, CI run of 8398d54 | at most 0.5 mV | 0.576 mV | 0.576 mV | tt, missed |
 | function_typical, function (stage.res_err_mv) | at most 3.9 mV | 1.21 mV | 1.71 mV | ss_bcs_hot |
 | cm_phase_margin (loop.cm_pm_deg) | at least 45 deg | 136 deg | 133 deg | ss_cold |
 | buffer_phase_margin (tbuf.pm_deg), schematic | at least 60 deg | 83.1 deg | 71.7 deg | ff_cold |
@@ -58,6 +60,9 @@ all in signoff/pending). The datasheet,
 | flow_route (flow.violations) | 0 | 0 | | |
 | ota_dc_gain (stretch, loop.dc_gain_db) | at least 72 dB at ss_hot | 66.7 dB | 64.9 dB | ss_hot, missed |
 | sfdr (stretch, adc.sfdr_db), model | at least 60 dB | 65.5 dB | 65.5 dB | tt |
+
+The noise rows integrate from 10 kHz because below about 10 kHz the static p2 analysis lets switch
+leakage wander on the floating summing nodes, which p1 resets in every conversion.
 
 ## Power-down and half rate
 
@@ -108,13 +113,13 @@ left as a dummy (sndr). The last moves sndr to about 34 dB, but at ss_cold the f
 deck stops at its first time point, so the model gets no parameters there and signoff does not
 count the fault as caught; it is a listed miss.
 
-signoff/pending lists what is open: the two mismatch rows above (the OTA's own input offset of
-about 3.5 mV sigma reaches the residue 2.3 times over, five attempts at cancelling it are recorded
-in doc/failures/stage_mismatch_offset.rst, and the replica's error misses its 3-sigma row by up to
-3.4 mV), the stretch row ota_dc_gain, the run times of the whole-stage transients and the static
-decks, the power-down and half-rate modes, the layout of the other leaves, the datasheet's
-integration lines, the Cf-short fault at ss_cold and one 'tool:' row on how signoff labels the
-source of a figure.
+signoff/pending lists what is open: the model_agreement row, the two mismatch rows above (the
+OTA's own input offset of about 3.5 mV sigma reaches the residue 2.3 times over, five attempts at
+cancelling it are recorded in doc/failures/stage_mismatch_offset.rst, and the replica's error
+misses its 3-sigma row by up to 3.4 mV), the stretch row ota_dc_gain, the run times of the
+whole-stage transients and the static decks, the power-down and half-rate modes, the layout of
+the other leaves, the datasheet's integration lines, the Cf-short fault at ss_cold and one
+'tool:' row on how signoff labels the source of a figure.
 
 Beyond the locked corners, `make crossings` runs each block's shortest bench at the crossings
 of the ranges (doc/crossings.rst), `make nyquist` the near-Nyquist bench at every corner and
