@@ -310,10 +310,10 @@ printed and gate nothing.
 
 The table comes from the clean-clone CI run of c1c9057, before the power-down clamps entered the
 core. The present circuit misses the specification's model_agreement row, with 0.576 mV at tt
-against 0.5 mV in the clean-clone CI run of 8398d54. The OTA's DC gain misses its stretch target
-of 72 dB at ss_hot (``doc/ota_gain.rst``), and ``signoff/pending`` lists both with the other open
-items and their best figures. Figures beyond the locked corners, at every crossing of the
-supply, temperature and process ranges, are in ``doc/crossings.rst``.
+against 0.5 mV (model against extracted core, clean-clone CI run of 8398d54). The OTA's DC gain
+misses its stretch target of 72 dB at ss_hot (``doc/ota_gain.rst``), and ``signoff/pending``
+lists both with the other open items and their best figures. Figures beyond the locked corners,
+at every crossing of the supply, temperature and process ranges, are in ``doc/crossings.rst``.
 
 The noise row integrates the p2 output spectrum from 10 kHz to 100 GHz over the stage gain of 2,
 and adds the p1 sampling network's spectrum from 10 kHz to 1 THz. Below about 10 kHz the static
