@@ -105,21 +105,23 @@ The project's own rows in the same run:
 | output_common_mode_mismatch (stage.ocm_mv over 4 samples at ss_bcs_hot) | within 20 mV | -14.4 mV | sample 4 |
 
 The buffer's loop gain at the fast, hot crossings with wcs passives is held in
-`signoff/tbuf_wcs.toml` (76.6 dB at 1.14 V and 81.6 dB at 1.26 V, `make crossings`). Five planted
-faults are in the configurations: the capacitor array miswired (LVS of `signoff/core.toml`), the
-nulling resistors shorted (phase margin, in both configurations), the controller's force lines
-swapped (logic_bench), a replica device at the wrong length (cm_reference_nominal) and one Cf unit
-left as a dummy (sndr). The last moves sndr to about 34 dB, but at ss_cold the faulty core's step
-deck stops at its first time point, so the model gets no parameters there and signoff does not
-count the fault as caught; it is a listed miss.
+`signoff/tbuf_wcs.toml` (76.6 dB at 1.14 V and 81.6 dB at 1.26 V, `make crossings`). Seven
+planted faults are in the configurations: the capacitor array miswired (LVS of
+`signoff/core.toml`), the nulling resistors shorted (phase margin, in both configurations), the
+controller's force lines swapped (logic_bench), a replica device at the wrong length
+(cm_reference_nominal), one Cf unit left as a dummy (sndr, 34.3 dB at tt), and the power-down
+clamps of x1 and x2 or of cmc left out (pd_current). In the clean-clone CI run of 2a7b019 signoff
+counts the first five as caught and the two clamp faults as not caught, because pd_current
+already fails without them (no figure at ss). Both are listed misses.
 
 signoff/pending lists what is open: the model_agreement row, the two mismatch rows above (the
 OTA's own input offset of about 3.5 mV sigma reaches the residue 2.3 times over, five attempts at
 cancelling it are recorded in doc/failures/stage_mismatch_offset.rst, and the replica's error
-misses its 3-sigma row by up to 3.4 mV), the stretch row ota_dc_gain, the run times of the
-whole-stage transients and the static decks, the power-down and half-rate modes, the layout of
-the other leaves, the datasheet's integration lines, the Cf-short fault at ss_cold and one
-'tool:' row on how signoff labels the source of a figure.
+misses its 3-sigma row by 2.7 mV at tt in the clean-clone CI run of 2a7b019), the stretch rows
+ota_dc_gain and pd_current_hot, the rows pd_current and wake_time, the two clamp faults, the rest of
+the power-down and half-rate modes, the run times of the whole-stage transients, the static decks
+and CI, the layout of the other leaves and one 'tool:' row on how signoff labels the source of a
+figure.
 
 Beyond the locked corners, `make crossings` runs each block's shortest bench at the crossings
 of the ranges (doc/crossings.rst), `make nyquist` the near-Nyquist bench at every corner and
